@@ -1,0 +1,35 @@
+# Jorna: build, the main job and the tests
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS  := $(wildcard signoff/*.limits.toml)
+
+.PHONY: main rtl test pytest signoff tables sweeps clean
+main: rtl
+	signoff sim signoff/jorna.toml system --corner tt
+	@cat build/signoff/jorna.sim.system/spec/table.md
+
+rtl:
+	$(MAKE) -C rtl
+
+test: rtl pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole; the pending list is printed after
+signoff: rtl
+	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+tables:
+	$(PYTHON) -m jorna.tables --corners tt ss_cold
+
+# block benches at every corner, outside CI
+sweeps: rtl
+	for bench in op split passives bias_op dac_settling detector_step comparator_offset sar_cosim; do \
+	  for corner in tt ss_cold ss_hot ff_cold; do \
+	    signoff sim signoff/jorna.toml $$bench --corner $$corner || exit 1; done; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+Jorna power: supply power at the nominal code, test mode off, from a transient
+.include circuit/jorna.spice
+
+Vdd vdd 0 {vdd}
+Vs src 0 dc 0
+Rs src rfin 50
+Xjorna rfin out vdd 0 d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
+Rload out 0 500
+Cload out 0 100f
+Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
+
+* NOMINAL CODE 18 FROM THE LOGIC, TESTER LINES IDLE
+Vd4 d4s 0 {vdd}
+Rd4 d4s d4 100
+Vd3 d3 0 0
+Vd2 d2 0 0
+Vd1 d1s 0 {vdd}
+Rd1 d1s d1 100
+Vd0 d0 0 0
+Vten ten 0 0
+Vrst det_rst 0 0
+Vclk clk 0 0
+Vvbd vbd_t 0 {vdd-0.1}
+Rvbd vbd_t vbd 10k
+Vvbr vbr_t 0 {vdd-0.1}
+Rvbr vbr_t vbr 10k
+
+.control
+tran 0.1n 200n
+meas tran idd_avg avg i(Vdd) from=100n to=200n
+let p = -idd_avg * v(vdd)[0] * 1e3
+echo "supply_mw = $&p"
+.endc
+.end

@@ -1,0 +1,63 @@
+Jorna stability: two-port S-parameters from rfin to out at every DAC code
+.include circuit/jorna.spice
+
+* SUPPLY AND PORTS (50 ohm each; mu above 1 holds for every passive load, the mixer's included)
+Vdd vdd 0 {vdd}
+V1 p1 0 dc 0 ac 1
+R1 p1 rfin 50
+V2 p2 0 dc 0 ac 0
+R2 p2 out 50
+Xjorna rfin out vdd 0 d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
+Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
+
+* STATIC LOGIC AND TESTER LINES
+Vd0 d0s 0 0
+Vd1 d1s 0 0
+Vd2 d2s 0 0
+Vd3 d3s 0 0
+Vd4 d4s 0 0
+Rd0 d0s d0 100
+Rd1 d1s d1 100
+Rd2 d2s d2 100
+Rd3 d3s d3 100
+Rd4 d4s d4 100
+Vten ten 0 0
+Vrst det_rst 0 0
+Vclk clk 0 0
+Vvbd vbd_t 0 {vdd-0.1}
+Rvbd vbd_t vbd 10k
+Vvbr vbr_t 0 {vdd-0.1}
+Rvbr vbr_t vbr 10k
+
+.control
+set wr_singlescale
+op
+set vv = $&v(vdd)
+foreach b4 0 1
+ foreach b3 0 1
+  foreach b2 0 1
+   foreach b1 0 1
+    foreach b0 0 1
+     alter Vd4 dc = $b4 * $vv
+     alter Vd3 dc = $b3 * $vv
+     alter Vd2 dc = $b2 * $vv
+     alter Vd1 dc = $b1 * $vv
+     alter Vd0 dc = $b0 * $vv
+     let code = 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
+     set cc = "$&code"
+     alter V1 ac = 1
+     alter V2 ac = 0
+     ac dec 40 1e8 2e10
+     wrdata stab_code{$cc}_port1.txt v(rfin) v(out)
+     alter V1 ac = 0
+     alter V2 ac = 1
+     ac dec 40 1e8 2e10
+     wrdata stab_code{$cc}_port2.txt v(rfin) v(out)
+    end
+   end
+  end
+ end
+end
+echo "stability_last_code = $cc"
+.endc
+.end

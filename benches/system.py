@@ -1,0 +1,214 @@
+"""System bench: the on-chip trim with the SAR acting, a two-tone window, then AC and .noise at the trimmed code."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from jorna import rf  # noqa: E402
+
+# TESTER PROCEDURE
+CLOCK_NS = 40.0            # 25 MHz, the fastest tester clock of the procedure
+VTHR = 0.08607            # detector step at 142 mV peak on out, tt (detector_step bench)
+TRIM_DBM = -25.0           # 6 GHz tone during the trim
+WINDOW_DBM = -35.0         # each tone of the two-tone window
+TARGET_DB = 12.0           # G6 target of the trim
+REFERENCE_CODE = 18        # the SAR's reset code, the code the trim finds at tt
+START_NS = 45.0
+SWITCH_NS = 880.0          # after done: test mode off, two tones on
+WINDOW_NS = (890.0, 910.0)  # 49 periods at 2.45 GHz, 120 at 6 GHz
+MAX_STEP_PS = 8.0
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {osdi}/mosvar.osdi
+osdi {osdi}/psp103.osdi
+osdi {osdi}/psp103_nqs.osdi
+osdi {osdi}/r3_cmc.osdi
+"""
+
+COMMON = """.include {header}
+.include {netlist}
+.include {root}/circuit/jorna.spice
+.include {stdcells}
+
+* SUPPLY AND LOAD
+Vdd vdd_s 0 {{vdd}}
+Rdd vdd_s vdd 0.1
+Xjorna rfin out vdd 0 d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
+Rload out 0 500
+Cload out 0 100f
+
+* TESTER LINES
+Vvbd vbd_t 0 {{vdd-0.1}}
+Rvbd vbd_t vbd 10k
+Vvbr vbr_t 0 {{vdd-0.1+{vthr}}}
+Rvbr vbr_t vbr 10k
+"""
+
+TRIM = """Jorna system: trim with the SAR acting, then a two-tone window
+{common}
+.include {folder}/jorna_sar.spice
+
+* The trim transient runs with trap at reltol 1e-3: gear at 1e-4 took six times as long for the same 6 GHz run.
+.options method=trap reltol=1e-3
+
+* RF SOURCE THROUGH 50 OHM: the trim tone, then both tones
+Bsrc src 0 V = v(a6)*sin(3.7699112e10*time) + v(a2)*sin(1.5393804e10*time)
+Va6 a6 0 PWL(0 {a6} {switch}n {a6} {switch1}n {aw})
+Va2 a2 0 PWL(0 0 {switch}n 0 {switch1}n {aw})
+Rs src rfin 50
+
+* CLOCK, MODE AND CONTROL FROM THE TESTER
+Vclk clk_t 0 PULSE(0 {{vdd}} 20n 0.3n 0.3n {high}n {period}n)
+Rclk clk_t clk 100
+Vten ten_t 0 PWL(0 {{vdd}} {switch}n {{vdd}} {switch1}n 0)
+Rten ten_t ten 100
+Vrst rst_t 0 PWL(0 0 10n 0 10.5n {{vdd}})
+Rrst rst_t rst_n 100
+Vstart start_t 0 PWL(0 0 {start}n 0 {start1}n {{vdd}} {stop}n {{vdd}} {stop1}n 0)
+Rstart start_t start 100
+Vload load 0 0
+Vci ci 0 0
+Xsar clk rst_n start cmp load ci ci ci ci ci d0 d1 d2 d3 d4 done range_err det_rst vdd 0 jorna_sar_logic
+
+.control
+set wr_singlescale
+save v(out) v(d0) v(d1) v(d2) v(d3) v(d4) v(done) v(range_err) v(xjorna.vb2) v(xjorna.det) v(xjorna.rep) v(cmp)
+tran 10p {stopall}n 0 {maxstep}p
+wrdata trim_out.txt v(out)
+wrdata trim_logic.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(done) v(range_err) v(xjorna.vb2) v(xjorna.det) v(xjorna.rep) v(cmp)
+.endc
+.end
+"""
+
+SMALL = """Jorna system: AC and noise at the trimmed and reference codes
+{common}
+Vs src 0 dc 0 ac 1
+Rs src rfin 50 noisy=0
+{codes}
+Vten ten 0 0
+Vrst det_rst 0 0
+Vclk clk 0 0
+Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
+
+.control
+set wr_singlescale
+op
+ac lin 281 1e9 8e9
+wrdata ac_trim.txt v(out)
+noise v(out) Vs lin 2 2.45e9 6e9
+setplot noise1
+wrdata noise_trim.txt inoise_spectrum
+{alter}
+ac lin 281 1e9 8e9
+wrdata ac_reference.txt v(out)
+.endc
+.end
+"""
+
+
+def fail(message):
+    print(f"system bench failed: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run(folder, name, text, minutes):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        fail(f"{name} ran past {minutes} minutes")
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.search(r"\berror\b|fatal|timestep too small", line, re.I)]
+    if result.returncode != 0 or errors:
+        fail(f"{name}: ngspice exit {result.returncode}; {'; '.join(errors[:3])}")
+
+
+def code_sources(code, vdd):
+    lines = []
+    for bit in range(5):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines.append(f"Vd{bit} d{bit}_s 0 {level}\nRd{bit} d{bit}_s d{bit} 100")
+    return "\n".join(lines)
+
+
+def code_alters(code, vdd):
+    return "\n".join(f"alter Vd{bit} dc = {vdd if (code >> bit) & 1 else 0.0}" for bit in range(5))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    sar_module = ROOT / "build/rtl/jorna_sar_cosim.vvp"
+    if not sar_module.is_file():
+        fail(f"{sar_module} is missing: run make -C rtl")
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT / "libs.tech/ngspice/osdi"))
+    (folder / "jorna_sar.spice").write_text((ROOT / "circuit/jorna_sar.spice").read_text().replace("$ROOT", str(ROOT)))
+    common = COMMON.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                           stdcells=STDCELLS, vthr=VTHR)
+
+    # TRIM AND TWO-TONE WINDOW
+    a6 = rf.dbm_to_peak_emf(TRIM_DBM)
+    aw = rf.dbm_to_peak_emf(WINDOW_DBM)
+    run(folder, "trim", TRIM.format(common=common, folder=folder, a6=a6, aw=aw, switch=SWITCH_NS,
+                                    switch1=SWITCH_NS + 1, period=CLOCK_NS, high=CLOCK_NS / 2 - 0.3,
+                                    start=START_NS, start1=START_NS + 0.5, stop=START_NS + CLOCK_NS,
+                                    stop1=START_NS + CLOCK_NS + 0.5, stopall=WINDOW_NS[1] + 0.5,
+                                    maxstep=MAX_STEP_PS), minutes=30)
+    logic = rf.read_wrdata(folder / "trim_logic.txt", 11)
+    row = np.searchsorted(logic[:, 0], (SWITCH_NS - 5) * 1e-9)
+    bits = [logic[row, 1 + bit] > vdd / 2 for bit in range(5)]
+    code = sum(1 << bit for bit, high in enumerate(bits) if high)
+    done = logic[row, 6] > vdd / 2
+    range_err = logic[row, 7] > vdd / 2
+    if not done:
+        fail("done did not rise before the two-tone window")
+    out = rf.read_wrdata(folder / "trim_out.txt", 1)
+    start, stop = (x * 1e-9 for x in WINDOW_NS)
+    tone = {f: rf.tone_amplitude(out[:, 0], out[:, 1], f, start, stop) for f in (2.45e9, 6e9)}
+    concurrent = {f: rf.gain_db(tone[f], aw) for f in tone}
+
+    # AC AND NOISE AT THE TRIMMED CODE, AC AT THE REFERENCE CODE
+    run(folder, "small", SMALL.format(common=common, codes=code_sources(code, vdd),
+                                      alter=code_alters(REFERENCE_CODE, vdd)), minutes=10)
+    ac = rf.read_wrdata(folder / "ac_trim.txt", 2)
+    gain = rf.gain_db(rf.complex_columns(ac, 1))
+    noise = rf.read_wrdata(folder / "noise_trim.txt", 1)
+    nf = rf.noise_figure_db(noise[:, 1])
+    reference = rf.read_wrdata(folder / "ac_reference.txt", 2)
+    g6_reference = rf.at(reference[:, 0], rf.gain_db(rf.complex_columns(reference, 1)), 6e9)
+    g6 = rf.at(ac[:, 0], gain, 6e9)
+
+    print(f"trim_code = {code}")
+    print(f"trim_done = {int(done)}")
+    print(f"trim_range_err = {int(range_err)}")
+    print(f"concurrent_2g45_db = {concurrent[2.45e9]:.3f}")
+    print(f"concurrent_6g_db = {concurrent[6e9]:.3f}")
+    print(f"concurrent_gain_db = {min(concurrent.values()):.3f}")
+    print(f"gain_2g45_db = {rf.at(ac[:, 0], gain, 2.45e9):.3f}")
+    print(f"gain_6g_db = {g6:.3f}")
+    print(f"nf_2g45_db = {nf[0]:.3f}")
+    print(f"nf_6g_db = {nf[1]:.3f}")
+    print(f"trim_error_db = {abs(g6 - TARGET_DB):.3f}")
+    print(f"g6_untrimmed_db = {g6_reference:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except rf.MeasurementError as error:
+        fail(str(error))

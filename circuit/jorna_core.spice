@@ -1,0 +1,14 @@
+* jorna_core: the drawn part of the amplifier. Input device, steering cascodes, tank capacitors, bias and buffer.
+.include jorna_input.spice
+.include jorna_cascode.spice
+.include jorna_tank.spice
+.include jorna_bias.spice
+.include jorna_buffer.spice
+
+.subckt jorna_core rfin lb b e tank_p tank_s out vb2 iptat_dac iptat_det vdd gnd
+Xinput rfin lb b e x gnd ibias jorna_input
+Xcascode x tank_p tank_s vb2 vdd gnd jorna_cascode
+Xtank tank_p tank_s gnd jorna_tank
+Xbias vdd gnd ibias iptat_dac iptat_det iref_sf jorna_bias
+Xbuffer tank_p out vdd gnd iref_sf jorna_buffer
+.ends

@@ -1,0 +1,71 @@
+# Design failures
+
+One entry a failure: what, where, cause, fix. Each was met in a run named in the entry.
+
+## Core
+
+- 2026-12-23 · cascode sizing at ss_cold (5 mA into one sg13_lv_nmos, gate at VDD) · VGS was 0.82 V at
+  80 um and still 0.67 V at 400 um, against the plan's budget of 0.52 V, so x would sit at 0.26 V.
+  Cause: with its source 0.3 to 0.5 V above the substrate, the device's threshold is near 0.6 V at -40 C
+  in the slow corner, and no width reaches the budget. Fix: we budget Q1's VCE instead. A sweep of
+  npn13G2 at ss_cold (5 mA, Nx = 8) showed fT at 95% of its VCE = 0.8 V value at VCE = 0.4 V, 91% at 0.25 V
+  and 86% at 0.2 V,
+  so the rule is VCE(Q1) >= 0.3 V at ss_cold. Cascodes at L = 0.2 um, 120 and 240 um: x = 0.35 V at
+  ss_cold and 0.58 V at tt (op bench).
+- 2026-12-23 · first AC run of the whole path, tt · G6 was -12 dB with the 6 GHz peak near 7 GHz.
+  Cause: the tank capacitors were chosen for uncoupled resonances at the band centres, and k = 0.5 split
+  the poles apart. Fix: C11 and C22 from the coupled-pole equation
+  (1 - k^2) L11 C11 L22 C22 w^4 - (L11 C11 + L22 C22) w^2 + 1 = 0 with poles at 2.45 and 6 GHz,
+  counting the drain loads read from an AC run (145 and 152 fF).
+- 2026-12-23 · NF at 6 GHz, code 0, tt · 5.9 dB with Nx = 8 at 5 mA and a match optimised for S11
+  alone (Cx = 1.84 pF). Cause: the large Ct lowered gm/Ct, and collector shot noise referred to the input
+  grows as (w Ct)^2 / gm. Fix: match re-optimised for NF at 6 GHz under S11 <= -12 dB, Nx = 10, 6.5 mA:
+  4.1 dB at code 0.
+- 2026-12-23 · NF at 6 GHz at the trimmed code, tt · 6.3 dB where the limit is 5.5 dB, 2.3 dB above the
+  code-0 figure. Cause: when both cascodes conduct, each one's channel noise returns through the other
+  and reaches the two coils in antiphase, which the coupled tank passes at 6 GHz, where the secondary's
+  signal current subtracts. The more G6 must be steered away, the worse it is. Fix: longer cascodes
+  (less gm for the same current), and L11 reduced from 5 to 2.5 nH so that less steering reaches 12 dB:
+  5.4 dB at tt in the sizing runs. At ss_hot the figure stays above the limit (open, see the pending list).
+- 2026-12-23 · source follower into 500 ohm || 100 fF, tt · voltage gain 0.57. Cause: body effect of
+  the follower, whose source sits 0.4 V above the substrate. Fix: 80 um wide at 3 mA, gain 0.62 to 0.65.
+  The remaining loss is the body effect and stays.
+- 2026-12-23 · DAC range against the trim point, sweep at tt · the first k table spanned drops of 0 to
+  162 mV, but G6 = 12 dB needs 244 mV at tt. Cause: the cascodes work in strong inversion, so the split
+  follows VDD - vb2 far more softly than the UT law of the plan. Fix: k from 6.75 down to 2.40 in steps of
+  0.15 for codes 1 to 30; 12 dB now lies near code 19 at tt and code 17 at ff_cold.
+
+## Blocks
+
+- 2026-12-23 · detector, ss_hot · iptat_det read 10.4 uA instead of 11.9 uA. Cause: an NMOS-only enable
+  switch had too little gate drive with the diode at 0.5 V. Fix: transmission gate.
+- 2026-12-23 · detector, ss_cold, test mode off · the operating point failed with the follower emitters
+  floating. Fix: small PMOS devices park det and rep at vdd while ten is low.
+- 2026-12-23 · detector re-acquire, ss_hot · 30.6 ns. Cause: a strong det_rst switch pulled a large
+  current, the follower base drooped and recovered over R times Cc. Fix: weak reset switch, 0.5 pF hold
+  capacitor; 7 to 18 ns over the corners.
+- 2026-12-23 · detector and replica, 10 mismatch samples at tt · offset sigma 3.3 mV. Cause: the kit draws
+  its HBT area mismatch per instance whatever Nx is. Fix: four followers a side, sigma 1.8 mV.
+- 2026-12-23 · comparator, 10 mismatch samples at tt · offset sigma 2.8 mV. Cause: minimum-length latch
+  and reset devices. Fix: longer latch and reset devices, sigma 1.40 mV.
+- 2026-12-23 · reference start-up, bias_op at tt · the start-up injector stayed on in the on state
+  (sense node at 0.83 V). Cause: sense NMOS too small against its load. Fix: 40 um sense device; the node
+  sits at 5 to 16 mV.
+- 2026-12-23 · reference, bias_op over corners · slope factor 1.3 to 1.6, varying with corner. Cause:
+  drain-induced barrier lowering from unequal drain voltages on the 1:8 pair, and moderate inversion.
+  Fix: 8:1 cascodes on the pair and a lower current density; 1.14 to 1.20.
+- 2026-12-23 · DAC sink, dac_settling over corners · k at code 16 spread by 12%. Cause: a plain 1:2 NMOS
+  mirror with its drain between 0.37 and 0.85 V. Fix: a self-cascode mirror; spread now -5% / +6%, most
+  of it from the reference's slope factor.
+- 2026-12-23 · DAC settling, ss_hot · 106 ns to 1% of a step (limit 80 ns at 25 MHz). Cause: string
+  resistance at the tap, the sink gate's 4 pF and the tree's capacitance. Fix: 80 uA string of paired
+  units, smaller sink devices, 8 um PMOS in the tree: 60 ns.
+
+## Benches
+
+- 2026-12-23 · system bench, trim transient at tt · 60 ns of the 6 GHz trim took 6 minutes with gear
+  at reltol 1e-4, so the whole trim would take about 90 minutes. Cause: the step is held near 2 ps by
+  the truncation-error control at that tolerance, and the XSPICE bridges of the logic double the time
+  points again (a run with plain XSPICE buffers in place of d_cosim gave the same count). Fix: the trim
+  deck integrates with trap at reltol 1e-3. The bench still takes about 20 minutes a corner on one core,
+  over the plan's 8 minutes; the times of the last CI run are in docs/ci-times.md.
