@@ -10,7 +10,7 @@ XMc1 tank_p vdd x gnd sg13_lv_nmos w=120u l=0.2u ng=48 as=17.4p ad=17.4p ps=144u
 XMc2 tank_s vb2 x gnd sg13_lv_nmos w=240u l=0.2u ng=96 as=34.8p ad=34.8p ps=288u pd=288u   ; n = 2: largest split 2/3 at vb2 = VDD
 
 * GATE BYPASS
-XCvb2 vb2 vdd cap_cmim w=28.23u l=28.23u    ; 1.2 pF to VDD, not to gnd: supply ripple moves both gates alike
+XCvb2 vb2 vdd cap_cmim w=25.76u l=25.76u    ; 1.0 pF to VDD, not to gnd: supply ripple moves both gates alike
 
 * WIRE LOADS
 Cw_x x gnd 10f

@@ -20,9 +20,9 @@ K = [
 UNIT_W = 3.0             # um
 UNIT_L = 0.5             # um
 REF_UNITS = 95           # units in series in jorna_bias
-PARALLEL = 2
-SINK_COPIES = 4          # 20 uA iptat_dac -> 80 uA string
-CURRENT_RATIO = 8.18     # string over reference branch: 8 by sizes, 8.18 at tt
+PARALLEL = 4
+SINK_COPIES = 8          # 20 uA iptat_dac -> 160 uA string: half the tap resistance of 80 uA, for settling
+CURRENT_RATIO = 16.36    # string over reference branch: 16 by sizes, 16.36 at tt
 N_REF = 1.167            # V(R)/(UT ln 8) of the reference at tt (bias_op n_ref)
 K_UNIT = CURRENT_RATIO * N_REF / (PARALLEL * REF_UNITS)
 
@@ -30,8 +30,8 @@ K_UNIT = CURRENT_RATIO * N_REF / (PARALLEL * REF_UNITS)
 OFF_PIECES = 6
 
 # SWITCHES AND INVERTERS
-TG_N = (2.0, 0.13, 1)    # w um, l um, ng
-TG_P = (8.0, 0.13, 2)
+TG_N = (4.0, 0.13, 2)    # w um, l um, ng: the tree, not the string, sets the settling into the 1.3 pF load
+TG_P = (16.0, 0.13, 4)
 INV_N = (2.0, 0.13, 1)
 INV_P = (4.0, 0.13, 2)
 SINK = (3.0, 2.0, 1)     # lower device of the iptat_dac diode; the sink is two more

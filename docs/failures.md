@@ -61,6 +61,15 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   resistance at the tap, the sink gate's 4 pF and the tree's capacitance. Fix: 80 uA string of paired
   units, smaller sink devices, 8 um PMOS in the tree: 60 ns.
 
+- 2026-12-23 · DAC settling with the retuned k table, dac_settling · 87.7 ns at tt and 120 ns at ss_hot
+  for the first trial from the off code (row dac_settle, 80 ns). Cause: the longer string of the new table
+  raised the tap resistance, and 1% of an 8 mV step after a 350 mV change is nearly nine time constants.
+  Attempt 1: a 160 uA string of four parallel units a step (same k, half the tap resistance): 75.7 ns at
+  tt, 85.2 ns at ss_cold, 104 ns at ss_hot. Attempt 2: transmission gates twice as wide: 96 ns at ss_hot,
+  tt unchanged at 76 ns. The tail that is left follows the sink's gate node, which recovers slowly from
+  the kicks of the tree through the sink's gate-drain capacitance. Open: ss_cold and ss_hot stay above
+  80 ns (pending list). The trim's strobe comes three and a half clocks (140 ns) after a code change.
+
 ## Benches
 
 - 2026-12-23 · system bench, trim transient at tt · 60 ns of the 6 GHz trim took 6 minutes with gear

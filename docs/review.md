@@ -8,7 +8,7 @@ loads); the corner and bench are named with each one.
 |---|---|---|---|
 | R1 | headroom of Q1 under the cascode | The plan's VGS budget of 0.52 V can't be met by any width on this kit (0.67 V at 400 um, ss_cold). We budget VCE(Q1) >= 0.3 V instead, from a measured fT knee (docs/failures.md), with cascodes at L = 0.2 um. | op bench: tt VBC 0.27 V, VCE 0.58 V, VBE + VGS 1.47 V; ss_cold in the CI run (report.json, bench op) |
 | R2 | steering law referred to VDD | DAC string hung from VDD and sunk by a PTAT current, tap 31 = VDD, off tap 446 mV below VDD at ss_cold and 695 mV at ss_hot. The split follows the drop more softly than the UT law, so the k table was set from the gain sweep. | split bench at tt, ss_cold (-40 C) and ss_hot (85 C) in the CI run; dac_settling; sweep rows balance_range and balance_monotonic |
-| R3 | supply ripple moves the split | vb2 bypassed to VDD by 1.2 pF in jorna_cascode | split bench, tt: G6 moves -0.010 dB for a 10 mV supply step at code 16 |
+| R3 | supply ripple moves the split | vb2 bypassed to VDD by 1.0 pF in jorna_cascode | split bench, tt: G6 moves -0.010 dB for a 10 mV supply step at code 16 |
 | R4 | C1 had no pad port | C1 sits at rfin in jorna_input, pad capacitance counted | sweep rows s11_2g45, s11_6g; the planted fault c1_behind_lb moves s11_6g from -12.4 to -3.2 dB (sweep, tt) |
 | R5 | cascode node capacitance | C_x counted in the sizing runs and in the NF budget | op bench, tt: C_x 0.55 pF (budget 1.2 pF); system row nf_6g at every corner |
 | R6 | noise figure formula | one form, noiseless source, F = 1 + S_in / (4 k 290 K 50 ohm), in jorna/rf.py | tests/test_rf.py: a 6.02 dB pad simulated with .noise at 27, -40 and 85 C reads 1 + (L - 1) T / 290 K within 0.01 dB |
