@@ -34,8 +34,9 @@ TG_N = (4.0, 0.13, 2)    # w um, l um, ng: the tree, not the string, sets the se
 TG_P = (16.0, 0.13, 4)
 INV_N = (2.0, 0.13, 1)
 INV_P = (4.0, 0.13, 2)
-SINK = (3.0, 2.0, 1)     # lower device of the iptat_dac diode; the sink is two more
-SINK_TOP = (32.0, 0.5, 4)  # its wide upper device, gate shared: a self-cascode
+SINK = (3.0, 2.0, 1)     # lower device of the iptat_dac diode; the sink is SINK_COPIES more
+SINK_TOP = (8.0, 0.5, 2)  # its upper device, gate shared: a self-cascode. 8 um, not 32: the gate node
+                          # recovers from the string's kicks through Cgd in 1/4 the time (settling at ss_hot)
 
 RSH = 260.0              # rppd sheet, ohm/sq (typical), for the off pieces only
 R_END = 35.0             # rppd head, ohm um (typical)
@@ -98,13 +99,13 @@ def netlist():
     lines.append(".subckt jorna_dac d0 d1 d2 d3 d4 vb2 iptat_dac vdd gnd")
 
     lines += ["", "* PTAT SINK",
-              "* Self-cascode 1:4: the lower devices all sit at the same VDS (~0.25 V), so the ratio holds from",
+              f"* Self-cascode 1:{SINK_COPIES}: the lower devices all sit at the same VDS (~0.2 V), so the ratio holds from",
               "* 0.35 V (off tap at ss_hot) to 0.8 V (ff_cold); a plain mirror moved 15% over that range.",
               mos("XMDT", "nmos", "iptat_dac", "iptat_dac", "ka", SINK_TOP),
               mos("XMDB", "nmos", "ka", "iptat_dac", "gnd", SINK) + "   ; 20 uA diode",
               *[mos(f"XMKT{i + 1}", "nmos", "off", "iptat_dac", "kb", SINK_TOP) for i in range(SINK_COPIES)],
               *[mos(f"XMKB{i + 1}", "nmos", "kb", "iptat_dac", "gnd", SINK) for i in range(SINK_COPIES)]]
-    lines[-1] += "   ; 80 uA string current"
+    lines[-1] += f"   ; {20 * SINK_COPIES} uA string current"
 
     lines += ["", "* STRING"]
     nodes = ["vdd"] + [f"s{i}" for i in range(1, deepest + 1)]

@@ -66,9 +66,14 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   raised the tap resistance, and 1% of an 8 mV step after a 350 mV change is nearly nine time constants.
   Attempt 1: a 160 uA string of four parallel units a step (same k, half the tap resistance): 75.7 ns at
   tt, 85.2 ns at ss_cold, 104 ns at ss_hot. Attempt 2: transmission gates twice as wide: 96 ns at ss_hot,
-  tt unchanged at 76 ns. The tail that is left follows the sink's gate node, which recovers slowly from
-  the kicks of the tree through the sink's gate-drain capacitance. Open: ss_cold and ss_hot stay above
-  80 ns (pending list). The trim's strobe comes three and a half clocks (140 ns) after a code change.
+  tt unchanged at 76 ns. The tail that is left follows the sink's gate node: each code change kicks the
+  bottom of the string by up to 38 mV (ss_hot), the kick reaches the shared gate through the gate-drain
+  capacitance of the eight 32 um upper devices, and the 20 uA diode recovers it with a time constant of
+  about 14 ns. Attempt 3: upper devices of the self-cascode 8 um wide instead of 32 um, a quarter of the
+  overlap and of the gate's charge: 54.8 ns at tt, 62.4 ns at ss_cold, 69.0 ns at ss_hot and 47.4 ns at
+  ff_cold (dac_settling, every corner: met). The cost: k at code 16 now spreads 4.24 to 4.90 over the
+  corners (4.30 to 4.78 before), as the narrower upper device holds the sink's drain less well at
+  ff_cold; the trim takes up the spread.
 
 ## Benches
 
