@@ -7,8 +7,10 @@ jorna_bias start-up from a supply ramp of 10 ns and of 10 us
 .subckt loaded vdd
 Xbias vdd 0 ibias iptat_dac iptat_det iref_sf jorna_bias
 XQ ibias ibias 0 0 npn13G2 Nx=8
-XMdac_top iptat_dac iptat_dac dac_mid 0 sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
-XMdac dac_mid iptat_dac 0 0 sg13_lv_nmos w=6u l=4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* iptat_dac feeds the DAC itself at its reset code 18 (d1 and d4 high), vb2 loaded as in jorna_cascode
+Xdac 0 vdd 0 0 vdd vb2 iptat_dac vdd 0 jorna_dac
+Cgate vb2 0 0.3p
+XCbypass vb2 vdd cap_cmim w=26u l=26u
 XMdet iptat_det iptat_det 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMsf iref_sf iref_sf 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 Cdec vdd 0 10p

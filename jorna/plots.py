@@ -5,6 +5,7 @@ from RUN/spec/{sweep,system}/CORNER (default build/signoff/jorna).
 """
 
 import argparse
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -19,36 +20,41 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 
+def corner_files(run, bench, name):
+    """(corner, colour, path) for each corner whose run left the file; a missing one is said, not drawn."""
+    for corner, color in zip(CORNERS, ("k", "b", "r", "g")):
+        path = run / "spec" / bench / corner / name
+        if path.is_file():
+            yield corner, color, path
+        else:
+            print(f"plots: {path} is missing, {corner} left out of the plot", file=sys.stderr)
+
+
+def finish(figure, axis, out, name, fontsize):
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=fontsize, ncol=2 if fontsize < 7 else 1)
+    figure.tight_layout()
+    figure.savefig(out / name, dpi=90)
+
+
 def gain_vs_code(run, out):
     figure, axis = plt.subplots(figsize=(6, 3.8))
-    for corner, color in zip(CORNERS, ("k", "b", "r", "g")):
-        path = run / "spec/sweep" / corner / "sweep_gains.csv"
-        if not path.is_file():
-            continue
+    for corner, color, path in corner_files(run, "sweep", "sweep_gains.csv"):
         t = np.genfromtxt(path, delimiter=",", names=True)
         axis.plot(t["code"], t["g6_db"], "-", color=color, label=f"6 GHz, {corner}")
         axis.plot(t["code"], t["g2g45_db"], "--", color=color, label=f"2.45 GHz, {corner}")
     axis.axhline(12.0, color="grey", lw=0.8)
     axis.set(xlabel="DAC code", ylabel="gain, EMF to loaded out (dB)", title="sweep bench, schematic")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out / "gain_vs_code.png", dpi=90)
+    finish(figure, axis, out, "gain_vs_code.png", 6)
 
 
 def gain_vs_frequency(run, out):
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    for corner, color in zip(CORNERS, ("k", "b", "r", "g")):
-        path = run / "spec/system" / corner / "ac_trim.txt"
-        if not path.is_file():
-            continue
+    for corner, color, path in corner_files(run, "system", "ac_trim.txt"):
         data = rf.read_wrdata(path, 2)
         axis.plot(data[:, 0] / 1e9, rf.gain_db(rf.complex_columns(data, 1)), color=color, label=corner)
     axis.set(xlabel="frequency (GHz)", ylabel="gain (dB)", title="system bench, trimmed code, schematic", ylim=(-10, 25))
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "gain_vs_frequency.png", dpi=90)
+    finish(figure, axis, out, "gain_vs_frequency.png", 7)
 
 
 def trim(run, out, corner="tt"):

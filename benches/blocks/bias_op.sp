@@ -1,8 +1,8 @@
 jorna_bias operating point with its receiving loads
 .include circuit/jorna_bias.spice
 * ibias into an npn13G2 Nx=8 diode (jorna_input), the others into diode NMOS like the receiving blocks
-* (iptat_dac into the self-cascode diode of jorna_dac).
-* Each load sits behind a 0 V meter so that the output currents can be printed.
+* (iptat_dac into jorna_dac itself at its reset code 18, vb2 loaded as in jorna_cascode).
+* Each load sits behind a 0 V meter so that the output currents can be printed; so does the DAC's supply.
 
 Vdd vdd 0 {vdd}
 Btemp tc 0 V=temper
@@ -11,8 +11,10 @@ Xbias vdd 0 ibias iptat_dac iptat_det iref_sf jorna_bias
 Vm_ibias ibias q 0
 XQ q q 0 0 npn13G2 Nx=8
 Vm_dac iptat_dac ndac 0
-XMdac_top ndac ndac ndac_mid 0 sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
-XMdac ndac_mid ndac 0 0 sg13_lv_nmos w=6u l=4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+Vm_string vdd vdd_dac 0
+Xdac 0 vdd 0 0 vdd vb2 ndac vdd_dac 0 jorna_dac
+Cgate vb2 0 0.3p
+XCbypass vb2 vdd_dac cap_cmim w=26u l=26u
 Vm_det iptat_det ndet 0
 XMdet ndet ndet 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Vm_sf iref_sf nsf 0
@@ -27,7 +29,9 @@ let iptat_dac_ua = i(vm_dac)*1e6
 let iptat_det_ua = i(vm_det)*1e6
 let iref_sf_ua = i(vm_sf)*1e6
 let itotal_ua = -i(vdd)*1e6
-let ireference_ua = itotal_ua - ibias_ua - iptat_dac_ua - iptat_det_ua - iref_sf_ua
+* the DAC string draws its own current from vdd (8 x iptat_dac), metered apart
+let istring_ua = i(vm_string)*1e6
+let ireference_ua = itotal_ua - ibias_ua - iptat_dac_ua - iptat_det_ua - iref_sf_ua - istring_ua
 let n_ref = v(xbias.vr)/(ut*ln(8))
 * stack: branch A is MP1 (at vdsat) over vc; branch B is VSG(MP2) + vdsat(MC2) + V(d2)
 let stack_a = v(xbias.vc) + @n.xbias.xmp1.nsg13_lv_pmos[vdss]
@@ -48,6 +52,7 @@ echo "iptat_det_ua = $&iptat_det_ua"
 echo "iref_sf_ua = $&iref_sf_ua"
 echo "ireference_ua = $&ireference_ua"
 echo "itotal_ua = $&itotal_ua"
+echo "istring_ua = $&istring_ua"
 echo "n_ref = $&n_ref"
 echo "stack_mv = $&stack_mv"
 echo "headroom_mv = $&headroom_mv"

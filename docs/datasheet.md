@@ -38,7 +38,33 @@ ff_cold (1.32 V, -40 C, fast). Gain is the voltage gain from the source's EMF to
 
 ## Performance
 
-RESULTS_TABLE
+From the CI run of commit 1817ff8 (docs/ci-times.md): `signoff run signoff/jorna.toml`, netlist
+circuit/jorna.spice with the schematic cells, at the four locked corners. Gains are from the source's EMF
+to `out` loaded by 500 ohm || 100 fF, at the code that the on-chip trim found.
+
+| row (bench) | limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| main: two-tone gain after the trim, lesser band (system) | >= 9 dB | 12.08 | 11.36 | 12.64 | 11.35 |
+| gain_2g45 at the trimmed code (system) | >= 9 dB | 19.72 | 17.18 | 16.89 | 18.75 |
+| gain_6g at the trimmed code (system) | >= 9 dB | 12.20 | 11.98 | 13.29 | 11.19 |
+| trim code found by the SAR (system) | | 18 | 16 | 9 | 20 |
+| trim: distance of G6 from 12 dB (system) | <= 1.5 dB | 0.20 | 0.02 | 1.29 | 0.81 |
+| s11_2g45, worst over 2.35-2.55 GHz and 32 codes (sweep) | <= -8 dB | -11.23 | -11.86 | -12.74 | -9.15 |
+| s11_6g, worst over 5.9-6.1 GHz and 32 codes (sweep) | <= -8 dB | -12.37 | -13.55 | -13.11 | -11.13 |
+| nf_2g45 (system, .noise) | <= 4.5 dB | 2.62 | 2.48 | 3.32 | 2.25 |
+| nf_6g (system, .noise) | <= 5.5 dB | 5.48 | 5.41 | **6.14 (unmet, pending)** | 4.28 |
+| balance_range: travel of G6 - G2.45 over 32 codes (sweep) | >= 6 dB | 17.84 | 15.80 | 16.03 | 18.24 |
+| balance_monotonic: reversals (sweep) | 0 | 0 | 0 | 0 | 0 |
+| balance range and reversals, 10 mismatch samples at tt (sweep) | >= 6 dB, 0 | 17.67 to 17.96, 0 | | | |
+| stability: least mu, 0.1-20 GHz, 32 codes (stability) | >= 1 | 1.0081 | 1.0106 | 1.0093 | 1.0073 |
+| startup: reference current after 10 ns and 10 us ramps (startup) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+| power, test mode off (power, transient) | <= 15 mW | 11.20 | | | |
+| spread_before_trim: G6 at the reset code 18 (system, printed) | none | 12.20 | 11.38 | 10.53 | 11.85 |
+| dac_settle: vb2 after a search's worst change (dac_settling, own row) | <= 80 ns | 54.8 | 62.4 | 69.0 | 47.4 |
+| detector_settle after det_rst (detector_step, own row) | <= 40 ns | 13.1 | 15.8 | 6.8 | 18.3 |
+
+The rows of the model, the logic bench and the logic's flow are not built yet and are on the pending list.
+The planted fault c1_behind_lb (C1 behind Lb) is caught by s11_6g: -3.77 to -2.79 dB over the corners.
 
 ## Tester procedure
 
@@ -56,7 +82,8 @@ RESULTS_TABLE
 
 ## Plots
 
-The plots are made by jorna/plots.py from the sign-off run named in each title.
+jorna/plots.py made the first three plots from the CI run named under Performance (`python3 -m jorna.plots
+RUN`); each title names its bench and netlist. jorna/tables.py made the sizing tables (`make tables`).
 
 ![gain against code](gain_vs_code.png)
 ![gain against frequency](gain_vs_frequency.png)

@@ -83,3 +83,9 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   points again (a run with plain XSPICE buffers in place of d_cosim gave the same count). Fix: the trim
   deck integrates with trap at reltol 1e-3. The bench still takes about 20 minutes a corner on one core,
   over the plan's 8 minutes; the times of the last CI run are in docs/ci-times.md.
+- 2026-12-23 · startup and bias_op benches, after the DAC sink changed · both loaded iptat_dac with a
+  scaled copy of the DAC's old diode (64/1 and 6/4 um), which no longer matched the 8 um sink. Cause: a
+  stand-in of the next stage written out by hand. Fix: both benches load the reference with jorna_dac
+  itself at its reset code, vb2 loaded as in jorna_cascode; bias_op meters the string's supply apart so
+  that the reference's own current is still read (21.2 uA at tt, as before). startup: 1.000 at every
+  corner (signoff sim startup, each corner, schematic).
