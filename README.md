@@ -29,8 +29,9 @@ All figures are from the schematic: first-cut transistors with estimated wire lo
 Q = 10. The core is not drawn yet. Each row names the bench of signoff/jorna.toml that made it; the
 netlist is circuit/jorna.spice with the cells of signoff/jorna.toml.
 
-From the CI run of commit 1817ff8 (docs/ci-times.md): `signoff run signoff/jorna.toml`, netlist
-circuit/jorna.spice with the schematic cells, at the four locked corners. Gains are from the source's EMF
+From the CI runs of commits 1817ff8 and a9696ac, which gave the same figures (docs/ci-times.md):
+`signoff run signoff/jorna.toml`, netlist circuit/jorna.spice with the schematic cells, at the four
+locked corners. Gains are from the source's EMF
 to `out` loaded by 500 ohm || 100 fF, at the code that the on-chip trim found.
 
 | row (bench) | limit | tt | ss_cold | ss_hot | ff_cold |

@@ -38,8 +38,9 @@ ff_cold (1.32 V, -40 C, fast). Gain is the voltage gain from the source's EMF to
 
 ## Performance
 
-From the CI run of commit 1817ff8 (docs/ci-times.md): `signoff run signoff/jorna.toml`, netlist
-circuit/jorna.spice with the schematic cells, at the four locked corners. Gains are from the source's EMF
+From the CI runs of commits 1817ff8 and a9696ac, which gave the same figures (docs/ci-times.md):
+`signoff run signoff/jorna.toml`, netlist circuit/jorna.spice with the schematic cells, at the four
+locked corners. Gains are from the source's EMF
 to `out` loaded by 500 ohm || 100 fF, at the code that the on-chip trim found.
 
 | row (bench) | limit | tt | ss_cold | ss_hot | ff_cold |

@@ -81,7 +81,7 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   at reltol 1e-4, so the whole trim would take about 90 minutes. Cause: the step is held near 2 ps by
   the truncation-error control at that tolerance, and the XSPICE bridges of the logic double the time
   points again (a run with plain XSPICE buffers in place of d_cosim gave the same count). Fix: the trim
-  deck integrates with trap at reltol 1e-3. The bench still takes about 20 minutes a corner on one core,
+  deck integrates with trap at reltol 1e-3. The bench still takes 15 to 18 minutes a corner on one core in CI,
   over the plan's 8 minutes; the times of the last CI run are in docs/ci-times.md.
 - 2026-12-23 · startup and bias_op benches, after the DAC sink changed · both loaded iptat_dac with a
   scaled copy of the DAC's old diode (64/1 and 6/4 um), which no longer matched the 8 um sink. Cause: a
