@@ -83,7 +83,7 @@ The planted fault c1_behind_lb (C1 behind Lb) is caught by s11_6g: -3.77 to -2.7
 
 ## Plots
 
-jorna/plots.py made the first three plots from the CI run named under Performance (`python3 -m jorna.plots
+jorna/plots.py made the first three plots from the CI run of commit 1817ff8 (`python3 -m jorna.plots
 RUN`); each title names its bench and netlist. jorna/tables.py made the sizing tables (`make tables`).
 
 ![gain against code](gain_vs_code.png)

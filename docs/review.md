@@ -11,6 +11,10 @@ Two kinds of run are named:
 - **block**: `signoff sim signoff/jorna.toml BENCH --corner C` on the same netlists, outside CI (`make
   sweeps` runs them all). The block benches op, split, passives, bias_op, comparator_offset and sar_cosim
   carry no row, so the sign-off run does not run them.
+  These runs were made on 2026-12-23/24 with the cells as committed here: op and split
+  after the DAC's last change (commit 1817ff8), bias_op with its jorna_dac load (commit a9696ac), and
+  comparator_offset, detector_step, passives and sar_cosim, whose cells and benches did not change
+  after them, on commit ce5f096.
 
 | id | finding | how it is handled | shown by |
 |---|---|---|---|
