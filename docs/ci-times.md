@@ -1,12 +1,13 @@
 # CI times
 
-A record of the last CI run, not a timed test: nothing in CI gates on these times.
+A record of the CI runs of this step, not a timed test: nothing in CI gates on these times.
 
 Run: `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit a9696ac, on this machine
 (8 cores), 2026-12-24 from 00:00 UTC. Verdict SIGNOFF OPEN (everything that failed is on signoff/pending),
 .ci/run exit 0. The run before it, on commit 1817ff8 (2026-12-23, 23:29 UTC), gave the same figures
 (startup's bench load changed in between; its row read 1.000 at every corner both times) and took
-1222 s.
+1222 s. A later run, on commit 166b28c (comments in the DAC netlist and docs only), gave
+the same figures again in 1180 s (spec group 1131 s, faults 48 s).
 
 | part | time |
 |---|---|
