@@ -29,5 +29,5 @@ K1 L11 L22 {k}
 XL1 rfin gnd jorna_coil l=2.54n     ; pad shunt, with C1 near 3.8 GHz
 XLb lb b jorna_coil l=1.21n         ; base coil
 XLe e gnd jorna_coil l=0.307n       ; emitter degeneration: real part gm Le / Ct
-XT vdd tank_p tank_s jorna_transformer l11=2.5n l22=3n k=0.6
+XT vdd tank_p tank_s jorna_transformer l11=1.9n l22=3n k=0.6   ; small L11: 14 dB at 6 GHz and code 0, so the trim steers little
 .ends

@@ -1,11 +1,31 @@
-* jorna: the whole amplifier as a user sees it. Core, coils, trim DAC, test-mode detector and comparator.
+* jorna: the whole amplifier as a user sees it. Core, coils, pads, trim DAC, test-mode detector and comparator.
 * Decks include this file; it is never listed as a cell. The trim logic (jorna_sar.spice) sits outside it.
 .include coils.spice
 
+* RF PAD
+* The kit's bondpad model is an empty placeholder, so the pad's load stands beside it. An 80 um TopMetal2
+* pad over substrate: 6400 um2 x 3.233 aF/um2 plus 320 um x 31.175 aF/um, the TopMetal2-to-substrate area and
+* fringe figures of the kit's Magic extraction rules (ihp-sg13g2-extract.tech, nominal style): 30.7 fF.
+* The kit gives no substrate resistivity, so the series substrate resistance is taken where it makes the pad
+* lossiest at 6 GHz, R = 1 / (w C) = 865 ohm.
+.subckt jorna_pad pad gnd
+Xbondpad pad bondpad size=80u
+Cpad pad sub 30.7f
+Rsub sub gnd 865
+.ends
+
 .subckt jorna rfin out vdd gnd d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp
-Xcore rfin lb b e tank_p tank_s out vb2 iptat_dac iptat_det vdd gnd jorna_core
+Xcore rfin lb b_q1 e_q1 tank_p tank_s out vb2 iptat_dac iptat_det vdd gnd jorna_core
 Xcoils rfin lb b e tank_p tank_s vdd gnd jorna_coils
+Xpad_rfin rfin gnd jorna_pad
+Xpad_out out gnd jorna_pad
 Xdac d0 d1 d2 d3 d4 vb2 iptat_dac vdd gnd jorna_dac
 Xdetector out det rep vbd vbr ten det_rst iptat_det vdd gnd jorna_detector
 Xcomparator det rep clk cmp vdd gnd jorna_comparator
+
+* Q1 WIRING
+* The extraction is capacitance only, so the drawn base and emitter straps of Q1 stand here as resistors,
+* their values computed from the drawn shapes by layout/input_stage.py.
+Rwire_b b b_q1 0.5
+Rwire_e e e_q1 0.5
 .ends

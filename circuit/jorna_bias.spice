@@ -144,11 +144,4 @@ XMO2 iref_sf vp vdd vdd sg13_lv_pmos w=160u l=1u ng=20 as=32.8p ad=30.4p ps=184.
 XMO3 iptat_dac vp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XMO4 iptat_det vp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
-* WIRE LOADS
-Cw_vp vp gnd 20f
-Cw_vc vc gnd 5f
-Cw_vn vn gnd 5f
-Cw_d2 d2 gnd 5f
-Cw_vr vr gnd 5f
-Cw_su su gnd 2f
 .ends jorna_bias

@@ -8,9 +8,11 @@ XCout sfo out cap_cmim w=36.46u l=36.46u    ; 2 pF: 13 ohm at 6 GHz against the 
 
 * SINK
 XMskd iref_sf iref_sf gnd gnd sg13_lv_nmos w=1.33u l=0.13u ng=1 as=0.39p ad=0.39p ps=3.2u pd=3.2u   ; 100 uA in
-XMsk sfo iref_sf gnd gnd sg13_lv_nmos w=40u l=0.13u ng=16 as=5.8p ad=5.8p ps=48u pd=48u            ; x30: 3 mA
+XMsk sfo sink_g gnd gnd sg13_lv_nmos w=40u l=0.13u ng=16 as=5.8p ad=5.8p ps=48u pd=48u             ; x30: 3 mA
 
-* WIRE LOADS
-Cw_sfo sfo gnd 10f
-Cw_iref iref_sf gnd 3f
+* SINK GATE FILTER
+* The mirror's noise would reach sfo after all of the gain: 20 kohm and 1 pF put the corner at 8 MHz.
+XRf iref_sf sink_g gnd rppd w=0.5u l=38.5u b=0
+XCf sink_g gnd cap_cmim w=25.8u l=25.8u
+
 .ends

@@ -12,7 +12,4 @@ XMc2 tank_s vb2 x gnd sg13_lv_nmos w=240u l=0.2u ng=96 as=34.8p ad=34.8p ps=288u
 * GATE BYPASS
 XCvb2 vb2 vdd cap_cmim w=25.76u l=25.76u    ; 1.0 pF to VDD, not to gnd: supply ripple moves both gates alike
 
-* WIRE LOADS
-Cw_x x gnd 10f
-Cw_vb2 vb2 gnd 3f
 .ends

@@ -148,3 +148,25 @@ def shapes(cell, layer):
     """Bounding boxes of a cell's polygons on one layer (its own polygons, not its references')."""
     number, datatype = LAYER[layer]
     return [p.bounding_box() for p in cell.polygons if p.layer == number and p.datatype == datatype]
+
+
+# SIZES FROM THE SCHEMATIC
+def sizes(block_file):
+    """Instance name -> (model, {parameter: text}) for every X line of one block's subcircuit file."""
+    found = {}
+    for line in (ROOT / block_file).read_text().splitlines():
+        line = line.split(";")[0].strip()
+        if not line.upper().startswith("X"):
+            continue
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        found[words[0]] = (nodes[-1], params, nodes[:-1])
+    return found
+
+
+def microns(text):
+    """'2.5u' -> 2.5"""
+    text = text.strip().lower()
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
