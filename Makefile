@@ -3,21 +3,29 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: main rtl test pytest signoff tables sweeps clean
-main: rtl
+.PHONY: main rtl layout picture test pytest signoff tables sweeps clean
+main: rtl layout
 	signoff sim signoff/jorna.toml system --corner tt
 	@cat build/signoff/jorna.sim.system/spec/table.md
 
 rtl:
 	$(MAKE) -C rtl
 
-test: rtl pytest signoff
+# the drawn core (build/gds/jorna_core.gds and Q1's wiring figures); the GDS is never committed
+layout:
+	$(PYTHON) layout/core.py
 
-pytest:
+# docs/layout.png from the drawn core
+picture: layout
+	klayout -zz -r layout/picture.py
+
+test: rtl layout pytest signoff
+
+pytest: layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the pending list is printed after
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

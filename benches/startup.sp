@@ -7,8 +7,8 @@ jorna_bias start-up from a supply ramp of 10 ns and of 10 us
 .subckt loaded vdd
 Xbias vdd 0 ibias iptat_dac iptat_det iref_sf jorna_bias
 XQ ibias ibias 0 0 npn13G2 Nx=8
-* iptat_dac feeds the DAC itself at its reset code 18 (d1 and d4 high), vb2 loaded as in jorna_cascode
-Xdac 0 vdd 0 0 vdd vb2 iptat_dac vdd 0 jorna_dac
+* iptat_dac feeds the DAC itself at its reset code 14 (d1, d2 and d3 high), vb2 loaded as in jorna_cascode
+Xdac 0 vdd vdd vdd 0 vb2 iptat_dac vdd 0 jorna_dac
 Cgate vb2 0 0.3p
 XCbypass vb2 vdd cap_cmim w=26u l=26u
 XMdet iptat_det iptat_det 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

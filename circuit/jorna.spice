@@ -14,6 +14,16 @@ Cpad pad sub 30.7f
 Rsub sub gnd 865
 .ends
 
+* Q1 WIRING
+* The extraction is capacitance only, so the drawn base and emitter straps of Q1, from the core's b and e
+* ports to the devices, stand here as resistors. Their values are computed from the drawn shapes with the
+* kit's sheet and via figures by layout/core.py (build/gds/jorna_core.wiring.json; tests/test_layout.py
+* holds these lines to it).
+.subckt jorna_wiring b b_q1 e e_q1
+Rwire_b b b_q1 0.085
+Rwire_e e e_q1 0.174
+.ends
+
 .subckt jorna rfin out vdd gnd d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp
 Xcore rfin lb b_q1 e_q1 tank_p tank_s out vb2 iptat_dac iptat_det vdd gnd jorna_core
 Xcoils rfin lb b e tank_p tank_s vdd gnd jorna_coils
@@ -23,9 +33,5 @@ Xdac d0 d1 d2 d3 d4 vb2 iptat_dac vdd gnd jorna_dac
 Xdetector out det rep vbd vbr ten det_rst iptat_det vdd gnd jorna_detector
 Xcomparator det rep clk cmp vdd gnd jorna_comparator
 
-* Q1 WIRING
-* The extraction is capacitance only, so the drawn base and emitter straps of Q1 stand here as resistors,
-* their values computed from the drawn shapes by layout/input_stage.py.
-Rwire_b b b_q1 0.5
-Rwire_e e e_q1 0.5
+Xwiring b b_q1 e e_q1 jorna_wiring
 .ends

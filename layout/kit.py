@@ -4,6 +4,7 @@ import hashlib
 import json
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -70,8 +71,11 @@ def make_pcells(requests):
     request_file.write_text(json.dumps(missing))
     script = PCELL_DIR / f"make_pcells_{os.getpid()}.py"
     script.write_text(PCELL_SCRIPT.format(requests=str(request_file), folder=str(PCELL_DIR)))
-    env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
-    result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=env, capture_output=True, text=True)
+    # the kit's PCell library writes its pre-processed modules to the temporary folder: one folder a run, so
+    # that runs side by side don't remove each other's files
+    with tempfile.TemporaryDirectory(prefix="jorna_pcells_") as scratch:
+        env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH), TMPDIR=scratch)
+        result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=env, capture_output=True, text=True)
     for key in missing:
         if result.returncode != 0 or not (PCELL_DIR / f"{key}.gds").is_file():
             raise RuntimeError(f"KLayout did not draw {key}: {result.stdout[-500:]} {result.stderr[-500:]}")

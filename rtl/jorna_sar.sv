@@ -1,7 +1,7 @@
 // Successive-approximation search of the 6 GHz gain trim code, with reload of a stored code.
 
 module jorna_sar #(
-    parameter logic [4:0] RESET_CODE = 5'd18  // tt nominal code (system bench)
+    parameter logic [4:0] RESET_CODE = 5'd14  // tt nominal code (system bench)
 ) (
     input  logic       clk,
     input  logic       rst_n,

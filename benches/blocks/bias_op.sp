@@ -1,7 +1,7 @@
 jorna_bias operating point with its receiving loads
 .include circuit/jorna_bias.spice
 * ibias into an npn13G2 Nx=8 diode (jorna_input), the others into diode NMOS like the receiving blocks
-* (iptat_dac into jorna_dac itself at its reset code 18, vb2 loaded as in jorna_cascode).
+* (iptat_dac into jorna_dac itself at its reset code 14, vb2 loaded as in jorna_cascode).
 * Each load sits behind a 0 V meter so that the output currents can be printed; so does the DAC's supply.
 
 Vdd vdd 0 {vdd}
@@ -12,7 +12,7 @@ Vm_ibias ibias q 0
 XQ q q 0 0 npn13G2 Nx=8
 Vm_dac iptat_dac ndac 0
 Vm_string vdd vdd_dac 0
-Xdac 0 vdd 0 0 vdd vb2 ndac vdd_dac 0 jorna_dac
+Xdac 0 vdd vdd vdd 0 vb2 ndac vdd_dac 0 jorna_dac
 Cgate vb2 0 0.3p
 XCbypass vb2 vdd_dac cap_cmim w=26u l=26u
 Vm_det iptat_det ndet 0

@@ -23,9 +23,9 @@ Cload out 0 100f
 * STATIC LOGIC AND TESTER LINES (test mode off)
 Vd0 d0s 0 0
 Vd1 d1s 0 {vdd}
-Vd2 d2s 0 0
-Vd3 d3s 0 0
-Vd4 d4s 0 {vdd}
+Vd2 d2s 0 {vdd}
+Vd3 d3s 0 {vdd}
+Vd4 d4s 0 0
 Rd0 d0s d0 100
 Rd1 d1s d1 100
 Rd2 d2s d2 100

@@ -1,4 +1,4 @@
-Jorna op: headroom of Q1 and the cascode, and the capacitance at x, at code 18
+Jorna op: headroom of Q1 and the cascode, and the capacitance at x, at code 14
 .include circuit/coils.spice
 .include benches/blocks/core_nodes.spice
 Vdd vdd 0 {vdd}

@@ -1,0 +1,226 @@
+"""Layout of jorna_core: the five blocks placed and wired, ports labelled on the edges toward coils and pads.
+
+Floorplan (um, origin at the bottom left):
+  left    the input block: rfin, lb, b and e on its left edge, toward the pad and the coils;
+  middle  the cascode row, the tank capacitors above it, tank_p and tank_s up to the top edge on TopMetal2;
+  right   the bias block at the bottom, the buffer above it: out, vb2, iptat_dac and iptat_det on the right edge;
+  bottom  a Metal3-Metal4 ground rail along the whole core; vdd on the top edge.
+Each block draws its own devices, substrate ties and wells; this script only places them and draws straps.
+Block labels are dropped, so that the top cell's labels name the core's ports alone.
+"""
+
+import json
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bias  # noqa: E402
+import buffer  # noqa: E402
+import cascode  # noqa: E402
+import input_stage  # noqa: E402
+import kit  # noqa: E402
+import tank  # noqa: E402
+
+NAME = "jorna_core"
+GAP = 6.0          # input to cascode: the ground strap runs in it
+RAIL = 4.0         # ground rail under the core, Metal3 and Metal4
+STRAP = 4.0        # ground and vdd straps, Metal5
+TM2_W = 3.0        # tank_p and tank_s on TopMetal2, as wide as the tank's landings
+TANK_GAP = 5.4     # cascode top to the tank's bottom edge
+LANE = 12.0        # cascode to bias: the ibias and vdd straps run in it
+BIAS_GAP = 3.0     # bias top to buffer bottom
+
+
+def port(cell, name):
+    """(layer, (x0, y0, x1, y1)) of a block's port: the largest shape on its label's metal under the label."""
+    flat = cell.copy(f"{cell.name}_flat").flatten()
+    for text in cell.get_labels(depth=0):
+        if text.text != name:
+            continue
+        hits = [p.bounding_box() for p in flat.polygons
+                if p.layer == text.layer and p.datatype == 0 and p.contain(text.origin)]
+        if hits:
+            (x0, y0), (x1, y1) = max(hits, key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+            layer = next(metal for metal, (number, _) in kit.LAYER.items() if number == text.layer)
+            return layer, (x0, y0, x1, y1)
+    raise ValueError(f"{cell.name}: no port {name}")
+
+
+def moved(box, dx, dy):
+    return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+
+
+def unlabelled(cell):
+    """The block as a sub-cell: its texts removed (the core's ports are labelled in the top cell)."""
+    cell.remove(*cell.labels)
+    return cell
+
+
+def draw():
+    blocks = {"input": input_stage.draw(), "cascode": cascode.draw(), "tank": tank.draw(),
+              "buffer": buffer.draw(), "bias": bias.draw()}
+    ports = {block: {text.text: port(cell, text.text) for text in cell.get_labels(depth=0)}
+             for block, cell in blocks.items()}
+    box = {block: cell.bounding_box() for block, cell in blocks.items()}
+    top = gdstk.Cell(NAME)
+    at = {}
+
+    # PLACEMENT
+    # input at the origin
+    at["input"] = (0.0, 0.0)
+    in_w = box["input"][1][0]
+    # cascode: its x bus level with the input's x landing, GAP to the right
+    in_x = ports["input"]["x"][1]
+    cas_x = ports["cascode"]["x"][1]
+    at["cascode"] = (kit.snap(in_w + GAP - box["cascode"][0][0]),
+                     kit.snap((in_x[1] + in_x[3]) / 2 - (cas_x[1] + cas_x[3]) / 2))
+    cas_box = moved((*box["cascode"][0], *box["cascode"][1]), *at["cascode"])
+    # tank above the cascode, its tank_s landing over the cascode's tank_s strap
+    cas_s = moved(ports["cascode"]["tank_s"][1], *at["cascode"])
+    tank_s = ports["tank"]["tank_s"][1]
+    at["tank"] = (kit.snap((cas_s[0] + cas_s[2]) / 2 - (tank_s[0] + tank_s[2]) / 2),
+                  kit.snap(cas_box[3] + TANK_GAP - box["tank"][0][1]))
+    # bias at the bottom right, LANE to the right of the cascode
+    at["bias"] = (kit.snap(cas_box[2] + LANE - box["bias"][0][0]), 0.0)
+    # buffer above the bias, its iref_sf strip over the bias's iref_sf port
+    bias_i = moved(ports["bias"]["iref_sf"][1], *at["bias"])
+    buf_i = ports["buffer"]["iref_sf"][1]
+    at["buffer"] = (kit.snap((bias_i[0] + bias_i[2]) / 2 - (buf_i[0] + buf_i[2]) / 2),
+                    kit.snap(bias_i[3] + BIAS_GAP - box["buffer"][0][1]))
+    for block, cell in blocks.items():
+        kit.place(top, unlabelled(cell), *at[block])
+    p = {block: {name: (layer, moved(b, *at[block])) for name, (layer, b) in names.items()}
+         for block, names in ports.items()}
+    width = max(moved((*box[b][0], *box[b][1]), *at[b])[2] for b in blocks)
+    height = max(moved((*box[b][0], *box[b][1]), *at[b])[3] for b in blocks)
+
+    # GROUND: RAIL UNDER THE CORE, STRAP BESIDE THE INPUT, STRAP OVER THE BIAS TO THE BUFFER
+    kit.rect(top, "Metal3", 0.0, -RAIL, width, 0.0)
+    kit.rect(top, "Metal4", 0.0, -RAIL, width, 0.0)
+    kit.via_array(top, "Via3", 0.0, -RAIL, width, 0.0)
+    g0 = kit.snap(in_w + 1.0)
+    g1 = g0 + STRAP
+    tank_box = moved((*box["tank"][0], *box["tank"][1]), *at["tank"])
+    tank_g = p["tank"]["gnd"][1]
+    kit.rect(top, "Metal5", g0, -RAIL, g1, tank_g[3])
+    kit.via_array(top, "Via4", g0, -RAIL, g1, 0.0)
+    kit.rect(top, "Metal5", g0, tank_g[1], tank_g[0] + 1.0, tank_g[3])  # to the tank's bottom plates
+    cas_g = p["cascode"]["gnd"][1]
+    kit.rect(top, "Metal3", g0, cas_g[1], cas_g[0] + 1.0, cas_g[3])
+    kit.via_stack(top, "Metal3", "Metal5", g0, cas_g[1], g1, cas_g[3])
+    buf_g = p["buffer"]["gnd"][1]
+    b0 = kit.snap(buf_g[0] + 0.5)
+    kit.rect(top, "Metal5", b0, -RAIL, b0 + 2 * STRAP, buf_g[1] + 2.0)
+    kit.via_array(top, "Via4", b0, -RAIL, b0 + 2 * STRAP, 0.0)
+
+    # X: INPUT COLLECTOR BAND TO THE CASCODE'S X BUS, METAL4 UNDER THE GROUND STRAP
+    xb = p["cascode"]["x"][1]
+    kit.rect(top, "Metal4", in_x[2] - 1.0, xb[1], xb[0] + 1.0, xb[3])
+
+    # TANK_S AND TANK_P: STACKS ON THE CASCODE'S STRAPS, TOPMETAL2 OVER THE TANK TO THE TOP EDGE
+    ts = p["cascode"]["tank_s"][1]
+    kit.via_stack(top, "Metal5", "TopMetal2", *ts)
+    kit.rect(top, "TopMetal2", ts[0], ts[1], ts[2], height)
+    land_s = p["tank"]["tank_s"][1]
+    kit.via_array(top, "TopVia2", land_s[0], land_s[1], land_s[2], land_s[3])
+    tp_bus = p["cascode"]["tank_p"][1]
+    land_p = p["tank"]["tank_p"][1]
+    tp = (land_p[0], tp_bus[1], land_p[2], tp_bus[3])
+    kit.via_array(top, "Via4", *tp)
+    up = (tp[0], tp[1], tp[2], kit.snap(cas_box[3] + 2.5))
+    kit.via_stack(top, "Metal5", "TopMetal2", *up)
+    kit.rect(top, "TopMetal2", tp[0], tp[1], tp[2], height)
+    kit.via_array(top, "TopVia2", land_p[0], land_p[1], land_p[2], land_p[3])
+
+    # TANK_P TO THE BUFFER: TOPMETAL2 ALONG THE TOP, DOWN A STACK LEFT OF THE BUFFER TO ITS METAL3 INPUT
+    buf_in = p["buffer"]["tank_p"][1]
+    buf_box = moved((*box["buffer"][0], *box["buffer"][1]), *at["buffer"])
+    s1 = kit.snap(buf_box[0] - 5.0)
+    s0 = s1 - 3.0
+    t1 = kit.snap(buf_in[1] - 2.7)
+    t0 = t1 - 3.5
+    kit.rect(top, "TopMetal2", tp[0], t0, s1, t1)
+    kit.via_stack(top, "Metal3", "TopMetal2", s0, t0, s1, t1)
+    kit.rect(top, "Metal3", s0, t1, s1, buf_in[3])
+    kit.rect(top, "Metal3", s0, buf_in[1], buf_in[0] + 1.0, buf_in[3])
+
+    # VDD: CASCODE BYPASS PLATE, BIAS STRIP AND BUFFER, ON A METAL5 STRAP IN THE LANE
+    v0 = kit.snap(cas_box[2] + LANE - 3.0 - STRAP)
+    v1 = v0 + STRAP
+    cas_v = p["cascode"]["vdd"][1]
+    kit.rect(top, "Metal5", cas_v[2] - 1.0, cas_v[1] + 1.0, v1, cas_v[1] + 11.0)
+    bias_v = p["bias"]["vdd"][1]
+    buf_v = p["buffer"]["vdd"][1]
+    kit.rect(top, "Metal5", v0, cas_v[1] + 1.0, v1, buf_v[3])
+    kit.rect(top, "Metal3", v0, bias_v[1], bias_v[0] + 1.0, bias_v[3])
+    kit.via_stack(top, "Metal3", "Metal5", v0, bias_v[1], v1, bias_v[3])
+    kit.rect(top, "Metal4", v0, buf_v[1], buf_v[0] + 1.0, buf_v[3])
+    kit.via_array(top, "Via4", v0, buf_v[1], v1, buf_v[3])
+
+    # IBIAS: INPUT MIRROR TO THE BIAS BLOCK, METAL4 UNDER THE CASCODE AND UP THE LANE
+    in_i = p["input"]["ibias"][1]
+    bias_ib = p["bias"]["ibias"][1]
+    i0 = kit.snap(cas_box[2] + 2.0)
+    kit.rect(top, "Metal4", in_i[0] + 0.5, in_i[1], i0 + 1.0, in_i[3])
+    kit.via_array(top, "Via3", in_i[0] + 0.5, in_i[1], in_i[2], in_i[3])
+    ytop = kit.snap(bias_ib[3] + 1.0)
+    kit.rect(top, "Metal4", i0, in_i[1], i0 + 1.0, ytop + 1.0)
+    kit.rect(top, "Metal4", i0, ytop, bias_ib[2], ytop + 1.0)
+    kit.rect(top, "Metal4", bias_ib[0], bias_ib[3] - 1.0, bias_ib[2], ytop + 1.0)
+
+    # IREF_SF: BIAS PORT UP TO THE BUFFER'S SINK STRIP
+    buf_i = p["buffer"]["iref_sf"][1]
+    bias_i = p["bias"]["iref_sf"][1]
+    kit.rect(top, "Metal4", bias_i[0], bias_i[1], bias_i[2], buf_i[1] + 1.5)
+    kit.via_array(top, "Via3", buf_i[0], buf_i[1], buf_i[2], buf_i[1] + 1.5)
+
+    # VB2, IPTAT_DAC AND IPTAT_DET TO THE RIGHT EDGE
+    vb2 = p["cascode"]["vb2"][1]
+    kit.rect(top, "TopMetal1", vb2[2] - 1.0, vb2[1], width, vb2[3])
+    for name in ("iptat_dac", "iptat_det"):
+        b = p["bias"][name][1]
+        kit.rect(top, "Metal4", b[2] - 1.0, b[1], width, b[3])
+
+    # PORTS, IN THE ORDER OF THE SUBCIRCUIT
+    edge = 0.4
+    for name in ("rfin", "lb", "b", "e"):
+        layer, b = p["input"][name]
+        kit.label(top, name, layer, edge if name != "rfin" else b[0] + edge, (b[1] + b[3]) / 2, half=0.2)
+    kit.label(top, "tank_p", "TopMetal2", (tp[0] + tp[2]) / 2, height - 0.6)
+    kit.label(top, "tank_s", "TopMetal2", (ts[0] + ts[2]) / 2, height - 0.6)
+    kit.label(top, "vdd", "Metal4", (buf_v[0] + buf_v[2]) / 2, buf_v[3] - 0.4)
+    out = p["buffer"]["out"][1]
+    kit.label(top, "out", "Metal5", width - edge, (out[1] + out[3]) / 2)
+    kit.label(top, "vb2", "TopMetal1", width - edge, (vb2[1] + vb2[3]) / 2)
+    for name in ("iptat_dac", "iptat_det"):
+        b = p["bias"][name][1]
+        kit.label(top, name, "Metal4", width - edge, (b[1] + b[3]) / 2, half=0.2)
+    kit.label(top, "gnd", "Metal3", width / 2, -RAIL / 2)
+    return top
+
+
+def write():
+    top = draw()
+    cells = [top, *top.dependencies(True)]
+    names = [cell.name for cell in cells]
+    if len(set(names)) != len(names):
+        raise ValueError("two cells of one name in the core")
+    library = gdstk.Library(NAME)
+    library.add(*cells)
+    out = kit.ROOT / "build/gds" / f"{NAME}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    # Q1's drawn base and emitter wiring, for the resistors of circuit/jorna.spice
+    r_b, r_e = input_stage.base_emitter_ohms()
+    wiring = {"r_b_ohm": round(r_b, 3), "r_e_ohm": round(r_e, 3)}
+    (out.parent / f"{NAME}.wiring.json").write_text(json.dumps(wiring, indent=1) + "\n")
+    return out, top, wiring
+
+
+if __name__ == "__main__":
+    path, cell, wiring = write()
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{path}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    print(f"Q1 wiring: base {wiring['r_b_ohm']:.3f} ohm, emitter {wiring['r_e_ohm']:.3f} ohm")
