@@ -14,6 +14,9 @@ rtl:
 # the drawn core (build/gds/jorna_core.gds and Q1's wiring figures); the GDS is never committed
 layout:
 	$(PYTHON) layout/core.py
+	signoff extract layout/magic.toml jorna_core
+	cp build/extracted/jorna_core.spice build/extracted/jorna_core.magic.spice
+	$(PYTHON) layout/merge.py
 
 # docs/layout.png from the drawn core
 picture: layout

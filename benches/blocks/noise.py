@@ -45,6 +45,8 @@ def main():
     contributions = defaultdict(lambda: [0.0, 0.0])
     total = [0.0, 0.0]
     rows = parse_raw(text)
+    rename = extracted_names(folder / "cells.spice")
+    rows = {rename(name): values for name, values in rows.items()}
     devices = {name for name in rows if name.startswith("onoise_") and name not in ("onoise_spectrum", "onoise_total")}
     for name in devices:
         device = name[len("onoise_"):].lower()
@@ -65,6 +67,48 @@ def main():
         print(f"nf_{tag}_db = {nf[i]:.3f}")
         for group, power in sorted(contributions.items(), key=lambda item: -item[1][i]):
             print(f"share_{tag}_{group}_pct = {100 * power[i] / total[i]:.2f}")
+
+
+def extracted_names(cells):
+    """On the extracted core, devices are numbered (xcore.x691); name each by its nets as in the schematic.
+
+    Q1 is an npn13G2 from x to b and e; Mc1 and Mc2 are the NMOS from x to tank_p and tank_s; a device on a
+    net of a block (xinput_, xbias_, xbuffer_ prefixes, which Magic keeps from the schematic) is that block's,
+    the follower's sink side counted apart; what is left on rfin, lb, b, e or ibias is the input's.
+    On the schematic the names are left as they are.
+    """
+    text = cells.read_text() if cells.is_file() else ""
+    body = re.search(r"^\.subckt jorna_core .*?^\.ends", text, re.M | re.S | re.I)
+    if not body or not re.search(r"^X\d+ ", body.group(0), re.M):
+        return lambda name: name
+    names = {}
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if not words or not re.fullmatch(r"X\d+", words[0]):
+            continue
+        nodes = [w.lower() for w in words[1:] if "=" not in w][:-1]
+        model = [w.lower() for w in words[1:] if "=" not in w][-1]
+        if model.startswith("npn13g2") and nodes[:3] == ["x", "b", "e"]:
+            block = "xinput.{}.xq1a"
+        elif "nmos" in model and "x" in nodes[:3] and "tank_p" in nodes[:3]:
+            block = "xcascode.{}.xmc1"
+        elif "nmos" in model and "x" in nodes[:3] and "tank_s" in nodes[:3]:
+            block = "xcascode.{}.xmc2"
+        elif any(n.startswith("xbuffer_") or n == "iref_sf" for n in nodes):
+            sink = any(n in ("iref_sf", "xbuffer_sink_g") for n in nodes) or nodes[0] == "xbuffer_sfo" and "nmos" in model
+            block = "xbuffer.xmsk" if sink else "xbuffer.xmsf"
+        elif any(n.startswith("xbias_") for n in nodes):
+            block = "xbias.x"
+        elif any(n.startswith("xinput_") or n in ("rfin", "lb", "b", "e", "ibias") for n in nodes):
+            block = "xinput.x"
+        else:
+            block = "xcore_other.x"
+        device = words[0].lower()
+        names[device] = block.format(device) if "{}" in block else f"{block}{device}"
+
+    def rename(name):
+        return re.sub(r"xcore\.(x\d+)\.", lambda m: f"xcore.{names.get(m.group(1), m.group(1))}.", name, flags=re.I)
+    return rename
 
 
 def parse_raw(text):

@@ -35,6 +35,25 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   follows VDD - vb2 far more softly than the UT law of the plan. Fix: k from 6.75 down to 2.40 in steps of
   0.15 for codes 1 to 30; 12 dB now lies near code 19 at tt and code 17 at ff_cold.
 
+- 2026-12-24 · nf_6g at ss_hot, system bench (schematic, CI run of commit 1817ff8) · 6.14 dB against at most
+  5.5 dB. Cause: half of the 6 GHz output noise came from Q1's base and emitter resistances and its collector
+  shot noise, and at ss_hot the trim steered hard (G6 16.5 dB at code 0 against the 12 dB target) so that both
+  cascodes conducted and their channel noise (14 to 29 % of it) reached the tank. Attempt 1 (previous step):
+  longer cascodes and L11 2.5 nH; no gain in nf_6g. Attempt 2: two Nx = 10 devices for Q1: 5.39 dB (noise
+  bench, ss_hot, code 8, schematic). Attempt 3: four Nx = 10 devices, a quarter of one device's base and
+  emitter resistance, and L11 1.9 nH so that G6 at code 0 sits near 14 dB and the trim steers little:
+  4.94 dB (same run); on the extracted core 5.29 dB at ss_hot, code 8 (noise bench) and 4.38 dB at tt, code 14.
+- 2026-12-24 · the first drawn core, core bench at tt, code 18 · G6 fell from 10.7 dB (schematic) to
+  6.85 dB (extracted). Cause: the drawn wiring put 126 fF on tank_p, 150 fF on tank_s and 257 fF on x
+  (Magic's extraction): the 6 GHz pole moved to 5.6 GHz. Of it, 105 fF from x to the tank nodes came from
+  Metal2 source strips beside Metal2 drain strips in the cascode row, 34 fF from tank_p to tank_s from the
+  two drain buses 0.6 um apart, and 66 fF from x to e from the emitter plates laid over the collector band.
+  Fix: cascode sources on Metal1 alone (x to the tanks 52 fF), drain buses 2 um apart (25 fF), Metal3 to
+  Metal5 emitter plates stopped short of the collector band (38 fF, r_e 0.163 to 0.174 ohm), then C11 0.51
+  to 0.365 pF and C22 1.05 to 0.94 pF, centred on the extracted core: G6 at code 0 15.7 dB (tt), 14.1 dB
+  (ss_hot), 14.7 dB (ff_cold) (core probe runs, extracted). The schematic alone is now detuned high at
+  6 GHz, as the drawn core is what is judged.
+
 ## Blocks
 
 - 2026-12-23 · detector, ss_hot · iptat_det read 10.4 uA instead of 11.9 uA. Cause: an NMOS-only enable
@@ -89,3 +108,11 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   itself at its reset code, vb2 loaded as in jorna_cascode; bias_op meters the string's supply apart so
   that the reference's own current is still read (21.2 uA at tt, as before). startup: 1.000 at every
   corner (signoff sim startup, each corner, schematic).
+- 2026-12-24 · the kit's PCells, drawn by two block scripts side by side · KLayout stopped with
+  FileNotFoundError on /tmp/via_stack_code_pre.py. Cause: the kit's PCell library writes its pre-processed
+  modules to the temporary folder under fixed names and removes them after loading, so runs at the same time
+  removed each other's files. Fix: layout/kit.py gives each KLayout run its own TMPDIR.
+- 2026-12-24 · noise bench on the extracted core · every device's share fell under "other". Cause: the
+  extracted netlist numbers its devices (xcore.x691). Fix: benches/blocks/noise.py names each extracted
+  device by its nets (Q1 from x to b and e, the cascodes from x to tank_p and tank_s, the blocks by the
+  prefixes of their inner nets), then groups them as on the schematic.
