@@ -14,7 +14,21 @@ from jorna import rf  # noqa: E402
 
 # TESTER PROCEDURE
 CLOCK_NS = 40.0            # 25 MHz, the fastest tester clock of the procedure
-VTHR = 0.08607            # detector step at 142 mV peak on out, tt (detector_step bench)
+# The tester's threshold follows its test temperature: the detector's step at 142 mV peak on out falls with
+# temperature (86.07 mV at 27 C; 93.30 to 93.83 mV at -40 C and 79.92 to 80.27 mV at 85 C over the process and
+# passive corners; detector_step bench, schematic). A fixed 27 C threshold put G6 0.45 dB high at 85 C and
+# 0.55 dB low at -40 C. The law below runs through the mean step at -40, 27 and 85 C.
+VTHR_27 = 0.08607         # V at 27 C
+VTHR_SLOPE = -1.0697e-4   # V/K
+VTHR_CURVE = 6.97e-8      # V/K^2
+
+
+def vthr_at(celsius):
+    """The tester procedure's vthr at its test temperature."""
+    dt = celsius - 27.0
+    return VTHR_27 + VTHR_SLOPE * dt + VTHR_CURVE * dt * dt
+
+
 TRIM_DBM = -25.0           # 6 GHz tone during the trim
 WINDOW_DBM = -35.0         # each tone of the two-tone window
 TARGET_DB = 12.0           # G6 target of the trim
@@ -159,7 +173,7 @@ def main():
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT / "libs.tech/ngspice/osdi"))
     (folder / "jorna_sar.spice").write_text((ROOT / "circuit/jorna_sar.spice").read_text().replace("$ROOT", str(ROOT)))
     common = COMMON.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                           stdcells=STDCELLS, vthr=VTHR)
+                           stdcells=STDCELLS, vthr=vthr_at(float(os.environ["SIGNOFF_TEMP"])))
 
     # TRIM AND TWO-TONE WINDOW
     a6 = rf.dbm_to_peak_emf(TRIM_DBM)

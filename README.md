@@ -63,16 +63,21 @@ which CI prints.
 
 ## Using it
 
-Two commands set everything up, on a machine with ngspice, Icarus Verilog, Yosys, the IHP SG13G2 kit under
-PDK_ROOT and the sign-off command `signoff`:
+Two commands set everything up, on a machine with ngspice, Icarus Verilog, Yosys, KLayout, the IHP SG13G2 kit
+under PDK_ROOT and the sign-off command `signoff`:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: builds the SAR for ngspice's d_cosim, runs the system bench at tt (trim with the SAR acting, the two-tone window, AC and .noise) and prints its table |
-| `make test` | the tests: pytest, then `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
+| `make` | the main job: builds the SAR for ngspice's d_cosim and the drawn core, runs the system bench at tt on the extracted core (trim with the SAR acting, the two-tone window, AC and .noise) and prints its table |
+| `make test` | the tests: builds the drawn core, pytest, then `signoff run` whole on each configuration in signoff/ (signoff/core.toml: the drawn core alone; signoff/jorna.toml: the whole circuit on the extracted core), then prints signoff/pending |
 
-Python needs numpy, scipy, scikit-rf, matplotlib and pytest (`python3 -m pip install numpy scipy
-scikit-rf matplotlib pytest`). `make tables` rebuilds the gm/ID and fT tables (build/tables) and their
+Python needs numpy, scipy, scikit-rf, matplotlib, pytest and gdstk (`python3 -m pip install numpy scipy
+scikit-rf matplotlib pytest gdstk`). `make layout` draws the core (build/gds/jorna_core.gds, never committed):
+layout/core.py places the blocks that layout/input_stage.py, cascode.py, tank.py, bias.py and buffer.py draw
+from the kit's PCells (KLayout's Python, library SG13_dev), writes Q1's drawn base and emitter wiring
+resistance (build/gds/jorna_core.wiring.json, which tests/test_layout.py holds circuit/jorna.spice to), and
+then takes Magic's extraction through `signoff extract` and merges its parallel fingers (layout/merge.py)
+into the netlist that every row simulates. `make picture` redraws docs/layout.png. `make tables` rebuilds the gm/ID and fT tables (build/tables) and their
 plots, and `python3 -m jorna.plots` the datasheet's plots from the last sign-off run.
 
 ## Sign-off
@@ -89,7 +94,8 @@ cut.
 |---|---|
 | circuit/ | one block a file: jorna_input, jorna_cascode, jorna_tank, jorna_bias, jorna_buffer (together jorna_core), jorna_dac (typed out by jorna_dac.py), jorna_detector, jorna_comparator, coils.spice, jorna.spice (top level), jorna_sar.spice (the logic in ngspice) |
 | rtl/ | the SAR in SystemVerilog and its d_cosim wrapper |
-| benches/ | system, sweep, stability, startup and power; blocks/ for the block benches |
+| benches/ | system, sweep, stability, startup, power and core; blocks/ for the block benches; crossings.toml and compression.toml, run outside CI |
+| layout/ | the drawn core: kit PCells and drawing primitives (kit.py), one script a block, core.py, the wiring resistance (wiring.py), the extraction's finger merge (merge.py) |
 | jorna/ | Python: RF figures (rf.py), sizing tables (tables.py), datasheet plots (plots.py) |
 | signoff/ | the configuration, the copied locked limits, the pending list |
 | tests/ | pytest with known answers; faults/ holds the planted faults |
