@@ -3,8 +3,8 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: main rtl layout picture test pytest signoff tables sweeps clean
-main: rtl layout
+.PHONY: main rtl layout extracted picture test pytest signoff tables sweeps clean
+main: rtl extracted
 	signoff sim signoff/jorna.toml system --corner tt
 	@cat build/signoff/jorna.sim.system/spec/table.md
 
@@ -14,6 +14,10 @@ rtl:
 # the drawn core (build/gds/jorna_core.gds and Q1's wiring figures); the GDS is never committed
 layout:
 	$(PYTHON) layout/core.py
+
+# the netlist that every row simulates: Magic's extraction of the drawn core, matched to the schematic by
+# signoff extract, with its parallel fingers merged
+extracted: layout
 	signoff extract layout/magic.toml jorna_core
 	cp build/extracted/jorna_core.spice build/extracted/jorna_core.magic.spice
 	$(PYTHON) layout/merge.py
@@ -22,13 +26,13 @@ layout:
 picture: layout
 	klayout -zz -r layout/picture.py
 
-test: rtl layout pytest signoff
+test: rtl extracted pytest signoff
 
 pytest: layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the pending list is printed after
-signoff: rtl layout
+signoff: rtl extracted
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -75,9 +75,9 @@ Python needs numpy, scipy, scikit-rf, matplotlib, pytest and gdstk (`python3 -m 
 scikit-rf matplotlib pytest gdstk`). `make layout` draws the core (build/gds/jorna_core.gds, never committed):
 layout/core.py places the blocks that layout/input_stage.py, cascode.py, tank.py, bias.py and buffer.py draw
 from the kit's PCells (KLayout's Python, library SG13_dev), writes Q1's drawn base and emitter wiring
-resistance (build/gds/jorna_core.wiring.json, which tests/test_layout.py holds circuit/jorna.spice to), and
-then takes Magic's extraction through `signoff extract` and merges its parallel fingers (layout/merge.py)
-into the netlist that every row simulates. `make picture` redraws docs/layout.png. `make tables` rebuilds the gm/ID and fT tables (build/tables) and their
+resistance (build/gds/jorna_core.wiring.json, which tests/test_layout.py holds circuit/jorna.spice to).
+`make extracted` then takes Magic's extraction through `signoff extract` (which matches it to the schematic
+first) and merges its parallel fingers (layout/merge.py) into the netlist that every row simulates. `make picture` redraws docs/layout.png. `make tables` rebuilds the gm/ID and fT tables (build/tables) and their
 plots, and `python3 -m jorna.plots` the datasheet's plots from the last sign-off run.
 
 ## Sign-off

@@ -1,8 +1,10 @@
 # Review findings and how they are handled
 
-The plan's design review found R1 to R14. Each row below names the run that shows the finding handled, or
-says plainly that it is still open. All figures are from the schematic (circuit/jorna.spice with the cells of
-signoff/jorna.toml: first-cut transistors, estimated wire loads, lumped coils).
+The plan's design review found R1 to R14; the review of the first cut on transistors found R15 to R26, of
+which R15 to R22 and R25 belong to this step (second table). Each row names the run that shows the finding
+handled, or says plainly that it is still open. The figures of the first table are from the schematic of the
+first cut (circuit/jorna.spice with the cells of signoff/jorna.toml: first-cut transistors, estimated wire
+loads, lumped coils), as it stood when they were run; the core has changed since (Design failures, section Core).
 
 Two kinds of run are named:
 - **CI**: the whole sign-off of the last CI run on a clean clone (`signoff run signoff/jorna.toml`; the
@@ -33,3 +35,58 @@ Two kinds of run are named:
 | R13 | reference could not fit 1.08 V at -40 C | no bipolar under a diode PMOS; weak-inversion NMOS pair under a PMOS mirror | block bias_op: headroom 372 mV (tt), 169 mV (ss_cold), 201 mV (ss_hot), 555 mV (ff_cold); CI startup row at every corner (1.000 at every corner) |
 | R14 | trim budget left out the Cc divider | Cc = 400 fF, 14 to 17 times the follower's input | block detector_step: Cc divider -0.50 dB at every corner (-0.498 to -0.496 dB), input 23 to 28 fF; model_trim with mismatch is not built yet (pending) |
 
+## The first cut on transistors: R15 to R22 and R25
+
+Netlist of these rows, unless a row says otherwise: circuit/jorna.spice with the drawn and extracted core
+(Magic's extraction through `signoff extract`, parallel fingers merged by layout/merge.py, capacitance only,
+Q1's base and emitter wiring as resistors from layout/core.py), lumped coils of Q = 10, the bondpad loads,
+and the schematic DAC, detector and comparator. Runs named **system** are `signoff sim signoff/jorna.toml
+system --corner C` outside CI, on the circuit of commit 916ac18 (with the trim threshold law of benches/system.py;
+the tt run on the fixed 27 C threshold, which the law equals at 27 C). **CI** names the clean-clone CI run
+recorded in CI times.
+
+| id | finding | how it is handled | shown by |
+|---|---|---|---|
+| R15 | nf_6g unmet at ss_hot (6.14 dB); Q1's rb and re, its collector shot noise and the cascodes carry most of the 6 GHz noise | Four Nx = 10 devices for Q1 (a quarter of the base and emitter resistance), L11 1.9 nH so that G6 at code 0 sits near 14 dB and the trim steers little, tank re-centred on the extracted core. Three recorded attempts in Design failures, section Core. Met at every corner on the extracted core; 0.34 dB to spare at ss_hot, less than the 0.5 dB asked of the schematic, but the figure is now the extracted one | system: nf_6g 4.38 dB (tt, code 14), 4.07 (ss_cold, code 9), 5.16 (ss_hot, code 6), 3.11 (ff_cold, code 13). Breakdown of the 6 GHz output noise (noise bench, extracted, devices named by their nets): tt code 14: cascode Mc1 18.8 %, Q1 collector shot 16.9 %, Q1 base resistance 15.7 %, Lb 12.6 %, Mc2 12.3 %, tank coils 7.0 %, Q1 emitter resistance 3.3 %, L1 3.1 %, Le 2.3 %, follower sink 1.9 %, pads 1.8 %, Q1 wiring 0.6 %; ss_hot code 6: Q1 collector shot 20.9 %, Q1 base resistance 20.2 %, Mc1 17.3 %, Lb 13.1 %, tank coils 6.3 %, Mc2 4.4 %, Q1 emitter resistance 4.1 %, L1 2.8 %, Le 2.2 %, pads 1.6 %, follower 1.6 %, sink 1.3 %, Q1 wiring 0.6 % |
+| R16 | the follower's sink carried the bias mirror's noise to out (5 to 6.5 %) | the sink's gate fed through 20 kohm (rppd) with 1 pF (cap_cmim) to gnd, corner 8 MHz | noise bench (extracted): sink 1.9 % at tt code 14, 1.3 % at ss_hot code 6; CI startup row (reference within 0.95 to 1.05 after 10 ns and 10 us ramps) and power row; crossings below: startup 1.000 at every crossing |
+| R17 | ideal 60 fF Cpad inside jorna_input | Cpad left the core; circuit/jorna.spice has jorna_pad at rfin and out: the kit's bondpad instance (an empty placeholder) with 30.7 fF (TopMetal2 80 um pad: area and fringe figures of the kit's Magic extraction rules, nominal) through 865 ohm of substrate (lossiest at 6 GHz, as the kit gives no resistivity) | tests/test_layout.py::test_pad_capacitance_at_rfin (CI pytest): an AC run at 2.45 GHz reads 30.7 fF and 865 ohm at rfin, so an empty pad fails; C1 kept at 0.774 pF: S11 below |
+| R18 | trim systematic error 1.29 dB at ss_hot | The tester's vthr follows its test temperature (benches/system.py: 86.07 mV at 27 C, -0.107 mV/K, through the detector's mean step at -40, 27 and 85 C; the process spreads it by 0.3 mV, 0.03 dB); the fixed 27 C threshold had put G6 0.45 dB high at 85 C and 0.55 dB low at -40 C. Compression at -25 dBm (R22) is left in the budget. Mismatch: see the runs with five samples below | system: trim_error 0.10 dB (tt, code 14), 0.70 (ss_cold, code 9), 0.60 (ss_hot, code 6), 0.43 (ff_cold, code 13), all under 0.8 dB; the fixed threshold gave 0.01, 1.00 and 0.73 dB at ss_cold, ss_hot and ff_cold (same bench, same netlist) |
+| R19 | S11 at ff_cold -9.15 dB at 2.45 GHz | pads and the drawn core's capacitance on b and e; C1 unchanged | sweep (extracted, outside CI): s11_2g45 -14.49 dB and s11_6g -12.05 dB at ff_cold, -13.11 and -11.82 dB at ss_hot; every corner in the CI sweep rows |
+| R20 | system bench 15 to 18 min a corner | Still open. Three attempts on the trim transient at tt, each on the extracted core: a 16 ps step limit in place of 8 ps (no faster: past 19 min of CPU unfinished, stopped), trtol = 20 (done never rose: the logic's search broke), reltol = 3e-3 (the same). What did shorten it: merging the extraction's 533 MOS fingers into 36 devices and lumping its 415 couplings under 0.1 fF to ground (layout/merge.py): a 5 ns 6 GHz transient of the core went from 10.0 s to 5.8 s, against 5.2 s on the schematic | system runs of 20 to 24 min a corner on the extracted core while eight to twelve other runs shared the machine; the CI times are in CI times |
+| R21 | least mu sat at 0.1 GHz | benches/stability.py also prints mu_min_1to20ghz and its code; the locked row is unchanged | CI stability bench at every corner |
+| R22 | compression at ss_hot and 6 GHz desense | Found, not yet given room (open). The output follower clips first at 1.08 V: its sink leaves saturation at -33.5 dBm (6 GHz, ss_hot) and -26.5 dBm (ss_cold), and at ss_cold the follower's PTAT current (1.93 mA, 2.96 at ss_hot) runs out of signal current near -21.7 dBm. Two what-ifs on the extracted netlist: a sink three times wider on the same current moved 6 GHz P1dB from -19.48 to -19.98 dBm (worse); a 3.47 mA follower at ss_cold moved it from -21.18 to -19.82 dBm for 0.18 dB of gain and about 2.6 mW at tt (estimated, not run). The fix, a larger follower on a current that does not fall at cold with C11 re-centred, is left for the next step | compression bench (benches/compression.toml, outside CI), extracted: ss_hot code 8: 6 GHz -0.25 dB at -25 dBm, -0.85 at -20, P1dB -19.5 dBm; 2.45 GHz -0.27 and -1.34 dB, P1dB -21.0 dBm; desense of 6 GHz by a -35 dBm 2.45 GHz tone -0.09 dB. ss_cold code 10: 6 GHz -0.36 and -1.31 dB, P1dB -21.2 dBm; 2.45 GHz -0.26 and -1.85 dB, P1dB -21.5 dBm; desense -0.08 dB |
+| R25 | Q1's b and e wiring resistance in no row | layout/input_stage.py draws b and e wide, stacked and many-via; layout/core.py computes both from the drawn shapes with the kit's sheet and via figures (layout/wiring.py, typical ITF values) and writes build/gds/jorna_core.wiring.json; circuit/jorna.spice carries Rwire_b 0.085 ohm and Rwire_e 0.174 ohm at the core's b and e ports, under the 0.5 ohm bound | tests/test_layout.py (CI pytest): known answers on straps and via arrays of known size, and the two resistors equal to the drawn figures; noise bench: Q1 wiring 0.6 % of the 6 GHz output noise (tt and ss_hot) |
+
+
+### Crossings, outside CI, once
+
+Corners that the specification's ranges allow and the locked set does not hold, run once with
+`signoff sim benches/crossings.toml BENCH --corner C` (benches/crossings.toml, kind analog, not under signoff/)
+on the circuit of commit 7bf8cd9: fast_hot_low (ff, 1.08 V, 85 C, passives and HBT bcs), slow_bcs (ss devices
+with bcs passives, 1.08 V, 85 C), fast_wcs (ff devices with wcs passives, 1.32 V, -40 C). Slow and cold at
+1.08 V is the locked ss_cold and was not repeated. op, split, bias_op, dac_settling and startup run the core's
+blocks as schematics (they wire them in the deck); power ran on Magic's extraction of the drawn core before its
+fingers were merged; the DAC, detector and comparator are schematics. passives could not run there: signoff
+refuses a kind-analog bench that instantiates no listed cell; its figures came from a scratch kind-models
+configuration with the same deck (not kept). Nothing stopped working and no row was missed.
+
+| figure (bench) | row | tt | fast_hot_low | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|
+| VCE of Q1, V (op) | >= 0.3 V budget (R1) | 0.520 | 0.437 | 0.344 | 0.690 |
+| VBC of Q1, V (op) | | 0.282 | 0.310 | 0.401 | 0.172 |
+| Q1 current, mA (op) | | 5.48 | 7.15 | 6.88 | 4.10 |
+| reference headroom, mV (bias_op) | > 0 | 372 | 347 | 182 | 566 |
+| G6 change for a 10 mV supply step at code 16, dB (split) | | -0.020 | -0.037 | -0.049 | -0.014 |
+| dac_settle, ns (dac_settling) | <= 80 | 54.8 | 54.7 | 57.9 | 56.6 |
+| detector_settle, ns (detector_step) | <= 40 | 13.1 | 14.1 | 13.6 | 12.6 |
+| detector step at 142 mV peak, mV (detector_step) | | 86.07 | 80.28 | 80.26 | 93.47 |
+| comparator offset, mV (comparator_offset) | | 0.063 | 0.061 | 0.061 | -0.058 |
+| startup: reference after 10 ns and 10 us ramps (startup) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+| supply power, mW (power, extracted core) | <= 15 (tt) | 11.11 | 12.84 | 12.10 | 9.41 |
+| rppd unit, ohm (passives) | | 2984 | 2720 | 2720 | 3247 |
+
+The detector's step is set by temperature, not by the process or passive corner (80.3 mV at both 85 C
+crossings, 79.9 mV at ss_hot), which is what the tester's threshold law of R18 rests on. slow_bcs gives Q1 its
+least VCE so far (0.344 V, above the 0.3 V budget), with the most current of the slow corners.
+
+### Trim with mismatch, outside CI
