@@ -41,7 +41,7 @@ tables:
 	$(PYTHON) -m jorna.tables --corners tt ss_cold
 
 # block benches at every corner, outside CI
-sweeps: rtl
+sweeps: rtl extracted
 	for bench in op split passives bias_op dac_settling detector_step comparator_offset sar_cosim; do \
 	  for corner in tt ss_cold ss_hot ff_cold; do \
 	    signoff sim signoff/jorna.toml $$bench --corner $$corner || exit 1; done; done

@@ -182,7 +182,7 @@ def main():
                                     switch1=SWITCH_NS + 1, period=CLOCK_NS, high=CLOCK_NS / 2 - 0.3,
                                     start=START_NS, start1=START_NS + 0.5, stop=START_NS + CLOCK_NS,
                                     stop1=START_NS + CLOCK_NS + 0.5, stopall=WINDOW_NS[1] + 0.5,
-                                    maxstep=MAX_STEP_PS), minutes=45)
+                                    maxstep=MAX_STEP_PS), minutes=80)
     logic = rf.read_wrdata(folder / "trim_logic.txt", 11)
     row = np.searchsorted(logic[:, 0], (SWITCH_NS - 5) * 1e-9)
     bits = [logic[row, 1 + bit] > vdd / 2 for bit in range(5)]
