@@ -75,7 +75,9 @@ TRIM = """Jorna system: trim with the SAR acting, then a two-tone window
 .include {folder}/jorna_sar.spice
 
 * The trim transient runs with trap at reltol 1e-3: gear at 1e-4 took six times as long for the same 6 GHz run.
-.options method=trap reltol=1e-3
+* rshunt: 1 Tohm from every node to ground, so that the operating point converges in every mismatch sample
+* (one ff_cold sample stopped there without it, with Q1 the device in trouble).
+.options method=trap reltol=1e-3 rshunt=1e12
 
 * RF SOURCE THROUGH 50 OHM: the trim tone, then both tones
 Bsrc src 0 V = v(a6)*sin(3.7699112e10*time) + v(a2)*sin(1.5393804e10*time)

@@ -116,3 +116,17 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   extracted netlist numbers its devices (xcore.x691). Fix: benches/blocks/noise.py names each extracted
   device by its nets (Q1 from x to b and e, the cascodes from x to tank_p and tank_s, the blocks by the
   prefixes of their inner nets), then groups them as on the schematic.
+- 2026-12-24 · system bench with five mismatch samples at ff_cold (extracted core, outside CI) · sample 2
+  stopped at the trim transient's operating point ("timestep too small; initial timepoint", Q1 named).
+  Cause: the operating point with the logic's bridges did not converge in that sample; raising itl1,
+  gminsteps and srcsteps did not help. Fix: rshunt = 1e12 on the trim deck (1 Tohm from every node to
+  ground): the same sample's operating point then converged (a 1 ns run of its deck).
+- 2026-12-24 · system bench with five mismatch samples at ss_hot (extracted core, outside CI) · sample 3 ran
+  past the bench's 45 minute limit on the trim transient, with ten to twelve runs sharing the eight cores.
+  Cause: the extracted core's transient takes about 20 minutes of one core. Fix: limits of 80 minutes on
+  the transient and 90 on the bench; the sample was not run again.
+- 2026-12-24 · system bench time (R20), trim transient at tt on the extracted core · three attempts to
+  shorten it: a 16 ps step limit in place of 8 ps (no faster: past 19 minutes of CPU unfinished, stopped),
+  trtol = 20 and reltol = 3e-3 (each broke the search: done never rose). Cause: the step follows the
+  truncation error of the 6 GHz tone and the logic's events, not the limit. Not fixed; what did shorten the
+  extracted run is the finger merge of layout/merge.py (a 5 ns transient of the core from 10.0 to 5.8 s).
