@@ -25,41 +25,63 @@ and a PMOS-input StrongARM comparator let a SystemVerilog SAR find the code that
 
 ## Results
 
-All figures are from the schematic: first-cut transistors with estimated wire loads and lumped coils of
-Q = 10. The core is not drawn yet. Each row names the bench of signoff/jorna.toml that made it; the
-netlist is circuit/jorna.spice with the cells of signoff/jorna.toml.
+Two netlists. **Extracted**, the one that is signed off: circuit/jorna.spice with the drawn core as Magic
+extracts it (capacitance only; parallel fingers merged by layout/merge.py; Q1's drawn base and emitter wiring
+as resistors), lumped coils of Q = 10, the bondpad loads, and the schematic DAC, detector and comparator, which
+are not drawn yet (signoff's table therefore writes "met on the schematic" for every row). **Schematic**: the
+same with the core's schematic, which has no wiring capacitance: the tank is centred on the extracted core, so
+the schematic alone sits about 4 dB low at 6 GHz and its trim runs out of range at code 0.
 
-From the CI runs of commits 1817ff8 and a9696ac, which gave the same figures (docs/ci-times.md):
-`signoff run signoff/jorna.toml`, netlist circuit/jorna.spice with the schematic cells, at the four
-locked corners. Gains are from the source's EMF
-to `out` loaded by 500 ohm || 100 fF, at the code that the on-chip trim found.
+Extracted figures: the CI run on a clean clone of commit 02449f8 (`signoff run signoff/jorna.toml`, CI times
+in docs/ci-times.md; its planted fault could not build there and was mended after, see below). Schematic
+figures: `signoff sim signoff/jorna.toml BENCH --corner C --schematic`, outside CI, on commit 916ac18 (the
+same circuit). Gains are from the source's EMF to `out` loaded by 500 ohm || 100 fF, at the code that the
+on-chip trim found.
 
-| row (bench) | limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| main: two-tone gain after the trim, lesser band (system) | >= 9 dB | 12.08 | 11.36 | 12.64 | 11.35 |
-| gain_2g45 at the trimmed code (system) | >= 9 dB | 19.72 | 17.18 | 16.89 | 18.75 |
-| gain_6g at the trimmed code (system) | >= 9 dB | 12.20 | 11.98 | 13.29 | 11.19 |
-| trim code found by the SAR (system) | | 18 | 16 | 9 | 20 |
-| trim: distance of G6 from 12 dB (system) | <= 1.5 dB | 0.20 | 0.02 | 1.29 | 0.81 |
-| s11_2g45, worst over 2.35-2.55 GHz and 32 codes (sweep) | <= -8 dB | -11.23 | -11.86 | -12.74 | -9.15 |
-| s11_6g, worst over 5.9-6.1 GHz and 32 codes (sweep) | <= -8 dB | -12.37 | -13.55 | -13.11 | -11.13 |
-| nf_2g45 (system, .noise) | <= 4.5 dB | 2.62 | 2.48 | 3.32 | 2.25 |
-| nf_6g (system, .noise) | <= 5.5 dB | 5.48 | 5.41 | **6.14 (unmet, pending)** | 4.28 |
-| balance_range: travel of G6 - G2.45 over 32 codes (sweep) | >= 6 dB | 17.84 | 15.80 | 16.03 | 18.24 |
-| balance_monotonic: reversals (sweep) | 0 | 0 | 0 | 0 | 0 |
-| balance range and reversals, 10 mismatch samples at tt (sweep) | >= 6 dB, 0 | 17.67 to 17.96, 0 | | | |
-| stability: least mu, 0.1-20 GHz, 32 codes (stability) | >= 1 | 1.0081 | 1.0106 | 1.0093 | 1.0073 |
-| startup: reference current after 10 ns and 10 us ramps (startup) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| power, test mode off (power, transient) | <= 15 mW | 11.20 | | | |
-| spread_before_trim: G6 at the reset code 18 (system, printed) | none | 12.20 | 11.38 | 10.53 | 11.85 |
-| dac_settle: vb2 after a search's worst change (dac_settling, own row) | <= 80 ns | 54.8 | 62.4 | 69.0 | 47.4 |
-| detector_settle after det_rst (detector_step, own row) | <= 40 ns | 13.1 | 15.8 | 6.8 | 18.3 |
+| row (bench) | limit | netlist | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| main: two-tone gain after the trim, lesser band (system) | >= 9 dB | extracted | 11.97 | 12.20 | 12.08 | 11.84 |
+| | | schematic | 9.32 | 9.99 | 9.89 | 8.48 |
+| gain_2g45 at the trimmed code (system) | >= 9 dB | extracted | 17.06 | 16.51 | 16.07 | 15.77 |
+| | | schematic | 14.46 | 15.76 | 15.44 | 13.25 |
+| gain_6g at the trimmed code (system) | >= 9 dB | extracted | 11.90 | 12.70 | 12.60 | 11.57 |
+| | | schematic | 9.07 | 9.70 | 9.58 | 8.30 |
+| trim code found by the SAR (system) | | extracted | 14 | 9 | 6 | 13 |
+| | | schematic | 0, range_err | 0, range_err | 0, range_err | 0, range_err |
+| trim: distance of G6 from 12 dB (system) | <= 1.5 dB | extracted | 0.10 | 0.70 | 0.60 | 0.43 |
+| | | schematic | 2.93 | 2.31 | 2.42 | 3.70 |
+| s11_2g45, worst over 2.35-2.55 GHz and 32 codes (sweep) | <= -8 dB | extracted | -16.20 | -13.11 | -13.11 | -14.49 |
+| | | schematic | -16.26 | -14.97 | -14.94 | -12.11 |
+| s11_6g, worst over 5.9-6.1 GHz and 32 codes (sweep) | <= -8 dB | extracted | -12.40 | -12.08 | -11.82 | -12.05 |
+| | | schematic | -12.45 | -12.84 | -12.58 | -12.07 |
+| nf_2g45 (system, .noise) | <= 4.5 dB | extracted | 1.73 | 1.56 | 2.26 | 1.31 |
+| | | schematic | 1.71 | 1.48 | 2.16 | 1.34 |
+| nf_6g (system, .noise) | <= 5.5 dB | extracted | 4.38 | 4.07 | 5.16 | 3.11 |
+| | | schematic | 3.26 | 3.23 | 4.33 | 2.33 |
+| balance_range: travel of G6 - G2.45 over 32 codes (sweep) | >= 6 dB | extracted | 16.66 | 14.92 | 14.78 | 17.46 |
+| | | schematic | 18.29 | 17.53 | 17.48 | 18.26 |
+| balance_monotonic: reversals (sweep) | 0 | both | 0 | 0 | 0 | 0 |
+| balance range and reversals, 10 mismatch samples at tt (sweep) | >= 6 dB, 0 | extracted | 16.51 to 16.96, 0 | | | |
+| stability: least mu, 0.1-20 GHz, 32 codes (stability) | >= 1 | extracted | 1.0081 | 1.0106 | 1.0093 | 1.0073 |
+| least mu from 1 to 20 GHz, printed (stability) | | extracted | 1.413 | 1.578 | 1.500 | 1.353 |
+| startup: reference after 10 ns and 10 us ramps (startup) | 0.95 to 1.05 | schematic bias | 1.000 | 1.000 | 1.000 | 1.000 |
+| power, test mode off (power, transient) | <= 15 mW | extracted | 11.11 | | | |
+| spread_before_trim: G6 at the reset code 14 (system, printed) | none | extracted | 11.90 | 11.44 | 10.55 | 11.27 |
+| dac_settle (dac_settling, own row) | <= 80 ns | schematic DAC | 54.8 | 62.4 | 69.0 | 47.4 |
+| detector_settle (detector_step, own row) | <= 40 ns | schematic detector | 13.1 | 15.8 | 6.8 | 18.3 |
+| core_gain: the drawn core alone, lesser band, reset code (core, signoff/core.toml) | >= 9 dB | extracted | 12.00 (tt) to 10.67 (ss_hot) | | | |
+| | | schematic | 6.14 | 6.70 | 6.33 | 5.47 |
 
-The rows of the model, the logic bench and the logic's flow are not built yet and are on the pending list.
-The planted fault c1_behind_lb (C1 behind Lb) is caught by s11_6g: -3.77 to -2.79 dB over the corners.
+signoff/core.toml (the drawn core alone: DRC, LVS, extraction and core_gain at the four corners, and the
+planted layout fault iref_via_missing, caught by LVS) ends in SIGNOFF PASS in the same CI run. The rows of
+the model, the logic bench and the logic's flow are not built yet and are on the pending list. The planted
+fault c1_behind_lb (C1 behind Lb) patched the schematic alone in that CI run, which no longer matched the drawn
+core, so its build gave no value and the faults check failed; the patch now moves C1 in the drawing too and is
+built with `make extracted` (see docs/ci-times.md for the run that shows it caught).
 
-The specification's figures that are not met yet, and the parts not built yet, are in signoff/pending,
-which CI prints.
+The trim with five mismatch samples at ss_hot and ff_cold, the crossings, the compression runs and the noise
+breakdowns are in docs/review.md. The specification's figures that are not met yet, and the parts not built
+yet, are in signoff/pending, which CI prints.
 
 ## Using it
 
