@@ -130,3 +130,9 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   trtol = 20 and reltol = 3e-3 (each broke the search: done never rose). Cause: the step follows the
   truncation error of the 6 GHz tone and the logic's events, not the limit. Not fixed; what did shorten the
   extracted run is the finger merge of layout/merge.py (a 5 ns transient of the core from 10.0 to 5.8 s).
+- 2026-12-24 · planted fault c1_behind_lb, CI run of commit 02449f8 · the fault gave no value (faults
+  check failed): it patched the schematic alone, and with the drawn core signed off the extracted netlist
+  no longer matched the patched schematic, so every run of s11_6g was refused. Cause: a circuit fault inside
+  the core must be in the drawing as well. Fix: the patch also straps C1's top plate to the base band in
+  layout/input_stage.py, and the fault is built with `make extracted`; s11_6g then reads -3.65 to -2.98 dB
+  over the four corners (`signoff run signoff/jorna.toml --only faults`).

@@ -99,8 +99,11 @@ every sample. The model's trim with 12 samples a corner, which judges this in th
 |---|---|---|---|---|---|---|---|
 | ss_hot: trim code, trim_error dB | 6, 0.60 | 5, 0.86 | 5, 0.87 | not run: past the 45 min limit (machine shared by 10 to 12 runs) | 5, 0.83 | 8, 0.41 | 0.87 dB |
 | ss_hot: nf_6g dB | 5.16 | 5.13 | 5.02 | | 5.12 | 5.28 | 5.28 dB |
-| ff_cold: trim code, trim_error dB | 13, 0.43 | 12, 0.15 | SAMPLE2 | 12, 0.22 | 12, 0.09 | 14, 0.47 | WORSTFF |
-| ff_cold: nf_6g dB | 3.11 | 3.06 | NF2 | 3.07 | 3.04 | 3.14 | |
+| ff_cold: trim code, trim_error dB | 13, 0.43 | 12, 0.15 | 13, 0.12 (second run, with rshunt) | 12, 0.22 | 12, 0.09 | 14, 0.47 | 0.47 dB |
+| ff_cold: nf_6g dB | 3.11 | 3.06 | 3.03 | 3.07 | 3.04 | 3.14 | 3.14 dB |
 
+Sample 2 at ff_cold first stopped at the trim transient's operating point; it was run again with rshunt =
+1e12 on the trim deck (benches/system.py run in that sample's folder, with the same header and seed), which
+every later run carries; the nominal figures did not move with it (CI). Sample 3 at ss_hot was not run again.
 Every sample that ran lands within 1.5 dB of the target, the worst 0.87 dB at ss_hot, where the detector,
 replica and comparator offsets of the sample add to the systematic 0.60 dB of the nominal run.
