@@ -32,8 +32,8 @@ are not drawn yet (signoff's table therefore writes "met on the schematic" for e
 same with the core's schematic, which has no wiring capacitance: the tank is centred on the extracted core, so
 the schematic alone sits about 4 dB low at 6 GHz and its trim runs out of range at code 0.
 
-Extracted figures: the CI run on a clean clone of commit 02449f8 (`signoff run signoff/jorna.toml`, CI times
-in docs/ci-times.md; its planted fault could not build there and was mended after, see below). Schematic
+Extracted figures: the CI run on a clean clone of commit f7a9128 (`signoff run signoff/jorna.toml`, CI times
+in docs/ci-times.md; the run before it, on commit 02449f8, gave the same figures). Schematic
 figures: `signoff sim signoff/jorna.toml BENCH --corner C --schematic`, outside CI, on commit 916ac18 (the
 same circuit). Gains are from the source's EMF to `out` loaded by 500 ohm || 100 fF, at the code that the
 on-chip trim found.
@@ -73,11 +73,10 @@ on-chip trim found.
 | | | schematic | 6.14 | 6.70 | 6.33 | 5.47 |
 
 signoff/core.toml (the drawn core alone: DRC, LVS, extraction and core_gain at the four corners, and the
-planted layout fault iref_via_missing, caught by LVS) ends in SIGNOFF PASS in the same CI run. The rows of
-the model, the logic bench and the logic's flow are not built yet and are on the pending list. The planted
-fault c1_behind_lb (C1 behind Lb) patched the schematic alone in that CI run, which no longer matched the drawn
-core, so its build gave no value and the faults check failed; the patch now moves C1 in the drawing too and is
-built with `make extracted` (see docs/ci-times.md for the run that shows it caught).
+planted layout fault iref_via_missing, caught by LVS) ends in SIGNOFF PASS in the same CI run. The planted
+circuit fault c1_behind_lb (C1 behind Lb, in the drawing and the schematic alike) is caught by s11_6g:
+-3.65 to -2.98 dB over the corners. The rows of the model, the logic bench and the logic's flow are not built
+yet and are on the pending list; signoff/jorna.toml ends in SIGNOFF OPEN.
 
 The trim with five mismatch samples at ss_hot and ff_cold, the crossings, the compression runs and the noise
 breakdowns are in docs/review.md. The specification's figures that are not met yet, and the parts not built
@@ -107,8 +106,9 @@ plots, and `python3 -m jorna.plots` the datasheet's plots from the last sign-off
 The project needs the sign-off tool `signoff`, which is installed on the machine and is not part of this
 repository. signoff/jorna.toml includes the locked limits (signoff/jorna.limits.toml) and lists the leaf
 cells, the benches and the planted faults. Only a run whose last line reads SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this first
-cut.
+SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of
+signoff/jorna.toml until the model and the logic's bench and flow are built; signoff/core.toml ends in
+SIGNOFF PASS.
 
 ## Layout of the repository
 

@@ -2,31 +2,34 @@
 
 A record of the CI runs of this step, not a timed test: nothing in CI gates on these times.
 
-Run: `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit a9696ac, on this machine
-(8 cores), 2026-12-24 from 00:00 UTC. Verdict SIGNOFF OPEN (everything that failed is on signoff/pending),
-.ci/run exit 0. The run before it, on commit 1817ff8 (2026-12-23, 23:29 UTC), gave the same figures
-(startup's bench load changed in between; its row read 1.000 at every corner both times) and took
-1222 s. A later run, on commit 166b28c (comments in the DAC netlist and docs only), gave
-the same figures again in 1180 s (spec group 1131 s, faults 48 s).
+Run: `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit f7a9128, on this machine (8 cores),
+2026-12-24 from 05:37 UTC. Verdicts: SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/jorna.toml
+(everything that failed is on signoff/pending); .ci/run exit 0. No other run shared the machine.
 
 | part | time |
 |---|---|
-| pip install (the packages were already installed on this machine) and the SAR build | a few seconds |
-| pytest, 33 tests | 0.9 s |
-| `signoff run signoff/jorna.toml`, spec group (all benches, 4 corners, 10 mismatch samples of sweep) | 1084 s |
-| `signoff run`, faults group (c1_behind_lb, sweep alone at 4 corners on a patched copy) | 44 s |
-| whole of `make test`, as .ci/run prints it (`ci seconds`) | 1130 s (18.8 min) |
+| pip install (the packages were already installed on this machine), the SAR build, `make extracted` (the core's drawing, Magic's extraction and the finger merge) | under a minute |
+| pytest, 42 tests | 0.7 s |
+| `signoff run signoff/core.toml` (lock, DRC, LVS, extraction, core_gain at 4 corners, the layout fault) | about 40 s |
+| `signoff run signoff/jorna.toml`, spec group (all benches, 4 corners, 10 mismatch samples of sweep, on the extracted core) | 1466 s |
+| `signoff run signoff/jorna.toml`, faults group (c1_behind_lb: the patched drawing extracted again, s11_6g at 4 corners) | 66 s |
+| whole of `make test`, as .ci/run prints it (`ci seconds`) | 1651 s (27.5 min) |
 
-The system bench at each corner, one core each while the other benches shared the rest (from the
-times of its files in build/signoff/jorna/spec/system/CORNER):
+The system bench at each corner, one core each while the other benches shared the rest (from the times of its
+files in build/signoff/jorna/spec/system/CORNER):
 
 | corner | trim transient (910 ns), then AC and .noise |
 |---|---|
-| tt | 14.7 min |
-| ss_cold | 17.9 min |
-| ss_hot | 15.5 min |
-| ff_cold | 17.5 min |
+| tt | 22 min |
+| ss_cold | 23 min |
+| ss_hot | 22 min |
+| ff_cold | 24 min |
 
-The whole run is inside the plan's 30 minutes on 8 cores. The system bench is not inside its 8 minutes a
-corner on one core: it takes 15 to 18 minutes, nearly all of it the trim transient (docs/failures.md,
-Benches). Its time limit in signoff/jorna.toml is 50 minutes.
+The whole run is inside 30 minutes on 8 cores. The system bench is not inside the 10 minutes a corner asked of
+it (design review R20, still open: three attempts in Design failures, section Benches); its time limit in
+signoff/jorna.toml is 90 minutes.
+
+The run before it, on commit 02449f8, gave the same figures of every row (values.csv compared) in about the
+same time (spec group 1447 s, one other simulation sharing the machine), with signoff/core.toml passing, but
+its faults check failed: the planted fault c1_behind_lb patched the schematic alone, which no longer matched
+the drawn core (Design failures, section Benches). Commit f7a9128 mended it.

@@ -6,8 +6,10 @@ primary and the secondary of a magnetically coupled tank, and the output is take
 an NMOS source follower. A 5-bit DAC sets the second cascode's gate, so the split moves gain from 6 GHz to
 2.45 GHz. A production tester trims the 6 GHz gain to 12 dB with the on-chip detector, comparator and SAR.
 
-Every figure here is from the schematic (first-cut transistors, estimated wire loads, lumped coils). The
-core is not drawn yet, and no figure is from an extracted layout or from a model.
+Every figure here is still from the schematic of the first cut (first-cut transistors, estimated wire
+loads, lumped coils, reset code 18), as it stood before the core was drawn; this sheet is rewritten on the
+extracted core and the model in the next step. The figures of the drawn and extracted core, and the tester's
+threshold that now follows the test temperature, are in the README's results and the review table.
 
 ## Pins
 
