@@ -43,7 +43,7 @@ Q1's base and emitter wiring as resistors from layout/core.py), lumped coils of 
 and the schematic DAC, detector and comparator. Runs named **system** are `signoff sim signoff/jorna.toml
 system --corner C` outside CI, on the circuit of commit 916ac18 (with the trim threshold law of benches/system.py;
 the tt run on the fixed 27 C threshold, which the law equals at 27 C). **CI** names the clean-clone CI run
-recorded in CI times.
+of commit f7a9128, recorded in CI times.
 
 | id | finding | how it is handled | shown by |
 |---|---|---|---|
