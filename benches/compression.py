@@ -4,7 +4,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from jorna import rf  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import system  # noqa: E402  (the system bench's deck head, runner and code sources)
 
 # TONES AND WINDOWS
 BANDS = {"2g45": 2.45e9, "6g": 6e9}
@@ -24,26 +26,12 @@ PERIODS = {"2g45": 5, "6g": 12}    # the window at each power: 2.04 and 2.00 ns
 LONG_NS = 20.0                     # 49 periods at 2.45 GHz, 120 at 6 GHz: the two-tone window
 TAIL_NS = 0.2                      # past the last window, so that the window lies inside the run
 MAX_STEP_PS = 8.0                  # 1/20 of the 6 GHz period
-VTHR = 0.08607                     # as in the system bench; with test mode off it only sets vbr
 
 # LIMITS
 # Q1 keeps its fT down to VCE = 0.25 V (the cascode's sizing note); its B-C knee is found at each corner
 VCE_MIN = 0.25
 KNEE_DROP = 0.01                   # IC 1% under its Early line marks the knee
 CUTOFF = 0.1                       # the follower is taken as cut off under 10% of its quiescent current
-
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {osdi}/mosvar.osdi
-osdi {osdi}/psp103.osdi
-osdi {osdi}/psp103_nqs.osdi
-osdi {osdi}/r3_cmc.osdi
-"""
 
 # NODES AND DEVICES
 # Nets as the schematic names them; the extracted core is flat, so xbuffer.sfo becomes xbuffer_sfo there.
@@ -65,24 +53,7 @@ DEVICES = {
     "msk": ("xbuffer.xmsk", "xbuffer_sink_g", "xbuffer_sfo", "gnd"),
 }
 
-COMMON = """.include {header}
-.include {netlist}
-.include {root}/circuit/jorna.spice
-.include {stdcells}
-
-* SUPPLY AND LOAD
-Vdd vdd_s 0 {{vdd}}
-Rdd vdd_s vdd 0.1
-Xjorna rfin out vdd 0 d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
-Rload out 0 500
-Cload out 0 100f
-
-* TESTER LINES
-Vvbd vbd_t 0 {{vdd-0.1}}
-Rvbd vbd_t vbd 10k
-Vvbr vbr_t 0 {{vdd-0.1+{vthr}}}
-Rvbr vbr_t vbr 10k
-
+COMMON = system.COMMON + """
 * CODE, TEST MODE OFF
 {codes}
 Vten ten 0 0
@@ -139,32 +110,11 @@ wrdata knee.txt ic
 
 
 def fail(message):
-    print(f"compression bench failed: {message}", file=sys.stderr)
-    sys.exit(1)
+    system.fail(message, "compression")
 
 
 def run(folder, name, text, minutes):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        fail(f"{name} ran past {minutes} minutes")
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"\berror\b|fatal|timestep too small", line, re.I)]
-    if result.returncode != 0 or errors:
-        fail(f"{name}: ngspice exit {result.returncode}; {'; '.join(errors[:3])}")
-    return result.stdout
-
-
-def code_sources(code, vdd):
-    lines = []
-    for bit in range(5):
-        level = vdd if (code >> bit) & 1 else 0.0
-        lines.append(f"Vd{bit} d{bit}_s 0 {level}\nRd{bit} d{bit}_s d{bit} 100")
-    return "\n".join(lines)
+    return system.run(folder, name, text, minutes, "compression")
 
 
 def label(dbm):
@@ -306,9 +256,10 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     text = Path(netlist).read_text()
     flat = not re.search(r"^\.subckt jorna_buffer\b", text, re.M | re.I)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT / "libs.tech/ngspice/osdi"))
-    common = COMMON.format(header=header, netlist=netlist, root=ROOT, stdcells=STDCELLS, vthr=VTHR,
-                           codes=code_sources(code, vdd))
+    (folder / ".spiceinit").write_text(system.SPICEINIT.format(osdi=system.KIT / "libs.tech/ngspice/osdi"))
+    vthr = system.vthr_at(float(os.environ["SIGNOFF_TEMP"]))   # with test mode off it only sets vbr
+    common = COMMON.format(header=header, netlist=netlist, root=ROOT, stdcells=system.STDCELLS, vthr=vthr,
+                           codes=system.code_sources(code, vdd))
 
     # OPERATING POINT, Q1'S KNEE AND THE PROBES
     nodes = {key: net_name(path, flat) for key, path in NODES.items()}

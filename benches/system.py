@@ -134,24 +134,26 @@ wrdata ac_reference.txt v(out)
 """
 
 
-def fail(message):
-    print(f"system bench failed: {message}", file=sys.stderr)
+def fail(message, bench="system"):
+    print(f"{bench} bench failed: {message}", file=sys.stderr)
     sys.exit(1)
 
 
-def run(folder, name, text, minutes):
+def run(folder, name, text, minutes, bench="system"):
+    """Run one deck in folder with ngspice; any error, fatal line or time-out fails the bench."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                                 timeout=60 * minutes)
     except subprocess.TimeoutExpired:
-        fail(f"{name} ran past {minutes} minutes")
+        fail(f"{name} ran past {minutes} minutes", bench)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if re.search(r"\berror\b|fatal|timestep too small", line, re.I)]
     if result.returncode != 0 or errors:
-        fail(f"{name}: ngspice exit {result.returncode}; {'; '.join(errors[:3])}")
+        fail(f"{name}: ngspice exit {result.returncode}; {'; '.join(errors[:3])}", bench)
+    return result.stdout
 
 
 def code_sources(code, vdd):

@@ -394,16 +394,5 @@ def draw():
     return top
 
 
-def main():
-    top = draw()
-    library = gdstk.Library("jorna_bias")
-    library.add(top, *top.dependencies(True))
-    out = kit.ROOT / "build/gds/jorna_bias.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{out}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
-
-
 if __name__ == "__main__":
-    main()
+    kit.write_block(draw())

@@ -24,22 +24,12 @@ X_LEFT = 3.5        # Cf and the transistors
 ISLAND = 2.0        # plate islands between Cf and Cout
 
 
-def largest(cell, layer):
-    return max(kit.shapes(cell, layer), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
-
-
-def contact_row(cell, x0, x1, yc):
-    """Contacts 0.16 on 0.34 pitch centred in x0..x1 at height yc."""
-    n = max(1, int((x1 - x0 - 0.14 + 0.18) // 0.34))
-    start = (x0 + x1) / 2 - (n * 0.16 + (n - 1) * 0.18) / 2
-    for i in range(n):
-        kit.rect(cell, "Cont", start + i * 0.34, yc - 0.08, start + i * 0.34 + 0.16, yc + 0.08)
 
 
 def mos(top, params, x, y):
     """One kit nmos with its active's lower left at (x, y); active box, gate polys and strip centres."""
     cell = kit.pcell("nmos", PREFIX, w=params["w"], l=params["l"], ng=int(params["ng"]))
-    (ax0, ay0), (ax1, ay1) = largest(cell, "Activ")
+    (ax0, ay0), (ax1, ay1) = kit.largest(cell, "Activ")
     dx, dy = x - ax0, y - ay0
     kit.place(top, cell, dx, dy)
     polys = sorted(((p[0][0] + dx, p[0][1] + dy, p[1][0] + dx, p[1][1] + dy)
@@ -59,7 +49,7 @@ def gate_bar(top, polys, edge, bus):
         else:
             kit.rect(top, "GatPoly", p[0], bus[0] + 0.1, p[2], p[1] + 0.05)
     kit.rect(top, "GatPoly", polys[0][0], bus[0] + 0.1, polys[-1][2], bus[1] - 0.1)
-    contact_row(top, polys[0][0], polys[-1][2], (bus[0] + bus[1]) / 2)
+    kit.contact_row(top, polys[0][0], polys[-1][2], (bus[0] + bus[1]) / 2)
 
 
 def strip(top, cx, y0, y1, via2=None):
@@ -74,8 +64,8 @@ def draw():
 
     # SINK GATE CAPACITOR at the bottom left
     cf = kit.pcell("cmim", PREFIX, w=dev["XCf"][1]["w"], l=dev["XCf"][1]["l"])
-    (fx0, fy0), (fx1, fy1) = largest(cf, "Metal5")
-    (fm0, _), (fm1, fm_top) = largest(cf, "TopMetal1")
+    (fx0, fy0), (fx1, fy1) = kit.largest(cf, "Metal5")
+    (fm0, _), (fm1, fm_top) = kit.largest(cf, "TopMetal1")
     kit.place(top, cf, X_LEFT - fx0, -fy0)
     cf_right = X_LEFT + fx1 - fx0
     cf_top = fy1 - fy0
@@ -173,8 +163,8 @@ def draw():
 
     # OUTPUT CAPACITOR at the right, plate top on the top edge
     co = kit.pcell("cmim", PREFIX, w=dev["XCout"][1]["w"], l=dev["XCout"][1]["l"])
-    (ox0, oy0), (ox1, oy1) = largest(co, "Metal5")
-    (om0, _), _ = largest(co, "TopMetal1")
+    (ox0, oy0), (ox1, oy1) = kit.largest(co, "Metal5")
+    (om0, _), _ = kit.largest(co, "TopMetal1")
     cx0 = xi[1] + 1.1 - ox0                  # 1.64 between top plates
     kit.place(top, co, cx0, ym - oy1)
     kit.rect(top, "TopMetal1", xi[0], sb[0], cx0 + om0 + 1.0, sb[1])
@@ -190,11 +180,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    cell = draw()
-    lib = gdstk.Library("jorna_buffer")
-    lib.add(cell, *cell.dependencies(True))
-    out = kit.ROOT / "build/gds/jorna_buffer.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{out}: {x1 - x0:.2f} x {y1 - y0:.2f} um, origin ({x0:.2f}, {y0:.2f})")
+    kit.write_block(draw())

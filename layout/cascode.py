@@ -35,28 +35,18 @@ def unit_pattern(n_a, n_b):
     return pattern
 
 
-def largest(cell, layer):
-    return max(kit.shapes(cell, layer), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
-
-
-def contact_row(cell, x0, x1, yc):
-    """Contacts 0.16 on 0.34 pitch centred in x0..x1 at height yc."""
-    n = max(1, int((x1 - x0 - 0.14 + 0.18) // 0.34))
-    start = (x0 + x1) / 2 - (n * 0.16 + (n - 1) * 0.18) / 2
-    for i in range(n):
-        kit.rect(cell, "Cont", start + i * 0.34, yc - 0.08, start + i * 0.34 + 0.16, yc + 0.08)
 
 
 def dummy(top, x, wf, l):
     """Two grounded fingers from x; returns the x span of their active."""
     cell = kit.pcell("nmos", PREFIX, w=f"{2 * wf:.3f}u", l=f"{l:.3f}u", ng=2)
-    (ax0, ay0), (ax1, _) = largest(cell, "Activ")
+    (ax0, ay0), (ax1, _) = kit.largest(cell, "Activ")
     x -= ax0
     kit.place(top, cell, x, 0)
     polys = sorted(kit.shapes(cell, "GatPoly"), key=lambda b: b[0][0])
     # poly bar under the active, Metal1 from the strips down to the ties
     kit.rect(top, "GatPoly", x + polys[0][0][0], ay0 - 0.7, x + polys[-1][1][0], polys[0][0][1])
-    contact_row(top, x + polys[0][0][0], x + polys[-1][1][0], ay0 - 0.5)
+    kit.contact_row(top, x + polys[0][0][0], x + polys[-1][1][0], ay0 - 0.5)
     return x + ax0, x + ax1
 
 
@@ -77,7 +67,7 @@ def draw():
     # ROW: all fingers in one active, drains between the two fingers of a unit
     row = kit.pcell("nmos", PREFIX, w=f"{wf * (ng1 + ng2):.3f}u", l=f"{l:.3f}u", ng=ng1 + ng2)
     kit.place(top, row, 0, 0)
-    (ax0, ay0), (ax1, ay1) = largest(row, "Activ")
+    (ax0, ay0), (ax1, ay1) = kit.largest(row, "Activ")
     polys = sorted(kit.shapes(row, "GatPoly"), key=lambda b: b[0][0])
     strips = sorted(kit.shapes(row, "Metal1"), key=lambda b: b[0][0])
     centres = [(b[0][0] + b[1][0]) / 2 for b in strips]
@@ -93,7 +83,7 @@ def draw():
 
     # DUMMIES at both ends
     d_cell = kit.pcell("nmos", PREFIX, w=f"{2 * wf:.3f}u", l=f"{l:.3f}u", ng=2)
-    (d0, _), (d1, _) = largest(d_cell, "Activ")
+    (d0, _), (d1, _) = kit.largest(d_cell, "Activ")
     left_x0, left_x1 = dummy(top, ax0 - DUMMY_GAP - (d1 - d0), wf, l)
     right_x0, right_x1 = dummy(top, ax1 + DUMMY_GAP, wf, l)
     xl = left_x0 - EDGE
@@ -121,7 +111,7 @@ def draw():
         for f in (f0, f1):
             kit.rect(top, "GatPoly", f[0][0], f[1][1] - 0.05, f[1][0], bus[1] - 0.1)
         kit.rect(top, "GatPoly", f0[0][0], bus[0] + 0.1, f1[1][0], bus[1] - 0.1)
-        contact_row(top, f0[0][0], f1[1][0], (bus[0] + bus[1]) / 2)
+        kit.contact_row(top, f0[0][0], f1[1][0], (bus[0] + bus[1]) / 2)
 
     # GATE BUSES: Metal1 with a Metal3 strap, landings on the source columns
     xr = right_x1 + 1.0                      # vb2 island
@@ -157,8 +147,8 @@ def draw():
     # BYPASS CAPACITOR at the row's gate end
     _, pc, nc = dev["XCvb2"]
     cap = kit.pcell("cmim", PREFIX, w=pc["w"], l=pc["l"])
-    (mx0, my0), (mx1, my1) = largest(cap, "Metal5")
-    (tx0, ty0), (tx1, ty1) = largest(cap, "TopMetal1")
+    (mx0, my0), (mx1, my1) = kit.largest(cap, "Metal5")
+    (tx0, ty0), (tx1, ty1) = kit.largest(cap, "TopMetal1")
     cx0 = tab[1] - 0.6 - mx0                 # plate overlaps the vdd tab
     cy0 = ym - my1                           # plate top on the top edge
     kit.place(top, cap, cx0, cy0)
@@ -181,11 +171,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    cell = draw()
-    lib = gdstk.Library("jorna_cascode")
-    lib.add(cell, *cell.dependencies(True))
-    out = kit.ROOT / "build/gds/jorna_cascode.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{out}: {x1 - x0:.2f} x {y1 - y0:.2f} um, origin ({x0:.2f}, {y0:.2f})")
+    kit.write_block(draw())

@@ -174,3 +174,28 @@ def microns(text):
     text = text.strip().lower()
     scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
+
+
+def largest(cell, layer):
+    """Bounding box of a cell's largest shape on one layer."""
+    return max(shapes(cell, layer), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+
+
+def contact_row(cell, x0, x1, yc):
+    """Contacts 0.16 on 0.34 pitch centred in x0..x1 at height yc."""
+    n = max(1, int((x1 - x0 - 0.14 + 0.18) // 0.34))
+    start = (x0 + x1) / 2 - (n * 0.16 + (n - 1) * 0.18) / 2
+    for i in range(n):
+        rect(cell, "Cont", start + i * 0.34, yc - 0.08, start + i * 0.34 + 0.16, yc + 0.08)
+
+
+def write_block(cell):
+    """One block alone to build/gds/NAME.gds, for its own DRC and LVS; prints its size."""
+    library = gdstk.Library(cell.name)
+    library.add(cell, *cell.dependencies(True))
+    out = ROOT / "build/gds" / f"{cell.name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{out}: {x1 - x0:.2f} x {y1 - y0:.2f} um, origin ({x0:.2f}, {y0:.2f})")
+    return out

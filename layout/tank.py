@@ -18,9 +18,6 @@ TIE = 0.8           # substrate tie row under the plates
 TIE_GAP = 0.6
 
 
-def largest(cell, layer):
-    return max(kit.shapes(cell, layer), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
-
 
 def draw():
     dev = kit.sizes(NETLIST)
@@ -32,8 +29,8 @@ def draw():
     for name in ("XC22", "XC11"):
         _, p, nodes = dev[name]
         cap = kit.pcell("cmim", PREFIX, w=p["w"], l=p["l"])
-        (mx0, my0), (mx1, my1) = largest(cap, "Metal5")
-        (tx0, ty0), (tx1, ty1) = largest(cap, "TopMetal1")
+        (mx0, my0), (mx1, my1) = kit.largest(cap, "Metal5")
+        (tx0, ty0), (tx1, ty1) = kit.largest(cap, "TopMetal1")
         kit.place(top, cap, x - mx0, -my1)
         ports.append((nodes[0], x - mx0 + (tx0 + tx1) / 2, ty1 - my1))
         bottoms.append((x, x + mx1 - mx0, my0 - my1))
@@ -60,11 +57,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    cell = draw()
-    lib = gdstk.Library("jorna_tank")
-    lib.add(cell, *cell.dependencies(True))
-    out = kit.ROOT / "build/gds/jorna_tank.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{out}: {x1 - x0:.2f} x {y1 - y0:.2f} um, origin ({x0:.2f}, {y0:.2f})")
+    kit.write_block(draw())

@@ -136,3 +136,7 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   the core must be in the drawing as well. Fix: the patch also straps C1's top plate to the base band in
   layout/input_stage.py, and the fault is built with `make extracted`; s11_6g then reads -3.65 to -2.98 dB
   over the four corners (`signoff run signoff/jorna.toml --only faults`).
+- 2026-12-24 · planted layout fault iref_via_missing, `signoff run signoff/core.toml` · the fault's build
+  failed, which signoff counts as no catch: `make layout` also ran `signoff extract`, which refuses a layout
+  that does not match its schematic. Cause: drawing and extraction in one make target. Fix: `make layout`
+  draws only, `make extracted` extracts and merges; the fault builds with `make layout` and LVS catches it.
