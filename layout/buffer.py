@@ -24,8 +24,6 @@ X_LEFT = 3.5        # Cf and the transistors
 ISLAND = 2.0        # plate islands between Cf and Cout
 
 
-
-
 def mos(top, params, x, y):
     """One kit nmos with its active's lower left at (x, y); active box, gate polys and strip centres."""
     cell = kit.pcell("nmos", PREFIX, w=params["w"], l=params["l"], ng=int(params["ng"]))

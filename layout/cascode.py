@@ -35,8 +35,6 @@ def unit_pattern(n_a, n_b):
     return pattern
 
 
-
-
 def dummy(top, x, wf, l):
     """Two grounded fingers from x; returns the x span of their active."""
     cell = kit.pcell("nmos", PREFIX, w=f"{2 * wf:.3f}u", l=f"{l:.3f}u", ng=2)

@@ -83,7 +83,7 @@ def merge(lines):
 
 def main():
     if not SOURCE.is_file():
-        sys.exit(f"{SOURCE} is missing: run make layout")
+        sys.exit(f"{SOURCE} is missing: run make extracted")
     lines = SOURCE.read_text().splitlines()
     if any(line.startswith("+") for line in lines):
         sys.exit(f"{SOURCE}: continuation lines are not read here")

@@ -18,7 +18,6 @@ TIE = 0.8           # substrate tie row under the plates
 TIE_GAP = 0.6
 
 
-
 def draw():
     dev = kit.sizes(NETLIST)
     top = gdstk.Cell("jorna_tank")
