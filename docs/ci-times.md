@@ -3,7 +3,7 @@
 A record of the CI runs of this step, not a timed test: nothing in CI gates on these times.
 
 Run: `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit f7a9128, on this machine (8 cores),
-2026-12-24 from 05:37 UTC. Verdicts: SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/jorna.toml
+2026-12-24 from 05:37 UTC (one hand-run mismatch sample shared the machine for its first 20 minutes). Verdicts: SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/jorna.toml
 (everything that failed is on signoff/pending); .ci/run exit 0. No other run shared the machine.
 
 | part | time |
@@ -33,3 +33,9 @@ The run before it, on commit 02449f8, gave the same figures of every row (values
 same time (spec group 1447 s, one other simulation sharing the machine), with signoff/core.toml passing, but
 its faults check failed: the planted fault c1_behind_lb patched the schematic alone, which no longer matched
 the drawn core (Design failures, section Benches). Commit f7a9128 mended it.
+
+
+A later run, on a clean clone of commit 966bab1 (the compression bench taking the system bench's deck head,
+shared layout helpers with the drawing unchanged, docs), from 06:10 UTC with nothing else on the machine, gave
+the same figures of every row checked (values.csv) and the same verdicts, .ci/run exit 0, in 1404 s (spec
+group 1209 s, faults 77 s; the system bench 18 to 20 minutes a corner). Later commits change comments only.
