@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: main rtl layout extracted picture test pytest signoff tables sweeps clean
+.PHONY: main rtl layout extracted picture test pytest signoff tables sweeps flow clean
 main: rtl extracted
 	signoff sim signoff/jorna.toml system --corner tt
 	@cat build/signoff/jorna.sim.system/spec/table.md
@@ -36,6 +36,10 @@ signoff: rtl extracted
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# the SAR through the kit's stock OpenROAD flow (about a minute on 2 cores); its `make lvs` fails as installed
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 tables:
 	$(PYTHON) -m jorna.tables --corners tt ss_cold
