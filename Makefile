@@ -3,13 +3,20 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: main rtl layout extracted picture test pytest signoff tables sweeps flow clean
-main: rtl extracted
+.PHONY: main rtl model layout extracted picture test pytest signoff tables sweeps flow touchstone drift plots clean
+main: rtl model extracted
 	signoff sim signoff/jorna.toml system --corner tt
 	@cat build/signoff/jorna.sim.system/spec/table.md
 
 rtl:
 	$(MAKE) -C rtl
+
+# the Verilog-A model, compiled by OpenVAF; the .osdi is never committed
+model: build/model/jorna_lna.osdi
+
+build/model/jorna_lna.osdi: model/jorna_lna.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # the drawn core (build/gds/jorna_core.gds and Q1's wiring figures); the GDS is never committed
 layout:
@@ -26,13 +33,13 @@ extracted: layout
 picture: layout
 	klayout -zz -r layout/picture.py
 
-test: rtl extracted pytest signoff
+test: rtl model extracted pytest signoff
 
-pytest: layout
+pytest: layout touchstone
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the pending list is printed after
-signoff: rtl extracted
+signoff: rtl model extracted
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
@@ -40,6 +47,20 @@ signoff: rtl extracted
 # the SAR through the kit's stock OpenROAD flow (about a minute on 2 cores); its `make lvs` fails as installed
 flow:
 	$(PYTHON) flow/run.py build/flow
+
+# Touchstone files of the whole circuit at every code (tt, extracted core); tests/test_touchstone.py reads them
+touchstone: rtl extracted
+	signoff sim benches/datasheet.toml touchstone --corner tt
+	rm -rf build/touchstone && mkdir -p build/touchstone
+	cp build/signoff/datasheet.sim.touchstone/spec/touchstone/tt/jorna_code*.s2p build/touchstone/
+
+# G6 over -40 to 85 C and 1.08 to 1.32 V at the code trimmed at 27 C, reloaded through load/code_in; outside CI
+drift: rtl extracted
+	signoff sim benches/datasheet.toml drift --corner tt
+
+# the datasheet's plots (docs/*.png) from the whole sign-off run
+plots:
+	$(PYTHON) -m jorna.plots build/signoff/jorna
 
 tables:
 	$(PYTHON) -m jorna.tables --corners tt ss_cold

@@ -1,0 +1,334 @@
+"""Parameters of the Verilog-A model (model/jorna_lna.va) from block runs, one card a code."""
+
+import re
+
+import numpy as np
+from scipy import integrate, optimize, special
+
+W1 = 2 * np.pi * 2.45e9
+W2 = 2 * np.pi * 6e9
+Q = 10.0
+LOAD_R = 500.0
+LOAD_C = 100e-15
+
+# DESIGN VALUES THAT THE MODEL TAKES AS THEY ARE
+PAD_C = 30.7e-15      # circuit/jorna.spice, jorna_pad
+PAD_R = 865.0
+WIRE_B = 0.085        # circuit/jorna.spice, jorna_wiring
+WIRE_E = 0.174
+RBIAS = 3e3           # circuit/jorna_input.spice, XRb
+DETECTOR_SINK = 5e-6  # circuit/jorna_detector.spice: four 1.25 uA followers
+HOLD_C = 0.5e-12
+
+
+class FitError(Exception):
+    pass
+
+
+def coils(path):
+    """Coil values of circuit/coils.spice: l1, lbase, le, l11, l22, k."""
+    text = path.read_text()
+    values = {}
+    for name, key in (("XL1", "l1"), ("XLb", "lbase"), ("XLe", "le")):
+        found = re.search(rf"^{name}\b.*?\bl=([0-9.e+-]+)n", text, re.M)
+        if not found:
+            raise FitError(f"{path}: no {name} line")
+        values[key] = float(found.group(1)) * 1e-9
+    found = re.search(r"^XT\b.*?l11=([0-9.]+)n\s+l22=([0-9.]+)n\s+k=([0-9.]+)", text, re.M)
+    if not found:
+        raise FitError(f"{path}: no XT line")
+    values["l11"], values["l22"] = float(found.group(1)) * 1e-9, float(found.group(2)) * 1e-9
+    values["k"] = float(found.group(3))
+    return values
+
+
+def probe_core(netlist):
+    """The jorna_core subcircuit of a netlist (following its includes) with x brought out as a port."""
+    text = _subckt(netlist, "jorna_core")
+    head, rest = text.split("\n", 1)
+    if not re.search(r"\bx\b", rest):
+        raise FitError("jorna_core has no net x")
+    return head.replace("jorna_core", "jorna_core_probe", 1) + " x\n" + rest
+
+
+def _subckt(path, name):
+    """The text of one subcircuit, searched in path and the files that it includes."""
+    pending, seen = [path], set()
+    while pending:
+        current = pending.pop(0)
+        if current in seen:
+            continue
+        seen.add(current)
+        if not current.is_file():
+            raise FitError(f"{current}: missing")
+        lines = current.read_text().splitlines()
+        for number, line in enumerate(lines):
+            if re.match(rf"\.subckt\s+{name}\s", line, re.I):
+                for last in range(number + 1, len(lines)):
+                    if re.match(r"\.ends\b", lines[last], re.I):
+                        return "\n".join(lines[number:last + 1]) + "\n"
+                raise FitError(f"{current}: {name} has no .ends")
+            found = re.match(r"\.include\s+\"?([^\s\"]+)", line, re.I)
+            if found:
+                pending.append((current.parent / found.group(1)).resolve())
+    raise FitError(f"{path}: no subcircuit {name}")
+
+
+# INPUT NETWORK: source through 50 ohm, pad, L1 || C1, Cdc, Lb, Q1 with Le, into the steering cascodes
+INPUT_NODES = ["rfin", "pad", "l1m", "lb", "lbm", "b", "bq", "bi", "ei", "ew", "e", "lem", "x"]
+
+
+def _coil_loss(inductance):
+    return inductance * W1 * W2 / (Q * (W1 + W2)), inductance * Q * (W1 + W2)
+
+
+def _input_matrix(f, p, coil):
+    """Nodal admittance matrix of the input network at f, rfin terminated in 50 ohm, x unloaded."""
+    index = {name: number for number, name in enumerate(INPUT_NODES)}
+    size = len(INPUT_NODES)
+    gm = p["ic"] / p["nvt"]
+    rs1, rp1 = _coil_loss(coil["l1"])
+    rsb, rpb = _coil_loss(coil["lbase"])
+    rse, rpe = _coil_loss(coil["le"])
+    s = 2j * np.pi * f
+    y = np.zeros((size, size), complex)
+
+    def admit(a, b, value):
+        for one, other in ((a, b), (b, a)):
+            if one is not None:
+                y[index[one], index[one]] += value
+                if other is not None:
+                    y[index[one], index[other]] -= value
+
+    def vccs(out_from, out_to, ctrl_plus, ctrl_minus, g):
+        for node, sign in ((out_from, 1), (out_to, -1)):
+            for ctrl, csign in ((ctrl_plus, 1), (ctrl_minus, -1)):
+                y[index[node], index[ctrl]] += sign * csign * g
+
+    admit("rfin", None, 1 / 50.0)
+    admit("rfin", "pad", s * PAD_C)
+    admit("pad", None, 1 / PAD_R)
+    admit("rfin", None, s * p["cin"] + 1 / rp1)
+    admit(None, "l1m", 1 / (s * coil["l1"]))
+    admit("l1m", "rfin", 1 / rs1)
+    admit("rfin", "lb", s * p["cdc"])
+    admit("lb", "lbm", 1 / (s * coil["lbase"]))
+    admit("lbm", "b", 1 / rsb)
+    admit("lb", "b", 1 / rpb)
+    admit("b", "bq", 1 / WIRE_B)
+    admit("bq", None, s * p["cb"] + 1 / RBIAS)
+    admit("bq", "bi", 1 / p["rb"])
+    admit("bi", "ei", s * p["cpi"])
+    admit("bq", "ew", s * p["cbe"])
+    admit("bi", "x", s * p["cmu"])
+    vccs("bi", "ei", "bi", "ei", gm / p["beta"])
+    vccs("x", "ei", "bi", "ei", gm)
+    admit("ei", "ew", 1 / p["re"])
+    admit("ew", "e", 1 / WIRE_E)
+    admit("e", "lem", 1 / rse)
+    admit("lem", None, 1 / (s * coil["le"]))
+    admit("e", None, 1 / rpe)
+    return y, index
+
+
+def input_network(freq, p, coil, split):
+    """Drawn tank currents and input impedance for a 1 V EMF, by nodal analysis of the model's input.
+
+    split: the steering pair of the code (fit_cascode); the tank nodes are held at signal ground."""
+    drawn = np.empty((len(freq), 2), complex)
+    impedance = np.empty(len(freq), complex)
+    for row, f in enumerate(freq):
+        s = 2j * np.pi * f
+        y, index = _input_matrix(f, p, coil)
+        first = split["g1"] + s * split["cg1"] + split["gd1"] + s * split["cd1"]
+        second = split["g2"] + s * split["cg2"] + split["gd2"] + s * split["cd2"]
+        y[index["x"], index["x"]] += split["gx"] + s * split["cx"] + first + second
+        source = np.zeros(len(index), complex)
+        source[index["rfin"]] = 1 / 50.0
+        v = np.linalg.solve(y, source)
+        drawn[row] = -first * v[index["x"]], -second * v[index["x"]]
+        impedance[row] = v[index["rfin"]] / ((1 - v[index["rfin"]]) / 50.0)
+    return drawn, impedance
+
+
+def collector_side(freq, p, coil):
+    """Admittance that the model's Q1 and input network present at x (rfin in 50 ohm)."""
+    values = np.empty(len(freq), complex)
+    for row, f in enumerate(freq):
+        y, index = _input_matrix(f, p, coil)
+        source = np.zeros(len(index), complex)
+        source[index["x"]] = 1.0
+        values[row] = 1 / np.linalg.solve(y, source)[index["x"]]
+    return values
+
+
+INPUT_FREE = ("cin", "cdc", "rb", "re", "cpi", "cbe", "cb", "cmu", "nvt")
+# physical ranges of the free values: the fit stays inside them
+INPUT_RANGE = {"cin": (0.2e-12, 2e-12), "cdc": (2e-12, 30e-12), "rb": (0.2, 30.0), "re": (0.05, 10.0),
+               "cpi": (10e-15, 2e-12), "cbe": (0.2e-12, 2e-12), "cb": (1e-15, 0.5e-12), "cmu": (5e-15, 0.3e-12),
+               "nvt": (0.022, 0.06)}
+
+
+def band_weight(freq):
+    return 1 + 4 * (np.exp(-((freq - 2.45e9) / 0.3e9) ** 2) + np.exp(-((freq - 6e9) / 0.5e9) ** 2))
+
+
+def fit_input(freq, runs, ic, beta, coil, start):
+    """Fit the model's input network to the drawn tank currents and input impedance of the EMF runs.
+
+    runs: (split, drawn, impedance) of each code used, drawn with columns primary and secondary."""
+    weight = band_weight(freq)
+
+    def residual(logs):
+        p = dict(zip(INPUT_FREE, np.exp(logs)), ic=ic, beta=beta)
+        parts = []
+        for split, drawn, impedance in runs:
+            model_drawn, model_impedance = input_network(freq, p, coil, split)
+            scale = np.abs(drawn).sum(axis=1)
+            for column in range(2):
+                error = (model_drawn[:, column] - drawn[:, column]) / scale
+                parts += [weight * error.real, weight * error.imag]
+            parts += [weight * (model_impedance - impedance).real / 50,
+                      weight * (model_impedance - impedance).imag / 50]
+        return np.concatenate(parts)
+
+    low = np.log([INPUT_RANGE[name][0] for name in INPUT_FREE])
+    high = np.log([INPUT_RANGE[name][1] for name in INPUT_FREE])
+    logs = np.clip(np.log([start[name] for name in INPUT_FREE]), low + 1e-9, high - 1e-9)
+    result = optimize.least_squares(residual, logs, bounds=(low, high), max_nfev=2000)
+    if not result.success:
+        raise FitError(f"input fit: {result.message}")
+    return dict(zip(INPUT_FREE, np.exp(result.x))), float(np.max(np.abs(residual(result.x))))
+
+
+def without_collector(freq, values, collector):
+    """The x load of a code less what the model's own Q1 and input network put there."""
+    values["gx"], values["cx"] = _lumped(freq, values["x_load"] - collector)
+
+
+def _lumped(freq, admittance):
+    """g + j w c of an admittance, least squares weighted to the bands."""
+    w = 2 * np.pi * freq
+    weight = band_weight(freq) ** 2
+    return (float(np.sum(weight * admittance.real) / np.sum(weight)),
+            float(np.sum(weight * admittance.imag * w) / np.sum(weight * w * w)))
+
+
+def fit_cascode(freq, injected, primary, secondary):
+    """The steering pair and tank-node loads of one code, from three runs with the tank nodes held.
+
+    Each run gives (drawn from tank_p, drawn from tank_s, v(x)): a unit current injected at x, then 1 V on
+    tank_p, then 1 V on tank_s. Model: Mc1 draws -(g1 + j w cg1) v(x) + yd1 (v(p) - v(x)) from the primary
+    (cg1 < 0: the channel's delay), Mc2 likewise
+    from the secondary, x has yx0 to ground, the nodes yp0 and ys0, and the two nodes yps between them."""
+    yxx = 1 / injected[2]
+    a1 = -injected[0] * yxx                 # g1 + yd1
+    a2 = -injected[1] * yxx                 # g2 + yd2
+    yd1 = primary[2] * yxx
+    yd2 = secondary[2] * yxx
+    couple = -primary[1] - a2 * primary[2]  # tank_p to tank_s directly, through the core's wiring
+    yp0 = primary[0] - yd1 + a1 * primary[2] - couple
+    ys0 = secondary[1] - yd2 + a2 * secondary[2] - couple
+    values = {}
+    values["g1"], values["cg1"] = _lumped(freq, a1 - yd1)
+    values["g2"], values["cg2"] = _lumped(freq, a2 - yd2)
+    values["gd1"], values["cd1"] = _lumped(freq, yd1)
+    values["gd2"], values["cd2"] = _lumped(freq, yd2)
+    values["x_load"] = yxx - a1 - a2          # with Q1's collector side; see without_collector
+    values["gx"], values["cx"] = _lumped(freq, values["x_load"])
+    values["gps"], values["cps"] = _lumped(freq, couple)
+    values["gp"], values["cp"] = _lumped(freq, yp0)
+    values["gs"], values["cs"] = _lumped(freq, ys0)
+    return values
+
+
+def output_load(w, cdin):
+    pad = 1 / (PAD_R + 1 / (1j * w * PAD_C))
+    return 1j * w * (cdin + LOAD_C) + 1 / LOAD_R + pad
+
+
+def follower_gain(freq, p, cdin):
+    w = 2 * np.pi * freq
+    load = output_load(w, p.get("cdin", cdin))
+    series = 1j * w * p["cout"] * load / (1j * w * p["cout"] + load)
+    sfo = p["gmf"] / (p["gsf"] + 1j * w * p["csf"] + series)
+    return sfo * 1j * w * p["cout"] / (1j * w * p["cout"] + load)
+
+
+FOLLOWER_FREE = ("gmf", "gsf", "csf", "cout")
+
+
+def fit_follower(freq, gain, cdin):
+    """Gate transconductance, source conductance and capacitances of the follower from v(out)/v(tank_p)."""
+    def residual(logs):
+        p = dict(zip(FOLLOWER_FREE, np.exp(logs)))
+        error = follower_gain(freq, p, cdin) - gain
+        return np.concatenate([error.real, error.imag])
+
+    result = optimize.least_squares(residual, np.log([0.1, 0.15, 0.3e-12, 2e-12]), max_nfev=4000)
+    if not result.success:
+        raise FitError(f"follower fit: {result.message}")
+    return dict(zip(FOLLOWER_FREE, np.exp(result.x))), float(np.max(np.abs(residual(result.x))))
+
+
+def follower_amplitude(p, cdin, amplitude, frequency=6e9, periods=24):
+    """Fundamental on out for a sine of the given amplitude on tank_p, with the model's follower equations."""
+    load_c = cdin + LOAD_C
+    mass = np.array([[p["csf"] + p["cout"], -p["cout"], 0],
+                     [-p["cout"], p["cout"] + load_c + PAD_C, -PAD_C],
+                     [0, -PAD_C, PAD_C]])
+    inverse = np.linalg.inv(mass)
+    w = 2 * np.pi * frequency
+
+    def rate(t, v):
+        drive = p["gmf"] * amplitude * np.sin(w * t) - p["gsf"] * v[0]
+        root = max(1 + drive / (2 * p["idf"]), 0.0)
+        current = p["idf"] * (root * root - 1)
+        return inverse @ np.array([current, -v[1] / LOAD_R, -v[2] / PAD_R])
+
+    stop = periods / frequency
+    times = np.linspace(stop - 8 / frequency, stop, 801)
+    solution = integrate.solve_ivp(rate, (0, stop), [0, 0, 0], t_eval=times, max_step=1 / (40 * frequency),
+                                   rtol=1e-7, atol=1e-10)
+    if not solution.success:
+        raise FitError(f"follower transient: {solution.message}")
+    out = solution.y[1]
+    return 2 * abs(np.mean(out * np.exp(-1j * w * times)))
+
+
+def fit_clipping(p, cdin, amplitudes, out_amplitudes):
+    """The follower current idf at which the model compresses as the follower run does at its largest drive."""
+    small = out_amplitudes[0] / amplitudes[0]
+    target = out_amplitudes[-1] / amplitudes[-1] / small
+
+    def compression(idf):
+        q = dict(p, idf=idf)
+        return (follower_amplitude(q, cdin, amplitudes[-1]) / amplitudes[-1]
+                / (follower_amplitude(q, cdin, amplitudes[0]) / amplitudes[0]))
+
+    if target >= compression(50e-3) - 1e-4:
+        return 50e-3
+    low, high = 0.3e-3, 50e-3
+    if compression(low) > target:
+        raise FitError(f"follower compression {target:.4f} beyond the model's reach")
+    return optimize.brentq(lambda idf: compression(idf) - target, low, high, xtol=1e-6)
+
+
+def detector_step(amplitude, kc, nvd):
+    """Settled det step of an exponential peak detector for a sine on out: nvd ln I0(kc A / nvd)."""
+    z = kc * np.asarray(amplitude) / nvd
+    return nvd * (np.log(special.i0e(z)) + z)
+
+
+def fit_detector(amplitudes, steps):
+    result = optimize.least_squares(lambda v: (detector_step(amplitudes, v[0], v[1]) - steps) * 1e3,
+                                    [0.95, 0.027], bounds=([0.5, 0.01], [1.2, 0.08]))
+    if not result.success:
+        raise FitError(f"detector fit: {result.message}")
+    return {"kc": float(result.x[0]), "nvd": float(result.x[1])}, float(np.max(np.abs(result.fun)))
+
+
+def card(name, parameters):
+    """One .model line for ngspice's OSDI loader."""
+    fields = " ".join(f"{key}={value:.6g}" for key, value in sorted(parameters.items()))
+    return f".model {name} jorna_lna {fields}"

@@ -1,0 +1,158 @@
+// Jorna behavioural model: the dual-band LNA from the source to the loaded output, with its test-mode detector.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Signal-level model. Every node is a deviation from its operating point, and the supply is signal ground.
+// Ports: rfin (the pad), out (the output pin), det and rep (the detector's and replica's outputs, each taken
+// from its idle level, so that det - rep = step(amplitude) - vthr - offset).
+// Parameters come from the model bench's block runs (jorna/model.py writes one card a code); the defaults are
+// a typical set for reading.
+
+module jorna_lna(rfin, out, det, rep);
+    inout rfin, out, det, rep;
+    electrical rfin, out, det, rep;
+    electrical pad, pado, l1m, lb, lbm, b, bq, bi, ei, ew, e, lem, x, pm, p, sm, s, sfo;
+
+    // COILS (lumped, outside the core): Q = q at f1 and f2
+    parameter real l1 = 2.54n;      // pad shunt
+    parameter real lbase = 1.21n;   // base coil
+    parameter real le = 0.307n;     // emitter degeneration
+    parameter real l11 = 1.9n;      // primary, 6 GHz
+    parameter real l22 = 3.0n;      // secondary, 2.45 GHz
+    parameter real k = 0.6;         // coupling of L11 and L22
+    parameter real q = 10;
+    parameter real f1 = 2.45e9;
+    parameter real f2 = 6e9;
+
+    // PAD, SHUNT AND DC BLOCK
+    parameter real cpad = 30.7f;    // bondpad, and its substrate loss
+    parameter real rsub = 865;
+    parameter real cin = 0.8p;      // C1 with the core's own load at rfin
+    parameter real cdc = 6p;
+
+    // INPUT DEVICE
+    parameter real rwb = 0.085;     // drawn base and emitter straps
+    parameter real rwe = 0.174;
+    parameter real rb = 5;          // base resistance of Q1
+    parameter real re = 1;          // emitter resistance of Q1
+    parameter real cpi = 0.3p;      // B-E capacitance of Q1, behind rb
+    parameter real cbe = 1.0p;      // Cx, across the core's b and e ports
+    parameter real cb = 50f;        // base node to ground
+    parameter real cmu = 50f;       // B-C capacitance of Q1
+    parameter real ic = 5.5m;       // collector current at the operating point
+    parameter real nvt = 27m;       // ic / gm
+    parameter real beta = 400;
+    parameter real rbias = 3k;      // base feed from the bias mirror
+
+    // STEERING CASCODES, AT THIS CARD'S CODE
+    parameter real g1 = 0.1;        // Mc1 transconductance, into the primary
+    parameter real g2 = 0.05;       // Mc2 transconductance, into the secondary
+    parameter real cg1 = -40f;      // the channel's delay, g1 tau
+    parameter real cg2 = -20f;
+    parameter real gd1 = 1m;        // Mc1 drain to source
+    parameter real cd1 = 30f;
+    parameter real gd2 = 1m;        // Mc2 drain to source
+    parameter real cd2 = 30f;
+    parameter real cx = 0.3p;       // cascode node to ground, with Q1's collector
+    parameter real gx = 1m;
+
+    // TANK NODES: C11, C22 with their devices' and wiring's load
+    parameter real cp = 0.5p;
+    parameter real gp = 0.2m;
+    parameter real cs = 1.0p;
+    parameter real gs = 0.1m;
+    parameter real cps = 25f;       // primary to secondary, through the core's wiring
+    parameter real gps = 0;
+
+    // FOLLOWER
+    parameter real gmf = 0.1;       // gate transconductance
+    parameter real gsf = 0.14;      // source conductance: gm + gmb + gds of the follower and its sink
+    parameter real csf = 0.3p;      // source node to ground
+    parameter real cout = 2p;
+    parameter real idf = 3m;        // follower current: the negative swing cuts off at -2 idf / gm of overdrive
+
+    // DETECTOR AND REPLICA
+    parameter real cdin = 28f;      // detector input load on out
+    parameter real kc = 0.95;       // Cc divider onto the follower's base
+    parameter real nvd = 27m;       // emitter junction, n VT
+    parameter real isk = 5u;        // detector sink
+    parameter real ch = 0.5p;       // hold capacitor
+    parameter real vthr = 86m;      // tester threshold, forced between vbd and vbr
+    parameter real voff = 0;        // replica and comparator offset, referred to det - rep
+
+    real w1, w2, m, wq, vbe, icq, isig, wf;
+
+    branch (l1m) bl1;
+    branch (lb, lbm) blb;
+    branch (lem) ble;
+    branch (pm) bl11;
+    branch (sm) bl22;
+
+    analog begin
+        w1 = `M_TWO_PI * f1;
+        w2 = `M_TWO_PI * f2;
+        m = k * sqrt(l11 * l22);
+
+        // COIL LOSS: series rs = L w1 w2 / (q (w1 + w2)), parallel rp = L q (w1 + w2)
+        wq = w1 * w2 / (q * (w1 + w2));
+
+        // PAD AND INPUT NETWORK
+        I(rfin, pad) <+ cpad * ddt(V(rfin, pad));
+        I(pad) <+ V(pad) / rsub;
+        I(rfin) <+ cin * ddt(V(rfin));
+        V(bl1) <+ l1 * ddt(I(bl1));
+        I(l1m, rfin) <+ V(l1m, rfin) / (l1 * wq);
+        I(rfin) <+ V(rfin) / (l1 * q * (w1 + w2));
+        I(rfin, lb) <+ cdc * ddt(V(rfin, lb));
+        V(blb) <+ lbase * ddt(I(blb));
+        I(lbm, b) <+ V(lbm, b) / (lbase * wq);
+        I(lb, b) <+ V(lb, b) / (lbase * q * (w1 + w2));
+
+        // INPUT DEVICE: exponential core, so that it compresses
+        I(b, bq) <+ V(b, bq) / rwb;
+        I(bq) <+ cb * ddt(V(bq)) + V(bq) / rbias;
+        I(bq, bi) <+ V(bq, bi) / rb;
+        vbe = V(bi, ei);
+        icq = ic * (limexp(vbe / nvt) - 1);
+        I(bi, ei) <+ cpi * ddt(vbe) + icq / beta;
+        I(x, ei) <+ icq;
+        I(bi, x) <+ cmu * ddt(V(bi, x));
+        I(ei, ew) <+ V(ei, ew) / re;
+        I(bq, ew) <+ cbe * ddt(V(bq, ew));
+        I(ew, e) <+ V(ew, e) / rwe;
+        V(ble) <+ le * ddt(I(ble));
+        I(e, lem) <+ V(e, lem) / (le * wq);
+        I(e) <+ V(e) / (le * q * (w1 + w2));
+
+        // SPLIT: Mc1 and Mc2 draw from the tank the current that Q1 pulls out of x
+        I(x) <+ cx * ddt(V(x)) + gx * V(x);
+        I(p, x) <+ -g1 * V(x) - cg1 * ddt(V(x)) + gd1 * V(p, x) + cd1 * ddt(V(p, x));
+        I(s, x) <+ -g2 * V(x) - cg2 * ddt(V(x)) + gd2 * V(s, x) + cd2 * ddt(V(s, x));
+
+        // COUPLED TANK, thesis eq. (5.1a) and (5.1b); both coils hang from the supply, dotted there
+        V(bl11) <+ l11 * ddt(I(bl11)) + m * ddt(I(bl22));
+        V(bl22) <+ l22 * ddt(I(bl22)) + m * ddt(I(bl11));
+        I(pm, p) <+ V(pm, p) / (l11 * wq);
+        I(p) <+ V(p) / (l11 * q * (w1 + w2));
+        I(sm, s) <+ V(sm, s) / (l22 * wq);
+        I(s) <+ V(s) / (l22 * q * (w1 + w2));
+        I(p) <+ cp * ddt(V(p)) + gp * V(p);
+        I(s) <+ cs * ddt(V(s)) + gs * V(s);
+        I(p, s) <+ cps * ddt(V(p, s)) + gps * V(p, s);
+
+        // FOLLOWER: square law about idf; the device cuts off where the load asks more than idf
+        isig = gmf * V(p) - gsf * V(sfo);
+        wf = max(1 + isig / (2 * idf), 0);
+        I(sfo) <+ -idf * (wf * wf - 1);
+        I(sfo) <+ csf * ddt(V(sfo));
+        I(sfo, out) <+ cout * ddt(V(sfo, out));
+        I(out) <+ cdin * ddt(V(out));
+        I(out, pado) <+ cpad * ddt(V(out, pado));
+        I(pado) <+ V(pado) / rsub;
+
+        // DETECTOR: emitter follower onto the hold capacitor against its sink
+        I(det) <+ ch * ddt(V(det)) - isk * (limexp((kc * V(out) - V(det)) / nvd) - 1);
+        V(rep) <+ vthr + voff;
+    end
+endmodule

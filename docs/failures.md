@@ -54,6 +54,49 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   (ss_hot), 14.7 dB (ff_cold) (core probe runs, extracted). The schematic alone is now detuned high at
   6 GHz, as the drawn core is what is judged.
 
+## Model
+
+Every entry below is a run of the model bench at tt (`python3 benches/model.py` in a run folder made by
+`signoff sim signoff/jorna.toml model --corner tt`, extracted core), unless it says otherwise.
+
+- 2026-12-24 · model bench · every internal node of the first model floated: G at 2.45 GHz came out near 0 dB
+  against 17 dB. Cause: `ground gnd;` in the Verilog-A file made an internal node, not ground, under
+  OpenVAF, so the coils and the tank hung from a floating node. Fix: branches to the implicit ground,
+  `branch (l1m)` and the like.
+- 2026-12-24 · model bench, transient · ngspice stopped at 94 ps with "timestep too small" on the emitter
+  coil's inner node. Cause: an inductor branch between two nodes of the model with its series resistor from
+  the far node to ground (the AC runs were right). Fix: the resistor first, then the inductor to ground;
+  the same series RL.
+- 2026-12-24 · model bench · `ac lin 2 2.45e9 6e9` wrote one row, at 2.45 GHz alone. Cause: ngspice's linear
+  sweep with two points. Fix: `ac lin 3` and the first and last rows, checked against 2.45 and 6 GHz.
+- 2026-12-24 · model bench · the fixture's emitter current read 0 A. Cause: ngspice takes a node named gnd,
+  inside a subcircuit too, as ground, so the coils' gnd port was no separate node to measure. Fix: a 0 V
+  source between the core's e port and the wiring.
+- 2026-12-24 · model bench · model_error_db 2.23 dB (2.45 GHz, code 0), the trim tone's amplitude 0.47 dB
+  low, det - rep 5.2 mV off. Cause: the input network was fitted with x held at signal ground, so Q1 never
+  saw its collector swing (about three times v(b, e) at 6 GHz), and the tank's voltages were taken to drive
+  no current back through the cascodes. With the measured currents and admittances alone, that split of the
+  circuit was 1.1 dB off at 6 GHz. Fix: the input fit takes EMF runs at six codes with the tank nodes held
+  and x free; each code gets three more runs (a current into x, 1 V on tank_p, 1 V on tank_s), from which
+  the model takes each cascode's drain-to-source admittance and a 26 fF coupling of tank_p to tank_s
+  through the core's wiring. With the measured data that split closes within 0.04 dB.
+- 2026-12-24 · model bench · 3.78 dB, then 2.39 dB. Cause: the first of those fits left out the coupling of
+  the tank nodes, and the second took Q1's collector side twice (in the x load measured with Q1 present,
+  and again through the model's own B-C capacitance). Fix: the coupling, Cx as its own capacitor across
+  the core's b and e ports, and the x load taken less the collector side of the model's own input network
+  (three passes). model_error_db 0.55 dB, tone 0.45 dB, det - rep 7.6 mV.
+- 2026-12-24 · model bench, rows model_trim_tone (0.1 dB) and model_detector (1 mV) · unmet after the
+  attempts below; model_agreement is met. Cause: a systematic -0.27 dB in G6 at every code; the fitted
+  tank-node loads (g + j w c) miss a conductance that grows as w^2 (negative at tank_p, from the follower),
+  and the model's collector side at x differs from Q1's. Attempts, each a whole bench run:
+  (1) the cascodes' transconductance made complex (their channel delay, about 1 ps): model_error 0.49 dB,
+  tone 0.315 dB, det - rep 5.9 mV, the best so far and the one committed; (2) a k w^2 conductance on the
+  tank nodes through a double time derivative: right in AC, but the transient stopped at 100 ps with
+  "timestep too small", so it was taken out; (3) fit weights narrowed to the two bands: 0.47 dB, 0.405 dB,
+  7.1 mV; (4) the B-C capacitance left out with the collector side kept in the x load: 0.83 dB, 0.77 dB,
+  11.5 mV. Both rows stay on signoff/pending with the best figure. A fix would model the follower's
+  gate-source capacitance, the source of the negative conductance, and Q1's collector side as measured.
+
 ## Blocks
 
 - 2026-12-23 · detector, ss_hot · iptat_det read 10.4 uA instead of 11.9 uA. Cause: an NMOS-only enable
@@ -140,3 +183,12 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   failed, which signoff counts as no catch: `make layout` also ran `signoff extract`, which refuses a layout
   that does not match its schematic. Cause: drawing and extraction in one make target. Fix: `make layout`
   draws only, `make extracted` extracts and merges; the fault builds with `make layout` and LVS catches it.
+- 2026-12-24 · flow bench · `sta::worst_slack_corner` is not in this OpenROAD, whose timer now works by
+  scenes. Fix: `sta::worst_slack -corner C -max` and `-min`.
+- 2026-12-24 · flow bench · writing the flow's fastroute script again at each run made make redo the flow
+  from global routing. Cause: FASTROUTE_TCL is a dependency of that step. Fix: each run starts from the RTL
+  in an emptied run folder.
+- 2026-12-24 · flow bench · the power ring refused a core of 99.84 by 94.5 um, snapped down from the asked
+  100 by 100 um. Fix: the core's corners on the 0.48 um site grid and the 3.78 um row grid.
+- 2026-12-24 · flow bench · the antenna count was missing from the router's log when there was no
+  violation. Fix: the count from the flow's 5_2_route.json.
