@@ -57,6 +57,8 @@ Rvbr vbr_t vbr 10k
 SPLIT = """Jorna model fit: input, split at x, tank node loads and follower, at every code, tank nodes held
 {head}
 {fixture}
+* rshunt: 1 Tohm from every node to ground, so that the operating point converges in every mismatch sample
+.options rshunt=1e12
 Vs src 0 dc 0 ac 0
 Rs src rfin 50
 Xcoils rfin lb b e tank_pc tank_sc vdd 0 jorna_coils
@@ -83,10 +85,6 @@ foreach code {codes}
  alter Vd2 dc = b2 * $vv
  alter Vd1 dc = b1 * $vv
  alter Vd0 dc = b0 * $vv
- alter vs acmag = 1
- {fit_ac}
- wrdata fit_input_{{$code}}.txt vtp#branch vts#branch v(rfin)
- alter vs acmag = 0
  alter ix acmag = 1
  {fit_ac}
  wrdata fit_split_{{$code}}.txt vtp#branch vts#branch v(x)
@@ -101,6 +99,22 @@ foreach code {codes}
  alter vts acmag = 0
  destroy all
 end
+alter vs acmag = 1
+foreach code {input_codes}
+ let b4 = floor($code / 16)
+ let b3 = floor(($code - 16*b4) / 8)
+ let b2 = floor(($code - 16*b4 - 8*b3) / 4)
+ let b1 = floor(($code - 16*b4 - 8*b3 - 4*b2) / 2)
+ let b0 = $code - 16*b4 - 8*b3 - 4*b2 - 2*b1
+ alter Vd4 dc = b4 * $vv
+ alter Vd3 dc = b3 * $vv
+ alter Vd2 dc = b2 * $vv
+ alter Vd1 dc = b1 * $vv
+ alter Vd0 dc = b0 * $vv
+ {fit_ac}
+ wrdata fit_input_{{$code}}.txt vtp#branch vts#branch v(rfin)
+ destroy all
+end
 .endc
 .end
 """
@@ -108,6 +122,8 @@ end
 FOLLOWER = """Jorna model fit: follower drive on tank_p
 {head}
 {fixture}
+* rshunt: 1 Tohm from every node to ground, so that the operating point converges in every mismatch sample
+.options rshunt=1e12
 Rs rfin 0 50
 Xcoils rfin lb b e tank_pc tank_sc vdd 0 jorna_coils
 Vtp tank_p vdd 0 sin(0 0.1 6e9)
@@ -297,8 +313,10 @@ def fit(folder, env, codes, bench="model"):
     coil = model.coils(ROOT / "circuit/coils.spice")
 
     # SPLIT, TANK NODES AND FOLLOWER AT EVERY CODE, INPUT NETWORK FROM SOME
+    input_codes = [c for c in codes if c in INPUT_CODES] if len(codes) >= len(INPUT_CODES) else list(codes)
     out = run(folder, "fit_split", SPLIT.format(head=head, fixture=fixture, vdd=vdd, fit_ac=FIT_AC,
-                                                codes=" ".join(str(c) for c in codes)), 20, bench)
+                                                codes=" ".join(str(c) for c in codes),
+                                                input_codes=" ".join(str(c) for c in input_codes)), 20, bench)
     op = values(out, "fit_i")
     if set(op) != {"fit_ic", "fit_ie"}:
         raise rf.MeasurementError("the fit run printed no collector or emitter current")
@@ -316,7 +334,7 @@ def fit(folder, env, codes, bench="model"):
         freq = data[:, 0]
         parameters = model.fit_cascode(freq, *runs_of_code)
         per_code[code] = (parameters, follower_gain)
-        if code in INPUT_CODES or len(codes) < len(INPUT_CODES):
+        if code in input_codes:
             emf = rf.read_wrdata(folder / f"fit_input_{code}.txt", 6)
             drawn = -np.column_stack([rf.complex_columns(emf, 1), rf.complex_columns(emf, 3)])
             vin = rf.complex_columns(emf, 5)

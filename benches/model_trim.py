@@ -20,6 +20,7 @@ COMPARATOR = """Jorna model trim: comparator offset at the detector's levels
 .include {header}
 .include {netlist}
 .include {stdcells}
+.options rshunt=1e12
 Vsup vdd 0 {{vdd}}
 Vbias vbias 0 {{vdd}}
 

@@ -25,6 +25,7 @@ from jorna import rf  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+NETLIST = "extracted core"   # the netlist of signoff/jorna.toml's runs: the drawn core as extracted
 COLORS = dict(zip(CORNERS, ("k", "b", "r", "g")))
 LIMITS = ROOT / "signoff/jorna.limits.toml"
 CODES = 32
@@ -63,7 +64,7 @@ def gain_vs_code(run, out):
         axis.plot(t["code"], t["g6_db"], "-", color=color, label=f"6 GHz, {corner}")
         axis.plot(t["code"], t["g2g45_db"], "--", color=color, label=f"2.45 GHz, {corner}")
     axis.axhline(12.0, color="grey", lw=0.8)
-    axis.set(xlabel="DAC code", ylabel="gain, EMF to loaded out (dB)", title="sweep bench, schematic")
+    axis.set(xlabel="DAC code", ylabel="gain, EMF to loaded out (dB)", title=f"sweep bench, {NETLIST}")
     finish(figure, axis, out, "gain_vs_code.png", 6)
 
 
@@ -72,7 +73,7 @@ def gain_vs_frequency(run, out):
     for corner, color, path in corner_files(run, "system", "ac_trim.txt"):
         data = rf.read_wrdata(path, 2)
         axis.plot(data[:, 0] / 1e9, rf.gain_db(rf.complex_columns(data, 1)), color=color, label=corner)
-    axis.set(xlabel="frequency (GHz)", ylabel="gain (dB)", title="system bench, trimmed code, schematic", ylim=(-10, 25))
+    axis.set(xlabel="frequency (GHz)", ylabel="gain (dB)", title=f"system bench, trimmed code, {NETLIST}", ylim=(-10, 25))
     finish(figure, axis, out, "gain_vs_frequency.png", 7)
 
 
@@ -86,7 +87,7 @@ def trim(run, out, corner="tt"):
     axes[0].plot(t, data[:, 9], label="det")
     axes[0].plot(t, data[:, 10], label="rep")
     axes[0].plot(t, data[:, 8] - data[:, 8].max() + 0.6, label="vb2 - VDD + 0.6 V")
-    axes[0].set(ylabel="V", title=f"system bench, trim at 25 MHz, {corner}, schematic")
+    axes[0].set(ylabel="V", title=f"system bench, trim at 25 MHz, {corner}, {NETLIST}")
     axes[0].legend(fontsize=7)
     axes[1].step(t, code, where="post")
     axes[1].set(xlabel="time (ns)", ylabel="code")
