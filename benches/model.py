@@ -23,6 +23,27 @@ DETECTOR_DRIVE = (0.10, 0.142, 0.20)     # V peak on out
 SETTLE_NS = (30.0, 40.0)                 # window after the tone starts
 P1DB_DBM = np.arange(-40.0, -4.0, 1.0)
 
+# The code's bits from $code inside a control loop, onto the code sources of system.code_sources
+SET_CODE = """ let b4 = floor($code / 16)
+ let b3 = floor(($code - 16*b4) / 8)
+ let b2 = floor(($code - 16*b4 - 8*b3) / 4)
+ let b1 = floor(($code - 16*b4 - 8*b3 - 4*b2) / 2)
+ let b0 = $code - 16*b4 - 8*b3 - 4*b2 - 2*b1
+ alter Vd4 dc = b4 * $vv
+ alter Vd3 dc = b3 * $vv
+ alter Vd2 dc = b2 * $vv
+ alter Vd1 dc = b1 * $vv
+ alter Vd0 dc = b0 * $vv"""
+
+# Test mode off, the clocked lines still, the tester's lines at rest
+TESTER_IDLE = """Vten ten 0 0
+Vrst det_rst 0 0
+Vclk clk 0 0
+Vvbd vbd_t 0 {vdd-0.1}
+Rvbd vbd_t vbd 10k
+Vvbr vbr_t 0 {vdd-0.1}
+Rvbr vbr_t vbr 10k"""
+
 HEAD = """.include {header}
 .include {netlist}
 .include {folder}/probe.spice
@@ -45,13 +66,7 @@ Xwiring b b_q1 e e_q1 jorna_wiring
 Rload out 0 500
 Cload out 0 100f
 {codes}
-Vten ten 0 0
-Vrst det_rst 0 0
-Vclk clk 0 0
-Vvbd vbd_t 0 {{vdd-0.1}}
-Rvbd vbd_t vbd 10k
-Vvbr vbr_t 0 {{vdd-0.1}}
-Rvbr vbr_t vbr 10k
+{tester_idle}
 """
 
 SPLIT = """Jorna model fit: input, split at x, tank node loads and follower, at every code, tank nodes held
@@ -75,16 +90,7 @@ echo "fit_ic = $&collector"
 echo "fit_ie = $&i(vie)"
 set vv = {vdd}
 foreach code {codes}
- let b4 = floor($code / 16)
- let b3 = floor(($code - 16*b4) / 8)
- let b2 = floor(($code - 16*b4 - 8*b3) / 4)
- let b1 = floor(($code - 16*b4 - 8*b3 - 4*b2) / 2)
- let b0 = $code - 16*b4 - 8*b3 - 4*b2 - 2*b1
- alter Vd4 dc = b4 * $vv
- alter Vd3 dc = b3 * $vv
- alter Vd2 dc = b2 * $vv
- alter Vd1 dc = b1 * $vv
- alter Vd0 dc = b0 * $vv
+{set_code}
  alter ix acmag = 1
  {fit_ac}
  wrdata fit_split_{{$code}}.txt vtp#branch vts#branch v(x)
@@ -101,16 +107,7 @@ foreach code {codes}
 end
 alter vs acmag = 1
 foreach code {input_codes}
- let b4 = floor($code / 16)
- let b3 = floor(($code - 16*b4) / 8)
- let b2 = floor(($code - 16*b4 - 8*b3) / 4)
- let b1 = floor(($code - 16*b4 - 8*b3 - 4*b2) / 2)
- let b0 = $code - 16*b4 - 8*b3 - 4*b2 - 2*b1
- alter Vd4 dc = b4 * $vv
- alter Vd3 dc = b3 * $vv
- alter Vd2 dc = b2 * $vv
- alter Vd1 dc = b1 * $vv
- alter Vd0 dc = b0 * $vv
+{set_code}
  {fit_ac}
  wrdata fit_input_{{$code}}.txt vtp#branch vts#branch v(rfin)
  destroy all
@@ -184,29 +181,14 @@ Rload out 0 500
 Cload out 0 100f
 Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
 {codes}
-Vten ten 0 0
-Vrst det_rst 0 0
-Vclk clk 0 0
-Vvbd vbd_t 0 {{vdd-0.1}}
-Rvbd vbd_t vbd 10k
-Vvbr vbr_t 0 {{vdd-0.1}}
-Rvbr vbr_t vbr 10k
+{tester_idle}
 
 .control
 set wr_singlescale
 save v(out)
 set vv = {vdd}
 foreach code {all_codes}
- let b4 = floor($code / 16)
- let b3 = floor(($code - 16*b4) / 8)
- let b2 = floor(($code - 16*b4 - 8*b3) / 4)
- let b1 = floor(($code - 16*b4 - 8*b3 - 4*b2) / 2)
- let b0 = $code - 16*b4 - 8*b3 - 4*b2 - 2*b1
- alter Vd4 dc = b4 * $vv
- alter Vd3 dc = b3 * $vv
- alter Vd2 dc = b2 * $vv
- alter Vd1 dc = b1 * $vv
- alter Vd0 dc = b0 * $vv
+{set_code}
  {bands_ac}
  wrdata circuit_ac_{{$code}}.txt v(out)
  destroy all
@@ -309,12 +291,12 @@ def fit(folder, env, codes, bench="model"):
     (folder / "probe.spice").write_text(model.probe_core(Path(env["SIGNOFF_NETLIST"])))
     head = HEAD.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], folder=folder, root=ROOT,
                        stdcells=STDCELLS)
-    fixture = FIXTURE.format(codes=code_sources(REFERENCE_CODE, vdd))
+    fixture = FIXTURE.format(codes=code_sources(REFERENCE_CODE, vdd), tester_idle=TESTER_IDLE)
     coil = model.coils(ROOT / "circuit/coils.spice")
 
     # SPLIT, TANK NODES AND FOLLOWER AT EVERY CODE, INPUT NETWORK FROM SOME
     input_codes = [c for c in codes if c in INPUT_CODES] if len(codes) >= len(INPUT_CODES) else list(codes)
-    out = run(folder, "fit_split", SPLIT.format(head=head, fixture=fixture, vdd=vdd, fit_ac=FIT_AC,
+    out = run(folder, "fit_split", SPLIT.format(head=head, fixture=fixture, vdd=vdd, fit_ac=FIT_AC, set_code=SET_CODE,
                                                 codes=" ".join(str(c) for c in codes),
                                                 input_codes=" ".join(str(c) for c in input_codes)), 20, bench)
     op = values(out, "fit_i")
@@ -467,6 +449,7 @@ def main():
 
     # SMALL SIGNAL: TRANSISTORS AND MODEL AT EVERY CODE
     run(folder, "circuit_ac", CIRCUIT_AC.format(head=head, codes=code_sources(0, vdd), vdd=vdd, bands_ac=BANDS_AC,
+                                                set_code=SET_CODE, tester_idle=TESTER_IDLE,
                                                 all_codes=" ".join(str(c) for c in CODES)), 20, "model")
     model_gain = model_gains(folder, cards, list(CODES))
     errors = {2.45e9: [], 6e9: []}

@@ -32,8 +32,9 @@ are not drawn yet (signoff's table therefore writes "met on the schematic" for e
 same with the core's schematic, which has no wiring capacitance: the tank is centred on the extracted core, so
 the schematic alone sits about 4 dB low at 6 GHz and its trim runs out of range at code 0.
 
-Extracted figures: the CI run on a clean clone of commit f7a9128 (`signoff run signoff/jorna.toml`, CI times
-in docs/ci-times.md; the run before it, on commit 02449f8, gave the same figures). Schematic
+Extracted figures: the CI run on a clean clone of commit a5cde6d (`signoff run signoff/jorna.toml`, CI times
+in docs/ci-times.md; the core and its benches have not changed since commit f7a9128, whose CI run gave the
+same figures). Schematic
 figures: `signoff sim signoff/jorna.toml BENCH --corner C --schematic`, outside CI, on commit 916ac18 (the
 same circuit). Gains are from the source's EMF to `out` loaded by 500 ohm || 100 fF, at the code that the
 on-chip trim found.
@@ -71,12 +72,26 @@ on-chip trim found.
 | detector_settle (detector_step, own row) | <= 40 ns | schematic detector | 13.1 | 15.8 | 6.8 | 18.3 |
 | core_gain: the drawn core alone, lesser band, reset code (core, signoff/core.toml) | >= 9 dB | extracted | 12.00 (tt) to 10.67 (ss_hot) | | | |
 | | | schematic | 6.14 | 6.70 | 6.33 | 5.47 |
+| model_agreement: worst model - transistors over both bands and 32 codes (model) | <= 1 dB | model, extracted | 0.49 | 0.67 | 0.38 | 0.34 |
+| model_trim: trim error in the model, worst of 12 mismatch samples (model_trim) | <= 1.5 dB | model | 0.52 | 0.67 | 0.65 | 0.39 |
+| spread_before_trim_mismatch: G6 at code 14 over the samples (model_trim, printed) | none | model | 11.34 to 11.90 | 10.52 to 11.23 | 9.96 to 10.50 | 10.80 to 11.51 |
+| model_trim_tone: output under the -25 dBm 6 GHz tone, model against transistors, code 14 (model, own row) | <= 0.1 dB | model, extracted | 0.315 | 0.167 | 0.019 | 0.372 |
+| model_detector: det - rep under that tone, model against transistors (model, own row) | <= 1 mV | model, extracted | 5.9 | 4.2 | 1.7 | 6.2 |
+| model_replica: det - rep with no signal, detector block (model, own row) | <= 5 mV | schematic detector | 0.004 | 0.010 | 0.046 | 0.001 |
+| p1db_2g45 / p1db_6g of the model (model, stretch) | >= -20 dBm | model | -17.7 / -17.4 | -19.2 / -18.8 | -17.8 / -17.2 | -16.2 / -16.8 |
+| logic_bench: failed checks of the SAR's bench (logic) | 0 | RTL | 0 | | | |
+| logic_reset: outputs unknown after reset (logic) | 0 | RTL | 0 | | | |
+| flow_setup / flow_hold: worst slack, slow and fast, 5 % derate, 25 MHz (flow) | >= 0 ns | routed SAR | 31.02 / 0.193 | | | |
+| flow_violations: router violations (flow) | 0 | routed SAR | 0 | | | |
 
 signoff/core.toml (the drawn core alone: DRC, LVS, extraction and core_gain at the four corners, and the
 planted layout fault iref_via_missing, caught by LVS) ends in SIGNOFF PASS in the same CI run. The planted
 circuit fault c1_behind_lb (C1 behind Lb, in the drawing and the schematic alike) is caught by s11_6g:
--3.65 to -2.98 dB over the corners. The rows of the model, the logic bench and the logic's flow are not built
-yet and are on the pending list; signoff/jorna.toml ends in SIGNOFF OPEN.
+-3.65 to -2.98 dB over the corners. The second circuit fault, replica_sink_doubled (the replica's sink drawn
+at twice the detector's), moves the model's detector offset and is caught by model_replica; the logic fault
+sar_keeps_bit_on_low (the SAR keeps a bit on cmp = 0) is caught by logic_bench. Every locked row is built and
+run in CI. The two rows of the project's own that hold the model to the transistors in large signal are
+unmet (Design failures, section Model) and on the pending list, so signoff/jorna.toml ends in SIGNOFF OPEN.
 
 The trim with five mismatch samples at ss_hot and ff_cold, the crossings, the compression runs and the noise
 breakdowns are in docs/review.md. The specification's figures that are not met yet, and the parts not built
@@ -84,13 +99,14 @@ yet, are in signoff/pending, which CI prints.
 
 ## Using it
 
-Two commands set everything up, on a machine with ngspice, Icarus Verilog, Yosys, KLayout, the IHP SG13G2 kit
-under PDK_ROOT and the sign-off command `signoff`:
+Two commands set everything up, on a machine with ngspice, Icarus Verilog, Yosys, OpenVAF, OpenROAD with its
+flow scripts (ORFS) under FLOW_HOME, KLayout, the IHP SG13G2 kit under PDK_ROOT and the sign-off command
+`signoff`:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: builds the SAR for ngspice's d_cosim and the drawn core, runs the system bench at tt on the extracted core (trim with the SAR acting, the two-tone window, AC and .noise) and prints its table |
-| `make test` | the tests: builds the drawn core, pytest, then `signoff run` whole on each configuration in signoff/ (signoff/core.toml: the drawn core alone; signoff/jorna.toml: the whole circuit on the extracted core), then prints signoff/pending |
+| `make` | the main job: builds the SAR for ngspice's d_cosim, the model (OpenVAF) and the drawn core, runs the system bench at tt on the extracted core (trim with the SAR acting, the two-tone window, AC and .noise) and prints its table |
+| `make test` | the tests: builds the drawn core, writes the Touchstone files, pytest, then `signoff run` whole on each configuration in signoff/ (signoff/core.toml: the drawn core alone; signoff/jorna.toml: the whole circuit on the extracted core, the model, the logic and its flow), then prints signoff/pending |
 
 Python needs numpy, scipy, scikit-rf, matplotlib, pytest and gdstk (`python3 -m pip install numpy scipy
 scikit-rf matplotlib pytest gdstk`). `make layout` draws the core (build/gds/jorna_core.gds, never committed):
@@ -99,7 +115,11 @@ from the kit's PCells (KLayout's Python, library SG13_dev), writes Q1's drawn ba
 resistance (build/gds/jorna_core.wiring.json, which tests/test_layout.py holds circuit/jorna.spice to).
 `make extracted` then takes Magic's extraction through `signoff extract` (which matches it to the schematic
 first) and merges its parallel fingers (layout/merge.py) into the netlist that every row simulates. `make picture` redraws docs/layout.png. `make tables` rebuilds the gm/ID and fT tables (build/tables) and their
-plots, and `python3 -m jorna.plots` the datasheet's plots from the last sign-off run.
+plots, and `make plots` the datasheet's plots from the last sign-off run. `make flow` takes the SAR
+through the kit's stock OpenROAD flow (the flow's own `make lvs` fails as installed and is left out), `make
+touchstone` writes the whole circuit's S-parameters at every code into build/touchstone, and `make drift` runs
+G6 at the reloaded code over temperature and supply (benches/datasheet.toml, outside CI). The datasheet,
+docs/datasheet.md, has the tester procedure and the model's use.
 
 ## Sign-off
 
@@ -107,8 +127,7 @@ The project needs the sign-off tool `signoff`, which is installed on the machine
 repository. signoff/jorna.toml includes the locked limits (signoff/jorna.limits.toml) and lists the leaf
 cells, the benches and the planted faults. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of
-signoff/jorna.toml until the model and the logic's bench and flow are built; signoff/core.toml ends in
-SIGNOFF PASS.
+signoff/jorna.toml while the model's two large-signal rows are unmet; signoff/core.toml ends in SIGNOFF PASS.
 
 ## Layout of the repository
 
@@ -116,9 +135,12 @@ SIGNOFF PASS.
 |---|---|
 | circuit/ | one block a file: jorna_input, jorna_cascode, jorna_tank, jorna_bias, jorna_buffer (together jorna_core), jorna_dac (typed out by jorna_dac.py), jorna_detector, jorna_comparator, coils.spice, jorna.spice (top level), jorna_sar.spice (the logic in ngspice) |
 | rtl/ | the SAR in SystemVerilog and its d_cosim wrapper |
-| benches/ | system, sweep, stability, startup, power and core; blocks/ for the block benches; crossings.toml and compression.toml, run outside CI |
+| tb/ | the SAR's self-checking testbench and its reset test |
+| flow/ | the SAR's ORFS configuration, timing constraints and the one script (run.py) |
+| model/ | the Verilog-A model (jorna_lna.va) |
+| benches/ | system, sweep, stability, startup, power, core, model, model_trim and logic; blocks/ for the block benches; crossings.toml, compression.toml and datasheet.toml (touchstone, drift), run outside CI |
 | layout/ | the drawn core: kit PCells and drawing primitives (kit.py), one script a block, core.py, the wiring resistance (wiring.py), the extraction's finger merge (merge.py) |
-| jorna/ | Python: RF figures (rf.py), sizing tables (tables.py), datasheet plots (plots.py) |
+| jorna/ | Python: RF figures (rf.py), the model's parameter fit (model.py), sizing tables (tables.py), datasheet plots (plots.py) |
 | signoff/ | the configuration, the copied locked limits, the pending list |
 | tests/ | pytest with known answers; faults/ holds the planted faults |
 | docs/ | datasheet, design failures, the review table, CI times, plots |

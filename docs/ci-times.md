@@ -39,3 +39,11 @@ A later run, on a clean clone of commit 966bab1 (the compression bench taking th
 shared layout helpers with the drawing unchanged, docs), from 06:10 UTC with nothing else on the machine, gave
 the same figures of every row checked (values.csv) and the same verdicts, .ci/run exit 0, in 1404 s (spec
 group 1209 s, faults 77 s; the system bench 18 to 20 minutes a corner). Later commits change comments only.
+
+A run on a clean clone of commit a5cde6d (the model, model_trim, logic and flow benches and their faults
+added), from 10:31 UTC with nothing else on the machine: .ci/run exit 0 in 3154 s (52.6 min), far over the
+30 min aim. signoff/core.toml SIGNOFF PASS; signoff/jorna.toml SIGNOFF OPEN, with only the model's two
+large-signal own rows (model_trim_tone, model_detector) failing, both on signoff/pending. The 48 model_trim
+runs (about 2 min each) and the four system runs (22 min each) take most of it. The commits after it change
+docs, and write the model bench's deck text from two shared constants; the decks it writes were checked
+byte for byte against those of a5cde6d at tt.

@@ -1,15 +1,25 @@
 # Jorna datasheet
 
 Jorna is a concurrent dual-band low-noise amplifier for 2.45 GHz and 6 GHz on IHP SG13G2. One 50 ohm input
-feeds an inductively degenerated npn13G2. Its current is split between two NMOS cascodes that drive the
-primary and the secondary of a magnetically coupled tank, and the output is taken from the primary through
-an NMOS source follower. A 5-bit DAC sets the second cascode's gate, so the split moves gain from 6 GHz to
-2.45 GHz. A production tester trims the 6 GHz gain to 12 dB with the on-chip detector, comparator and SAR.
+feeds an inductively degenerated npn13G2 whose collector current is split between two NMOS cascodes. They
+drive the primary and the secondary of a magnetically coupled tank, and the output is taken from the primary
+through an NMOS source follower into a mixer input of 500 ohm in parallel with 100 fF. A 5-bit DAC sets the
+second cascode's gate, so the split moves gain from 6 GHz to 2.45 GHz. A production tester trims the 6 GHz
+gain to 12 dB once, with the on-chip peak detector, replica, comparator and SAR, and stores the code; the
+system loads it at power-up.
 
-Every figure here is still from the schematic of the first cut (first-cut transistors, estimated wire
-loads, lumped coils, reset code 18), as it stood before the core was drawn; this sheet is rewritten on the
-extracted core and the model in the next step. The figures of the drawn and extracted core, and the tester's
-threshold that now follows the test temperature, are in the README's results and the review table.
+```
+ rfin ─┬─ Cdc ─ Lb ─┬─ Q1 (npn13G2, Le to gnd) ── x ─┬─ Mc1 (gate VDD) ── primary  L11 ∥ C11 ─┐
+       │            Cx                               └─ Mc2 (gate vb2) ── secondary L22 ∥ C22   k = 0.6
+    L1 ∥ C1                                                                                  │
+      gnd     PTAT bias ─► Q1 mirror, DAC sink, detector, buffer          primary ─ follower ─ Cout ─ out
+ SAR ─ code[4:0] ─► DAC ─ vb2               out ─ Cc ─ detector ─ det ─┐
+ tester: vbd, vbr = vbd + vthr ─ replica ─ rep ────────────────── StrongARM ─ cmp ─► SAR
+```
+
+The coils (L1, Lb, Le, L11, L22) are lumped models outside the drawn core, each with Q = 10 at 2.45 and
+6 GHz; L11 and L22 are coupled with k = 0.6. The drawn core (input device, cascodes, tank capacitors, bias
+and buffer) is 392 by 152 um (docs/layout.png).
 
 ## Pins
 
@@ -19,77 +29,179 @@ threshold that now follows the test temperature, are in the README's results and
 | out | RF | out | DC 0 V (AC-coupled) | into a mixer input of 500 ohm in parallel with 100 fF |
 | vdd | supply | in | 1.08 to 1.32 V | |
 | gnd | supply | in | 0 V | also the substrate |
-| d0..d4 | digital | in | 0 / vdd | trim code from the SAR (d4 is the MSB) |
+| d0..d4 | digital | in | 0 / vdd | trim code from the SAR, d4 the MSB |
 | ten | digital | in | 0 / vdd | test mode: detector and its sinks on when high |
-| det_rst | digital | in | 0 / vdd | one clock high before each trial, from the SAR |
-| vbd | analog | in | vdd - 0.1 V | detector base bias, forced by the tester through 10 kohm; tie to vdd when not under test |
-| vbr | analog | in | vbd + vthr | replica base bias, forced by the tester through 10 kohm; tie to vdd when not under test |
-| clk | digital | in | 20 to 25 MHz | tester clock, comparator and SAR |
+| det_rst | digital | in | 0 / vdd | from the SAR, one clock high before each trial |
+| vbd | analog | in | vdd - 0.1 V | detector base bias, forced by the tester through 10 kohm; tie to vdd outside test |
+| vbr | analog | in | vbd + vthr | replica base bias, forced by the tester through 10 kohm; tie to vdd outside test |
+| clk | digital | in | 20 to 25 MHz | tester clock, for the comparator and the SAR |
 | cmp | digital | out | 0 / vdd | comparator decision, det > rep |
 
-The SAR (rtl/jorna_sar.sv) sits beside the IP: clk, rst_n, start, cmp, load and code_in[4:0] in;
-code[4:0] (to d0..d4), done, range_err and det_rst out. Its reset code is 18, the code that the trim
-finds at tt.
+The SAR (rtl/jorna_sar.sv) sits beside the IP:
 
-## Conditions
+| port | direction | function |
+|---|---|---|
+| clk, rst_n | in | tester clock; asynchronous reset, active low |
+| start | in | starts a search when idle |
+| cmp | in | from the comparator |
+| load, code_in[4:0] | in | loads a stored code when idle (power-up) |
+| code[4:0] | out | to d0..d4; 14 after reset (the code that the trim finds at tt) |
+| done | out | high when a search has ended, until the next start or load |
+| range_err | out | the search ended at 0 or 31 against its last decision: the part is outside the trim range |
+| det_rst | out | to the detector |
 
-Supply 1.08 to 1.32 V, temperature -40 to 85 C. The corners of the sign-off are tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C, slow MOS, slow passives and HBT), ss_hot (1.08 V, 85 C, slow) and
-ff_cold (1.32 V, -40 C, fast). Gain is the voltage gain from the source's EMF to `out` loaded by
-500 ohm || 100 fF. Noise figure is from .noise, referred to a 50 ohm source at 290 K.
+## Operating conditions
 
-## Performance
+Supply 1.08 to 1.32 V, temperature -40 to 85 C. The sign-off corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+-40 C, slow MOS, slow passives and HBT), ss_hot (1.08 V, 85 C, slow) and ff_cold (1.32 V, -40 C, fast). Gain
+is the voltage gain from the source's EMF to `out` loaded by 500 ohm || 100 fF. Noise figure is from
+.noise, referred to a 50 ohm source at 290 K. Test mode is off except during the trim.
 
-From the CI runs of commits 1817ff8 and a9696ac, which gave the same figures (docs/ci-times.md):
-`signoff run signoff/jorna.toml`, netlist circuit/jorna.spice with the schematic cells, at the four
-locked corners. Gains are from the source's EMF
-to `out` loaded by 500 ohm || 100 fF, at the code that the on-chip trim found.
+## Specification
 
-| row (bench) | limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| main: two-tone gain after the trim, lesser band (system) | >= 9 dB | 12.08 | 11.36 | 12.64 | 11.35 |
-| gain_2g45 at the trimmed code (system) | >= 9 dB | 19.72 | 17.18 | 16.89 | 18.75 |
-| gain_6g at the trimmed code (system) | >= 9 dB | 12.20 | 11.98 | 13.29 | 11.19 |
-| trim code found by the SAR (system) | | 18 | 16 | 9 | 20 |
-| trim: distance of G6 from 12 dB (system) | <= 1.5 dB | 0.20 | 0.02 | 1.29 | 0.81 |
-| s11_2g45, worst over 2.35-2.55 GHz and 32 codes (sweep) | <= -8 dB | -11.23 | -11.86 | -12.74 | -9.15 |
-| s11_6g, worst over 5.9-6.1 GHz and 32 codes (sweep) | <= -8 dB | -12.37 | -13.55 | -13.11 | -11.13 |
-| nf_2g45 (system, .noise) | <= 4.5 dB | 2.62 | 2.48 | 3.32 | 2.25 |
-| nf_6g (system, .noise) | <= 5.5 dB | 5.48 | 5.41 | **6.14 (unmet, pending)** | 4.28 |
-| balance_range: travel of G6 - G2.45 over 32 codes (sweep) | >= 6 dB | 17.84 | 15.80 | 16.03 | 18.24 |
-| balance_monotonic: reversals (sweep) | 0 | 0 | 0 | 0 | 0 |
-| balance range and reversals, 10 mismatch samples at tt (sweep) | >= 6 dB, 0 | 17.67 to 17.96, 0 | | | |
-| stability: least mu, 0.1-20 GHz, 32 codes (stability) | >= 1 | 1.0081 | 1.0106 | 1.0093 | 1.0073 |
-| startup: reference current after 10 ns and 10 us ramps (startup) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| power, test mode off (power, transient) | <= 15 mW | 11.20 | | | |
-| spread_before_trim: G6 at the reset code 18 (system, printed) | none | 12.20 | 11.38 | 10.53 | 11.85 |
-| dac_settle: vb2 after a search's worst change (dac_settling, own row) | <= 80 ns | 54.8 | 62.4 | 69.0 | 47.4 |
-| detector_settle after det_rst (detector_step, own row) | <= 40 ns | 13.1 | 15.8 | 6.8 | 18.3 |
+From the CI run on a clean clone of commit a5cde6d (`signoff run signoff/jorna.toml`, docs/ci-times.md).
+Netlist **extracted**: circuit/jorna.spice with the drawn core as extracted (capacitance, Q1's drawn base and
+emitter wiring as resistors), lumped coils, the pad loads, and the schematic DAC, detector and comparator,
+which are not drawn. **model**: model/jorna_lna.va with the cards that the model bench fits at each corner.
+Min and max are over the four corners (with mismatch where the row says so); typ is tt. Gains are at the code
+that the on-chip trim found.
 
-The rows of the model, the logic bench and the logic's flow are not built yet and are on the pending list.
-The planted fault c1_behind_lb (C1 behind Lb) is caught by s11_6g: -3.77 to -2.79 dB over the corners.
+| parameter (bench) | netlist | min | typ | max | limit | unit |
+|---|---|---|---|---|---|---|
+| gain at 2.45 GHz, trimmed code (system) | extracted | 15.77 (ff_cold) | 17.06 | 17.06 | >= 9 | dB |
+| gain at 6 GHz, trimmed code (system) | extracted | 11.57 (ff_cold) | 11.90 | 12.70 (ss_cold) | >= 9 | dB |
+| lesser band of a two-tone transient after the trim, -35 dBm each (system) | extracted | 11.84 (ff_cold) | 11.97 | 12.20 (ss_cold) | >= 9 | dB |
+| S11, worst over 2.35 to 2.55 GHz and 32 codes (sweep) | extracted | | -16.20 | -13.11 (ss_cold, ss_hot) | <= -8 | dB |
+| S11, worst over 5.9 to 6.1 GHz and 32 codes (sweep) | extracted | | -12.40 | -11.82 (ss_hot) | <= -8 | dB |
+| noise figure at 2.45 GHz, trimmed code (system) | extracted | 1.31 (ff_cold) | 1.73 | 2.26 (ss_hot) | <= 4.5 | dB |
+| noise figure at 6 GHz, trimmed code (system) | extracted | 3.11 (ff_cold) | 4.38 | 5.16 (ss_hot) | <= 5.5 | dB |
+| travel of G6 - G2.45 over the 32 codes (sweep) | extracted | 14.78 (ss_hot) | 16.66 | 17.46 (ff_cold) | >= 6 | dB |
+| the same, 10 mismatch samples at tt (sweep) | extracted | 16.51 | | 16.96 | >= 6 | dB |
+| steps of G6 - G2.45 against its direction (sweep) | extracted | | 0 | 0 | 0 | |
+| G6 after the trim, distance from 12 dB (system) | extracted | 0.10 (tt) | 0.10 | 0.70 (ss_cold) | <= 1.5 | dB |
+| the same in the model, 12 mismatch samples a corner (model_trim) | model | | 0.52 (tt, worst sample) | 0.67 (ss_cold) | <= 1.5 | dB |
+| G6 at the reset code 14, before trim (system) | extracted | 10.55 (ss_hot) | 11.90 | 11.90 | printed | dB |
+| the same over mismatch (model_trim) | model | 9.96 (ss_hot) | 11.34 to 11.90 | 11.90 (tt) | printed | dB |
+| least Edwards-Sinsky mu, 0.1 to 20 GHz, 32 codes (stability) | extracted | 1.0073 (ff_cold) | 1.0081 | 1.0106 | >= 1 | |
+| supply power, test mode off (power) | extracted | | 11.11 | | <= 15 | mW |
+| bias reference after 10 ns and 10 us supply ramps (startup) | schematic bias | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | |
+| vb2 settled after the worst code change (dac_settling) | schematic DAC | 47.4 | 54.8 | 69.0 | <= 80 | ns |
+| detector settled after det_rst (detector_step) | schematic detector | 6.8 | 13.1 | 18.3 | <= 40 | ns |
+| model against transistors, worst over both bands and 32 codes (model) | model | 0.34 (ff_cold) | 0.49 | 0.67 (ss_cold) | <= 1 | dB |
+| model against transistors, output under the trim tone, code 14 (model) | model | 0.019 (ss_hot) | 0.315 | 0.372 (ff_cold) | <= 0.1, unmet | dB |
+| model against transistors, det - rep under the trim tone (model) | model | 1.7 (ss_hot) | 5.9 | 6.2 (ff_cold) | <= 1, unmet | mV |
+| input P1dB at 2.45 GHz (model) | model | -19.19 (ss_cold) | -17.69 | -16.22 (ff_cold) | >= -20, stretch | dBm |
+| input P1dB at 6 GHz (model) | model | -18.83 (ss_cold) | -17.42 | -16.84 (ff_cold) | >= -20, stretch | dBm |
+| SAR self-checking bench: failed checks of 4502 (logic) | RTL, Icarus | | 0 | | 0 | |
+| SAR outputs unknown after reset (logic) | RTL, Icarus | | 0 | | 0 | |
+| SAR routed at 25 MHz, worst setup slack, slow and fast, 5 % derate (flow) | ORFS, ihp-sg13g2 | | 31.02 | | >= 0 | ns |
+| the same, worst hold slack (flow) | ORFS, ihp-sg13g2 | | 0.193 | | >= 0 | ns |
+| router violations (flow) | ORFS, ihp-sg13g2 | | 0 | | 0 | |
+
+The two rows marked unmet are the project's own, not the specification's: the model's 6 GHz gain sits
+about 0.27 dB under the transistors' at every code (Design failures, section Model); they are on
+signoff/pending. The flow stops at its final report; its `make lvs` fails as installed and is not run.
+The trim codes found by the SAR are 14 (tt), 9 (ss_cold), 6 (ss_hot) and 13 (ff_cold). The noise figures are
+from .noise with the test mode off; the clocked blocks are idle there.
 
 ## Tester procedure
 
-1. Tie vbd and vbr through 10 kohm lines to the tester: vbd = vdd - 0.1 V and vbr = vbd + vthr, with
-   vthr = 86.07 mV at every corner and for every part. Raise ten.
-2. Drive rfin with a 6 GHz tone of -25 dBm from 50 ohm (35.6 mV peak EMF). At the 12 dB target, `out`
-   carries 142 mV peak.
-3. Run clk at 20 to 25 MHz, never faster: the DAC is sized to settle in two clocks and the detector in
-   one at 25 MHz. Pulse rst_n low, then hold start high for one clock.
-4. The SAR tries each bit from the MSB for four clocks (det_rst, settle, settle, strobe) and keeps it when
-   cmp = 1. After 20 clocks done rises and code holds.
-5. Read code[4:0] and store it outside the IP. A part with range_err high can't be trimmed within the
-   range. Lower ten and tie vbd and vbr to vdd.
-6. At power-up the system applies the stored code on code_in and pulses load.
+The trim is run once per part, at the tester's temperature.
+
+1. Power up, hold rst_n low, raise ten. Force vbd = vdd - 0.1 V through a 10 kohm line, and apply vthr as
+   one floating source between vbd and vbr, so that vbr = vbd + vthr whatever vbd's own error. vthr follows
+   the test temperature T (C): vthr = 86.07 mV - 0.10697 mV/K (T - 27) + 6.97e-5 mV/K^2 (T - 27)^2, the
+   detector's mean step for 142 mV peak on `out` at -40, 27 and 85 C. Its error must stay within 0.5 mV.
+2. Drive rfin with a 6 GHz tone of -25 dBm from 50 ohm (35.6 mV peak EMF), within 0.2 dB at the pad. At the
+   12 dB target, `out` carries 142 mV peak.
+3. Run clk at 20 to 25 MHz (never faster: the DAC settles in two clocks and the detector in one at 25 MHz).
+   Release rst_n and raise start for one clock. The SAR tries each bit MSB first in four clocks (det_rst,
+   two to settle, strobe) and keeps it when cmp = 1, that is when det > rep; vthr lives in vbr alone.
+4. After 20 clocks done rises and code[4:0] holds. Read code[4:0] and range_err. A part with range_err high
+   is outside the trim range. Store the code in a fuse or register outside the IP.
+5. Lower ten, and tie vbd and vbr to vdd. At every power-up the system holds rst_n low, releases it, and
+   raises load with code_in = the stored code for one clock.
+
+### Trim budget
+
+The trim row holds G6 within 1.5 dB of 12 dB. Its parts, worst case with signs counted:
+
+| part | worst | from |
+|---|---|---|
+| systematic: the one-sided search, the detector's law against the tester's vthr, compression at -25 dBm | 0.70 dB | system, ss_cold (the trim_error row) |
+| detector, replica and comparator offsets, 3 sigma | 0.39 dB | model_trim: sigma 1.58 mV (detector against replica) and 1.69 mV (comparator) over 45 samples, 17.7 mV a dB |
+| tester: tone level at the pad, 0.2 dB; vthr, 0.5 mV | 0.23 dB | this procedure |
+| sum | 1.32 dB | against 1.5 dB |
+
+The Cc divider's spread (under 0.05 dB) is inside the systematic part, since the transistor runs carry it.
+
+### G6 in use, at the code trimmed at 27 C
+
+A part is trimmed at 27 C and used at its stored code from -40 to 85 C and 1.08 to 1.32 V. G6 at code 14
+(the code that the trim finds at tt), reloaded through load/code_in; run `make drift` (benches/datasheet.toml,
+bench drift, tt process and passives, extracted core, outside CI):
+
+| G6 (dB) at code 14 | 1.08 V | 1.20 V | 1.32 V |
+|---|---|---|---|
+| -40 C | 11.69 | 12.02 | 12.26 |
+| 27 C | 11.57 | 11.90 | 12.14 |
+| 85 C | 10.91 | 11.34 | 11.60 |
+
+A part trimmed at 27 C loses up to 1.09 dB of G6 against the 12 dB target when it is used at 85 C and
+1.08 V. This is outside the trim row, which is judged where the part is trimmed; a system that needs less
+drift trims at its own temperature.
+
+## The model
+
+model/jorna_lna.va is a signal-level Verilog-A model of the whole IP (ports rfin, out, det, rep), compiled by
+OpenVAF (`make model` writes build/model/jorna_lna.osdi). It has the input network and Q1 (an exponential
+core, so that it compresses), the two cascodes with their delay and drain-source admittance, the coupled tank
+of Martins' thesis (section 5.3.2), the follower with its square-law cut-off, the pads, and the detector as
+an exponential peak detector against a replica that sits at vthr plus an offset. The model bench fits one
+card a code from block runs at the corner of its run (jorna/model.py).
+
+To use it in ngspice:
+
+```spice
+.model jorna_code14 jorna_lna ...            ; a card written by the model bench
+Vs src 0 dc 0 ac 1 sin(0 35.6m 6g)
+Rs src rfin 50
+N1 rfin out det rep jorna_code14
+Rl out 0 500
+Cl out 0 100f
+.control
+pre_osdi build/model/jorna_lna.osdi
+ac lin 3 2.45e9 6e9
+.endc
+```
+
+The cards of a run are in the model bench's deck model_ac.sp of its run folder.
+
+Model bench figures per corner (CI run of commit a5cde6d):
+
+| corner | worst gain error, 32 codes (dB) | output under the trim tone, model / transistors (mV) | det - rep, model / transistors (mV) | P1dB 2.45 / 6 GHz (dBm) |
+|---|---|---|---|---|
+| tt | 0.49 | 135.7 / 140.7 | -4.7 / 1.2 | -17.69 / -17.42 |
+| ss_cold | 0.67 | see run | see run | -19.19 / -18.83 |
+| ss_hot | 0.38 | 114.1 / 113.9 | -21.9 / -20.2 | -17.82 / -17.20 |
+| ff_cold | 0.34 | see run | see run | -16.22 / -16.84 |
+
+## Touchstone files
+
+`make touchstone` writes the two-port S-parameters of the whole circuit (rfin to out, 50 ohm on both ports,
+test mode off, 0.5 to 10 GHz) at each of the 32 codes into build/touchstone (tt, extracted core);
+tests/test_touchstone.py reads them back with scikit-rf.
 
 ## Plots
 
-jorna/plots.py made the first three plots from the CI run of commit 1817ff8 (`python3 -m jorna.plots
-RUN`); each title names its bench and netlist. jorna/tables.py made the sizing tables (`make tables`).
+`make plots` redraws these from the whole sign-off run (build/signoff/jorna).
 
-![gain against code](gain_vs_code.png)
-![gain against frequency](gain_vs_frequency.png)
-![trim transient](trim.png)
-![sizing tables](tables_mos.png)
-![npn13G2 fT](tables_npn.png)
+| plot | what |
+|---|---|
+| docs/gain_vs_frequency.png | gain against frequency at the trimmed code, four corners (system) |
+| docs/gain_vs_code.png | G2.45 and G6 against code, four corners (sweep) |
+| docs/s11.png | worst S11 over the 32 codes against frequency, four corners (sweep) |
+| docs/noise.png | noise figure at 2.45 and 6 GHz, four corners (system) |
+| docs/trim.png | the trim transient at tt: det, rep, vb2 and the code (system) |
+| docs/trim_mismatch.png | trim error over the 12 mismatch samples of the model, and the transistors' trim (model_trim, system) |
+| docs/layout.png | the drawn core (`make picture`) |

@@ -1,7 +1,7 @@
 # Review findings and how they are handled
 
-The plan's design review found R1 to R14; the review of the first cut on transistors found R15 to R26, of
-which R15 to R22 and R25 belong to this step (second table). Each row names the run that shows the finding
+The plan's design review found R1 to R14; the review of the first cut on transistors found R15 to R26:
+R15 to R22 and R25 are in the second table, and R18, R23, R24 and R26 of the model and the trim in the third. Each row names the run that shows the finding
 handled, or says plainly that it is still open. The figures of the first table are from the schematic of the
 first cut (circuit/jorna.spice with the cells of signoff/jorna.toml: first-cut transistors, estimated wire
 loads, lumped coils), as it stood when they were run; the core has changed since (Design failures, section Core).
@@ -27,13 +27,13 @@ Two kinds of run are named:
 | R5 | cascode node capacitance | C_x counted in the sizing runs and in the NF budget | block op: C_x 0.41 pF (tt), 0.50 (ss_cold), 0.52 (ss_hot), 0.35 (ff_cold), budget 1.2 pF; CI system row nf_6g at every corner (5.48 dB tt, 5.41 ss_cold, 6.14 ss_hot, 4.28 ff_cold; unmet at ss_hot, pending) |
 | R6 | noise figure formula | one form, noiseless source, F = 1 + S_in / (4 k 290 K 50 ohm), in jorna/rf.py | tests/test_rf.py (CI pytest): a 6.02 dB pad simulated with .noise at 27, -40 and 85 C reads 1 + (L - 1) T / 290 K within 0.01 dB |
 | R7 | detector levels too low for the comparator | PMOS-input StrongARM; vbd = VDD - 0.1 V | block comparator_offset at the real det and rep levels: 0.065 mV at ss_cold (rep 0.30 V), -0.062 mV at ff_cold (rep 0.55 V); block detector_step: det 0.22 V (ss_cold) to 0.47 V (ff_cold); block runs with 10 mismatch samples at tt (`--samples 10`): comparator offset sigma 1.40 mV (-1.96 to 2.89 mV), detector against replica sigma 1.78 mV (-3.00 to 2.07 mV) |
-| R8 | threshold written twice | cmp = (det > rep); vthr lives only in vbr, set once in benches/system.py | read in the sources: rtl/jorna_sar.sv takes cmp as it is, circuit/jorna_comparator.spice compares det with rep; the SV and Verilog-A models that could add it again are not built yet (pending) |
+| R8 | threshold written twice | cmp = (det > rep); vthr lives only in vbr, set once in benches/system.py | read in the sources: rtl/jorna_sar.sv takes cmp as it is, circuit/jorna_comparator.spice compares det with rep; the SV model of tb/jorna_sar_tb.sv writes vthr once, in rep, and CI logic (logic_bench 0 failures of 4502 checks) finds the answer at every target; the Verilog-A model puts vthr in rep alone (V(rep) = vthr + voff) and CI model holds its det - rep to the transistors' at the trim tone (5.9 mV at tt, 1.7 mV at ss_hot: the row model_detector is unmet on the amplitude error, not on a second vthr, which would show as 86 mV) |
 | R9 | detector too slow for the SAR | det_rst before each trial, 4 clocks a bit, DAC in 2 clocks, detector in 1, at 25 MHz | CI rows dac_settle (47.4 to 69.0 ns) and detector_settle (6.8 to 18.3 ns) at every corner; CI system bench trim at every corner (codes 18, 16, 9, 20 at tt, ss_cold, ss_hot, ff_cold; G6 within 0.02 to 1.29 dB of 12 dB) |
-| R10 | model took alpha from DC currents | not built yet: the model comes in the next step; the split bench already reads alpha from AC drain currents | pending (jorna-model) |
+| R10 | model took alpha from DC currents | the model takes the split from AC runs of the core with the DAC at every code: a current injected at x with the tank nodes held (complex drain currents), then 1 V on each tank node (benches/model.py, jorna/model.py fit_cascode) | CI model: model_error_db 0.49 (tt), 0.67 (ss_cold), 0.38 (ss_hot), 0.34 dB (ff_cold) over both bands and 32 codes, limit 1 dB |
 | R11 | passive corners detune the tanks | G2.45 budget at the trimmed code; the slow and fast corners carry the cap and rppd corners | CI system rows main, gain_2g45 and gain_6g at every corner (two-tone 11.35 to 12.64 dB, G2.45 16.89 to 19.72 dB, G6 11.19 to 13.29 dB) |
-| R12 | trimmed code volatile and unflagged | load/code_in and range_err in rtl/jorna_sar.sv, reset code a parameter | block sar_cosim at every corner: reset code 18, load takes 21, a search ends at 13, range_err at 0 and at 31, done after 820 ns; the logic's self-checking bench is not built yet (pending) |
+| R12 | trimmed code volatile and unflagged | load/code_in and range_err in rtl/jorna_sar.sv, reset code a parameter | block sar_cosim (reset code, reload, range_err, done); CI logic: the self-checking bench's reload of 0, 31, 5, 26, 14 and 19, range_err at 0 and at 31 and never elsewhere, reset code 14 and a second instance at 21, with 0 failures; the planted fault sar_keeps_bit_on_low fails it (1154 failures); the reset test counts 0 unknown outputs; the datasheet's procedure reads, stores and reloads the code |
 | R13 | reference could not fit 1.08 V at -40 C | no bipolar under a diode PMOS; weak-inversion NMOS pair under a PMOS mirror | block bias_op: headroom 372 mV (tt), 169 mV (ss_cold), 201 mV (ss_hot), 555 mV (ff_cold); CI startup row at every corner (1.000 at every corner) |
-| R14 | trim budget left out the Cc divider | Cc = 400 fF, 14 to 17 times the follower's input | block detector_step: Cc divider -0.50 dB at every corner (-0.498 to -0.496 dB), input 23 to 28 fF; model_trim with mismatch is not built yet (pending) |
+| R14 | trim budget left out the Cc divider | Cc = 400 fF, 14 to 17 times the follower's input | block detector_step: Cc divider -0.50 dB at every corner (-0.498 to -0.496 dB), input 23 to 28 fF; CI model_trim with 12 mismatch samples a corner: worst 0.67 dB (ss_cold) |
 
 ## The first cut on transistors: R15 to R22 and R25
 
@@ -57,6 +57,18 @@ of commit f7a9128, recorded in CI times.
 | R22 | compression at ss_hot and 6 GHz desense | Found, not yet given room (open). The output follower clips first at 1.08 V: its sink leaves saturation at -33.5 dBm (6 GHz, ss_hot) and -26.5 dBm (ss_cold), and at ss_cold the follower's PTAT current (1.93 mA, 2.96 at ss_hot) runs out of signal current near -21.7 dBm. Two what-ifs on the extracted netlist: a sink three times wider on the same current moved 6 GHz P1dB from -19.48 to -19.98 dBm (worse); a 3.47 mA follower at ss_cold moved it from -21.18 to -19.82 dBm for 0.18 dB of gain and about 2.6 mW at tt (estimated, not run). The fix, a larger follower on a current that does not fall at cold with C11 re-centred, is left for the next step | compression bench (benches/compression.toml, outside CI), extracted: ss_hot code 8: 6 GHz -0.25 dB at -25 dBm, -0.85 at -20, P1dB -19.5 dBm; 2.45 GHz -0.27 and -1.34 dB, P1dB -21.0 dBm; desense of 6 GHz by a -35 dBm 2.45 GHz tone -0.09 dB. ss_cold code 10: 6 GHz -0.36 and -1.31 dB, P1dB -21.2 dBm; 2.45 GHz -0.26 and -1.85 dB, P1dB -21.5 dBm; desense -0.08 dB. At the code the trim finds at ss_hot (6), after the bench took the system bench's deck head and threshold law: 6 GHz -0.28 dB at -25 dBm and -0.96 at -20; 2.45 GHz -0.26 and -1.30 dB, P1dB -20.9 dBm |
 | R25 | Q1's b and e wiring resistance in no row | layout/input_stage.py draws b and e wide, stacked and many-via; layout/core.py computes both from the drawn shapes with the kit's sheet and via figures (layout/wiring.py, typical ITF values) and writes build/gds/jorna_core.wiring.json; circuit/jorna.spice carries Rwire_b 0.085 ohm and Rwire_e 0.174 ohm at the core's b and e ports, under the 0.5 ohm bound | tests/test_layout.py (CI pytest): known answers on straps and via arrays of known size, and the two resistors equal to the drawn figures; noise bench: Q1 wiring 0.6 % of the 6 GHz output noise (tt and ss_hot) |
 
+
+## The model and the logic: R8, R10, R12 above, and R18, R23, R24, R26
+
+Runs named **CI** are those of the clean-clone CI run recorded in CI times (model, model_trim, logic and flow
+benches); **drift** is `make drift` (benches/datasheet.toml, bench drift, tt, extracted core), outside CI.
+
+| id | finding | how it is handled | shown by |
+|---|---|---|---|
+| R18 | the trim's systematic error against mismatch | The systematic part is at most 0.70 dB (system, CI). model_trim draws each sample's detector, replica and comparator offsets from its own block runs and runs the SAR's search on the model fitted to that sample | CI model_trim, 12 samples a corner (45 of 48 ran in the first CI run; 3 stopped at an operating point, mended with rshunt): trim_error worst 0.52 dB (tt), 0.67 (ss_cold), 0.65 (ss_hot), 0.39 dB (ff_cold); offsets over the samples: detector against replica sigma 1.58 mV, comparator sigma 1.69 mV |
+| R23 | a part trimmed at 27 C and used from -40 to 85 C | The trim row stays as it is; the datasheet shows G6 at the code trimmed at 27 C, reloaded through load/code_in, over temperature and supply. It is larger than the review's estimate: the code alone leaves G6 from 10.91 to 12.26 dB over the nine points | drift: reload of 17 then 14 by the SAR in d_cosim (bits 14, vb2 within 0.003 mV of static sources); G6 11.69 / 12.02 / 12.26 dB at -40 C, 11.57 / 11.90 / 12.14 at 27 C, 10.91 / 11.34 / 11.60 at 85 C (1.08 / 1.2 / 1.32 V); worst 1.09 dB from 12 dB at 85 C and 1.08 V. Not mended: a part used hot at low supply loses about 1 dB of G6 against its trim, which the datasheet states |
+| R24 | the model compared in small signal only | The model bench also runs the -25 dBm 6 GHz tone through the transistors at code 14 and the model, and holds the output amplitude (0.1 dB, row model_trim_tone) and det - rep (1 mV, row model_detector) to it. The model carries the follower's cut-off and Q1's exponential core. Both rows are unmet and on the pending list (four attempts in Design failures, section Model) | CI model: amplitude 0.315 (tt), 0.167 (ss_cold), 0.019 (ss_hot), 0.372 dB (ff_cold); det - rep 5.9, 4.2, 1.7, 6.2 mV; P1dB of the model -17.7 / -17.4 dBm (tt, 2.45 / 6 GHz), -19.2 / -18.8 (ss_cold), -17.8 / -17.2 (ss_hot), -16.2 / -16.8 (ff_cold) |
+| R26 | the trim budget left out the tester | The datasheet's procedure applies vthr as one floating source between vbd and vbr (within 0.5 mV, 0.03 dB) and asks for the tone within 0.2 dB at the pad; the budget below takes that room from the systematic part | budget, worst case with signs: systematic (search, detector law, compression) 0.70 dB (system, ss_cold, CI), offsets 3 sigma 0.39 dB (sqrt(1.58^2 + 1.69^2) mV x 3 at 17.7 mV/dB, CI model_trim), tester 0.23 dB: 1.32 dB against 1.5 dB |
 
 ### Crossings, outside CI, once
 
