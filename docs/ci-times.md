@@ -40,6 +40,11 @@ shared layout helpers with the drawing unchanged, docs), from 06:10 UTC with not
 the same figures of every row checked (values.csv) and the same verdicts, .ci/run exit 0, in 1404 s (spec
 group 1209 s, faults 77 s; the system bench 18 to 20 minutes a corner). Later commits change comments only.
 
+A run on a clean clone of commit bb3dd50 (the model, model_trim, logic and flow benches first added), from
+09:10 UTC: spec group 3095 s, faults group 812 s, .ci/run exit 2. It failed on three model_trim samples whose
+operating point did not converge and on the row model_replica's unit, which also voided the planted fault
+replica_sink_doubled (Design failures, section Model); both were mended in commit a5cde6d.
+
 A run on a clean clone of commit a5cde6d (the model, model_trim, logic and flow benches and their faults
 added), from 10:31 UTC with nothing else on the machine: .ci/run exit 0 in 3154 s (52.6 min), far over the
 30 min aim. signoff/core.toml SIGNOFF PASS; signoff/jorna.toml SIGNOFF OPEN, with only the model's two

@@ -96,6 +96,20 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   7.1 mV; (4) the B-C capacitance left out with the collector side kept in the x load: 0.83 dB, 0.77 dB,
   11.5 mV. Both rows stay on signoff/pending with the best figure. A fix would model the follower's
   gate-source capacitance, the source of the negative conductance, and Q1's collector side as measured.
+- 2026-12-24 · model bench at ss_hot and ss_cold (`signoff sim`, three runs at once) · ngspice was killed by the
+  kernel's out-of-memory killer in the fit deck (8 GB at code 10 of 32), and ran slowly with "approaching max
+  data size". Cause: every AC analysis of the 32-code loop kept all node vectors of the extracted core in
+  memory. Fix: `save` of the few vectors the fit reads, and `destroy all` after each code's files are
+  written; the fit deck then takes about 40 s at ss_hot.
+- 2026-12-24 · model_trim, first clean-clone CI run (commit bb3dd50) · 3 of 48 samples gave no value (ss_cold
+  sample 8, ss_hot samples 2 and 9): the follower fit's transient stopped at its operating point ("timestep
+  too small" at one of Q1's devices). Cause: the mismatch draw of those samples, with no path to ground at
+  some nodes during the operating point. Fix: rshunt = 1e12 on the fit decks and the comparator deck, as the
+  system bench's trim deck carries; the failed sample ran with it (its follower runs completed).
+- 2026-12-24 · model bench, first clean-clone CI run (commit bb3dd50) · the row model_replica was judged not
+  printed in mV (0.046 against a 5 mV limit), and the planted fault replica_sink_doubled was refused because
+  its row failed without the fault. Cause: a matched replica's offset is tens of microvolts, which signoff
+  takes for a missing prefix. Fix: the figure listed in the bench's as_printed.
 
 ## Blocks
 

@@ -52,7 +52,7 @@ of commit f7a9128, recorded in CI times.
 | R17 | ideal 60 fF Cpad inside jorna_input | Cpad left the core; circuit/jorna.spice has jorna_pad at rfin and out: the kit's bondpad instance (an empty placeholder) with 30.7 fF (TopMetal2 80 um pad: area and fringe figures of the kit's Magic extraction rules, nominal) through 865 ohm of substrate (lossiest at 6 GHz, as the kit gives no resistivity) | tests/test_layout.py::test_pad_capacitance_at_rfin (CI pytest): an AC run at 2.45 GHz reads 30.7 fF and 865 ohm at rfin, so an empty pad fails; C1 kept at 0.774 pF: S11 below |
 | R18 | trim systematic error 1.29 dB at ss_hot | The tester's vthr follows its test temperature (benches/system.py: 86.07 mV at 27 C, -0.107 mV/K, through the detector's mean step at -40, 27 and 85 C; the process spreads it by 0.3 mV, 0.03 dB); the fixed 27 C threshold had put G6 0.45 dB high at 85 C and 0.55 dB low at -40 C. Compression at -25 dBm (R22) is left in the budget. Mismatch: see the runs with five samples below | system: trim_error 0.10 dB (tt, code 14), 0.70 (ss_cold, code 9), 0.60 (ss_hot, code 6), 0.43 (ff_cold, code 13), all under 0.8 dB; the fixed threshold gave 0.01, 1.00 and 0.73 dB at ss_cold, ss_hot and ff_cold (same bench, same netlist) |
 | R19 | S11 at ff_cold -9.15 dB at 2.45 GHz | pads and the drawn core's capacitance on b and e; C1 unchanged | CI sweep rows, extracted: s11_2g45 -16.20 (tt), -13.11 (ss_cold), -13.11 (ss_hot), -14.49 dB (ff_cold); s11_6g -12.40, -12.08, -11.82, -12.05 dB: at most -10 dB at every corner |
-| R20 | system bench 15 to 18 min a corner | Still open. Three attempts on the trim transient at tt, each on the extracted core: a 16 ps step limit in place of 8 ps (no faster: past 19 min of CPU unfinished, stopped), trtol = 20 (done never rose: the logic's search broke), reltol = 3e-3 (the same). What did shorten it: merging the extraction's 533 MOS fingers into 36 devices and lumping its 415 couplings under 0.1 fF to ground (layout/merge.py): a 5 ns 6 GHz transient of the core went from 10.0 s to 5.8 s, against 5.2 s on the schematic | system runs of 20 to 24 min a corner on the extracted core while eight to twelve other runs shared the machine; the CI times are in CI times |
+| R20 | system bench 15 to 18 min a corner | Still open. Three attempts on the trim transient at tt, each on the extracted core: a 16 ps step limit in place of 8 ps (no faster: past 19 min of CPU unfinished, stopped), trtol = 20 (done never rose: the logic's search broke), reltol = 3e-3 (the same). What did shorten it: merging the extraction's 533 MOS fingers into 36 devices and lumping its 415 couplings under 0.1 fF to ground (layout/merge.py): a 5 ns 6 GHz transient of the core went from 10.0 s to 5.8 s, against 5.2 s on the schematic | system runs of 20 to 24 min a corner on the extracted core while eight to twelve other runs shared the machine; the CI times are in CI times; CI on 8 cores now takes 52.6 min (commit a5cde6d), with the model_trim bench's 48 runs added to the four system runs: the 30 min aim is missed |
 | R21 | least mu sat at 0.1 GHz | benches/stability.py also prints mu_min_1to20ghz and its code; the locked row is unchanged | CI stability bench, extracted: least mu from 1 to 20 GHz 1.413 (tt), 1.578 (ss_cold), 1.500 (ss_hot), 1.353 (ff_cold), all at code 31; the locked row (0.1 to 20 GHz) 1.0081, 1.0106, 1.0093, 1.0073 |
 | R22 | compression at ss_hot and 6 GHz desense | Found, not yet given room (open). The output follower clips first at 1.08 V: its sink leaves saturation at -33.5 dBm (6 GHz, ss_hot) and -26.5 dBm (ss_cold), and at ss_cold the follower's PTAT current (1.93 mA, 2.96 at ss_hot) runs out of signal current near -21.7 dBm. Two what-ifs on the extracted netlist: a sink three times wider on the same current moved 6 GHz P1dB from -19.48 to -19.98 dBm (worse); a 3.47 mA follower at ss_cold moved it from -21.18 to -19.82 dBm for 0.18 dB of gain and about 2.6 mW at tt (estimated, not run). The fix, a larger follower on a current that does not fall at cold with C11 re-centred, is left for the next step | compression bench (benches/compression.toml, outside CI), extracted: ss_hot code 8: 6 GHz -0.25 dB at -25 dBm, -0.85 at -20, P1dB -19.5 dBm; 2.45 GHz -0.27 and -1.34 dB, P1dB -21.0 dBm; desense of 6 GHz by a -35 dBm 2.45 GHz tone -0.09 dB. ss_cold code 10: 6 GHz -0.36 and -1.31 dB, P1dB -21.2 dBm; 2.45 GHz -0.26 and -1.85 dB, P1dB -21.5 dBm; desense -0.08 dB. At the code the trim finds at ss_hot (6), after the bench took the system bench's deck head and threshold law: 6 GHz -0.28 dB at -25 dBm and -0.96 at -20; 2.45 GHz -0.26 and -1.30 dB, P1dB -20.9 dBm |
 | R25 | Q1's b and e wiring resistance in no row | layout/input_stage.py draws b and e wide, stacked and many-via; layout/core.py computes both from the drawn shapes with the kit's sheet and via figures (layout/wiring.py, typical ITF values) and writes build/gds/jorna_core.wiring.json; circuit/jorna.spice carries Rwire_b 0.085 ohm and Rwire_e 0.174 ohm at the core's b and e ports, under the 0.5 ohm bound | tests/test_layout.py (CI pytest): known answers on straps and via arrays of known size, and the two resistors equal to the drawn figures; noise bench: Q1 wiring 0.6 % of the 6 GHz output noise (tt and ss_hot) |
