@@ -50,7 +50,7 @@ DEVICES = {
     "mc1": ("xcascode.xmc1", "vdd", "tank_p", "x"),
     "mc2": ("xcascode.xmc2", "vb2", "tank_s", "x"),
     "msf": ("xbuffer.xmsf", "tank_p", "vdd", "xbuffer_sfo"),
-    "msk": ("xbuffer.xmsk", "xbuffer_sink_g", "xbuffer_sfo", "gnd"),
+    "msk": ("xbuffer.xmsk", "xbuffer_sink_g", "xbuffer_sfo", "vss"),
 }
 
 COMMON = system.COMMON + """

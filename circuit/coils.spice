@@ -25,9 +25,9 @@ K1 L11 L22 {k}
 .ends
 
 * ALL COILS
-.subckt jorna_coils rfin lb b e tank_p tank_s vdd gnd
-XL1 rfin gnd jorna_coil l=2.54n     ; pad shunt, with C1 near 3.8 GHz
+.subckt jorna_coils rfin lb b e tank_p tank_s vdd vss
+XL1 rfin vss jorna_coil l=2.54n     ; pad shunt, with C1 near 3.8 GHz
 XLb lb b jorna_coil l=1.21n         ; base coil
-XLe e gnd jorna_coil l=0.307n       ; emitter degeneration: real part gm Le / Ct
+XLe e vss jorna_coil l=0.307n       ; emitter degeneration: real part gm Le / Ct
 XT vdd tank_p tank_s jorna_transformer l11=1.9n l22=3n k=0.6   ; small L11: 14 dB at 6 GHz and code 0, so the trim steers little
 .ends

@@ -8,10 +8,10 @@
 * fringe figures of the kit's Magic extraction rules (ihp-sg13g2-extract.tech, nominal style): 30.7 fF.
 * The kit gives no substrate resistivity, so the series substrate resistance is taken where it makes the pad
 * lossiest at 6 GHz, R = 1 / (w C) = 865 ohm.
-.subckt jorna_pad pad gnd
+.subckt jorna_pad pad vss
 Xbondpad pad bondpad size=80u
 Cpad pad sub 30.7f
-Rsub sub gnd 865
+Rsub sub vss 865
 .ends
 
 * Q1 WIRING
@@ -24,14 +24,14 @@ Rwire_b b b_q1 0.085
 Rwire_e e e_q1 0.174
 .ends
 
-.subckt jorna rfin out vdd gnd d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp
-Xcore rfin lb b_q1 e_q1 tank_p tank_s out vb2 iptat_dac iptat_det vdd gnd jorna_core
-Xcoils rfin lb b e tank_p tank_s vdd gnd jorna_coils
-Xpad_rfin rfin gnd jorna_pad
-Xpad_out out gnd jorna_pad
-Xdac d0 d1 d2 d3 d4 vb2 iptat_dac vdd gnd jorna_dac
-Xdetector out det rep vbd vbr ten det_rst iptat_det vdd gnd jorna_detector
-Xcomparator det rep clk cmp vdd gnd jorna_comparator
+.subckt jorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp
+Xcore rfin lb b_q1 e_q1 tank_p tank_s out vb2 iptat_dac iptat_det vdd vss jorna_core
+Xcoils rfin lb b e tank_p tank_s vdd vss jorna_coils
+Xpad_rfin rfin vss jorna_pad
+Xpad_out out vss jorna_pad
+Xdac d0 d1 d2 d3 d4 vb2 iptat_dac vdd vss jorna_dac
+Xdetector out det rep vbd vbr ten det_rst iptat_det vdd vss jorna_detector
+Xcomparator det rep clk cmp vdd vss jorna_comparator
 
 Xwiring b b_q1 e e_q1 jorna_wiring
 .ends

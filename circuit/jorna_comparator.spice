@@ -1,7 +1,7 @@
 * jorna_comparator: clocked comparator for the trim, cmp = 1 when det > rep.
 * PMOS-input StrongARM (evaluates while clk is low) and a NOR latch that holds the decision while clk is high.
 * Drives: one logic input (the SAR's bridge). No static current at either clock level.
-.subckt jorna_comparator det rep clk cmp vdd gnd
+.subckt jorna_comparator det rep clk cmp vdd vss
 
 * TAIL
 * Small on purpose: the pair then integrates at a lower overdrive and its gain buries the latch offsets.
@@ -16,38 +16,38 @@ XM2 p2 rep tail vdd sg13_lv_pmos w=16u l=1u ng=8 as=2.32p ad=2.32p ps=20.6u pd=2
 * The latch pair refers about a fifth of its mismatch to the input: long devices keep it under 0.6 mV.
 XM3 outa outb p1 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.58p ad=1.16p ps=4.58u pd=9.16u
 XM4 outb outa p2 vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.58p ad=1.16p ps=4.58u pd=9.16u
-XM5 outa outb gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.58p ad=1.16p ps=4.58u pd=9.16u
-XM6 outb outa gnd gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.58p ad=1.16p ps=4.58u pd=9.16u
+XM5 outa outb vss vss sg13_lv_nmos w=4u l=1u ng=2 as=0.58p ad=1.16p ps=4.58u pd=9.16u
+XM6 outb outa vss vss sg13_lv_nmos w=4u l=1u ng=2 as=0.58p ad=1.16p ps=4.58u pd=9.16u
 
 * RESET, clk high
 * L = 0.5 um: their release time skews the start of integration.
-XR1 p1 clk gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XR2 p2 clk gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XR3 outa clk gnd gnd sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
-XR4 outb clk gnd gnd sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+XR1 p1 clk vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XR2 p2 clk vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XR3 outa clk vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+XR4 outb clk vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
 
 * NOR LATCH
 * outb rises when det > rep and sets q; both outputs low during reset hold it.
 XL1 q1 outa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XL2 q qb q1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XL3 q outa gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XL4 q qb gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XL3 q outa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XL4 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XL5 qb1 outb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XL6 qb q qb1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XL7 qb outb gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XL8 qb q gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XL7 qb outb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XL8 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * OUTPUT
 XO1 cmp qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XO2 cmp qb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+XO2 cmp qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
 
 * WIRE LOADS
-Cw_tail tail gnd 2f
-Cw_p1 p1 gnd 1f
-Cw_p2 p2 gnd 1f
-Cw_outa outa gnd 2f
-Cw_outb outb gnd 2f
-Cw_q q gnd 1f
-Cw_qb qb gnd 1f
-Cw_cmp cmp gnd 2f
+Cw_tail tail vss 2f
+Cw_p1 p1 vss 1f
+Cw_p2 p2 vss 1f
+Cw_outa outa vss 2f
+Cw_outb outb vss 2f
+Cw_q q vss 1f
+Cw_qb qb vss 1f
+Cw_cmp cmp vss 2f
 .ends

@@ -57,7 +57,7 @@ def junctions(w, ng, z1=0.34, z2=0.38):
 
 def mos(name, kind, d, g, s, size):
     w, l, ng = size
-    bulk = "gnd" if kind == "nmos" else "vdd"
+    bulk = "vss" if kind == "nmos" else "vdd"
     a, b, c, e = junctions(w, ng)
     return (f"{name} {d} {g} {s} {bulk} sg13_lv_{kind} w={w:g}u l={l:g}u ng={ng} "
             f"as={a:.4g}p ad={b:.4g}p ps={c:.4g}u pd={e:.4g}u")
@@ -96,7 +96,7 @@ def netlist():
     ]
     lines += [f"* {code:2d}  {units[code]:4d}  {units[code] * K_UNIT:.3f}" for code in range(1, 31)]
     lines += ["* 31     0  0.000  vdd", ""]
-    lines.append(".subckt jorna_dac d0 d1 d2 d3 d4 vb2 iptat_dac vdd gnd")
+    lines.append(".subckt jorna_dac d0 d1 d2 d3 d4 vb2 iptat_dac vdd vss")
 
     lines += ["", "* PTAT SINK",
               f"* Self-cascode 1:{SINK_COPIES}: the lower devices all sit at the same VDS (~0.2 V), so the ratio holds from",
@@ -105,30 +105,30 @@ def netlist():
               "* each code change kicks the string's bottom, and through their gate-drain overlap the shared gate;",
               "* a quarter of the width lets the 20 uA diode recover it in time (settling 69 ns at ss_hot, not 96).",
               mos("XMDT", "nmos", "iptat_dac", "iptat_dac", "ka", SINK_TOP),
-              mos("XMDB", "nmos", "ka", "iptat_dac", "gnd", SINK) + "   ; 20 uA diode",
+              mos("XMDB", "nmos", "ka", "iptat_dac", "vss", SINK) + "   ; 20 uA diode",
               *[mos(f"XMKT{i + 1}", "nmos", "off", "iptat_dac", "kb", SINK_TOP) for i in range(SINK_COPIES)],
-              *[mos(f"XMKB{i + 1}", "nmos", "kb", "iptat_dac", "gnd", SINK) for i in range(SINK_COPIES)]]
+              *[mos(f"XMKB{i + 1}", "nmos", "kb", "iptat_dac", "vss", SINK) for i in range(SINK_COPIES)]]
     lines[-1] += f"   ; {20 * SINK_COPIES} uA string current"
 
     lines += ["", "* STRING"]
     nodes = ["vdd"] + [f"s{i}" for i in range(1, deepest + 1)]
     for i in range(deepest):
         for side in "abcdefgh"[:PARALLEL]:
-            lines.append(f"XR{i + 1}{side} {nodes[i]} {nodes[i + 1]} gnd rppd w={UNIT_W:g}u l={UNIT_L:g}u"
+            lines.append(f"XR{i + 1}{side} {nodes[i]} {nodes[i + 1]} vss rppd w={UNIT_W:g}u l={UNIT_L:g}u"
                          + ("   ; the reference's unit, so k tracks it; 4 in parallel halve the tap resistance"
                             if i == 0 and side == "a" else ""))
     piece = (off_units - deepest) * unit_ohms(UNIT_L) / PARALLEL / OFF_PIECES
     length = (piece - 2 * R_END / UNIT_W) * (UNIT_W + 0.006) / RSH
     chain = [nodes[-1]] + [f"o{i}" for i in range(1, OFF_PIECES)] + ["off"]
     for i in range(OFF_PIECES):
-        lines.append(f"XRO{i + 1} {chain[i]} {chain[i + 1]} gnd rppd w={UNIT_W:g}u l={length:.2f}u"
+        lines.append(f"XRO{i + 1} {chain[i]} {chain[i + 1]} vss rppd w={UNIT_W:g}u l={length:.2f}u"
                      + ("   ; off segment: >= 0.4 V below vdd at -40 C, long pieces, no ratio needed" if i == 0 else ""))
 
     lines += ["", "* BIT COMPLEMENTS",
               "* Small inverters: each drives one gate of every transmission gate of its level (32 at bit 0)."]
     for bit in range(5):
         lines.append(mos(f"XMIP{bit}", "pmos", f"d{bit}b", f"d{bit}", "vdd", INV_P))
-        lines.append(mos(f"XMIN{bit}", "nmos", f"d{bit}b", f"d{bit}", "gnd", INV_N))
+        lines.append(mos(f"XMIN{bit}", "nmos", f"d{bit}b", f"d{bit}", "vss", INV_N))
 
     lines += ["", "* TREE",
               f"* Transmission gates NMOS {TG_N[0]:g}/{TG_N[1]:g} um, PMOS {TG_P[0]:g}/{TG_P[1]:g} um: the taps lie 0 to 0.7 V",
@@ -149,15 +149,15 @@ def netlist():
 
     lines += ["", "* WIRE LOADS"]
     for bit in range(5):
-        lines.append(f"Cw_d{bit}b d{bit}b gnd 10f")
+        lines.append(f"Cw_d{bit}b d{bit}b vss 10f")
     for bit in range(1, 5):
         for pair in range(2 ** (5 - bit)):
-            lines.append(f"Cw_m{bit}_{pair} m{bit}_{pair} gnd 3f")
+            lines.append(f"Cw_m{bit}_{pair} m{bit}_{pair} vss 3f")
     for node in sorted({units[code] for code in units}):
-        lines.append(f"Cw_s{node} s{node} gnd 1f")
-    lines.append("Cw_off off gnd 5f")
-    lines.append("Cw_ka ka gnd 2f")
-    lines.append("Cw_kb kb gnd 2f")
+        lines.append(f"Cw_s{node} s{node} vss 1f")
+    lines.append("Cw_off off vss 5f")
+    lines.append("Cw_ka ka vss 2f")
+    lines.append("Cw_kb kb vss 2f")
     lines.append(".ends jorna_dac")
     return "\n".join(lines) + "\n"
 

@@ -6,25 +6,25 @@
 * the run folder's depth does not matter. A command bench or a hand run must replace $ROOT itself
 * (sed "s|\$ROOT|$PWD|g" from the root) before ngspice reads the file.
 * Decks include this file; it is never listed as a cell, because it holds XSPICE instances.
-.subckt jorna_sar_logic clk rst_n start cmp load ci0 ci1 ci2 ci3 ci4 d0 d1 d2 d3 d4 done range_err det_rst vdd gnd
+.subckt jorna_sar_logic clk rst_n start cmp load ci0 ci1 ci2 ci3 ci4 d0 d1 d2 d3 d4 done range_err det_rst vdd vss
 
 * INPUT BRIDGES
 * One threshold at vdd/2 with no unknown band: an X on clk would be read as a second rising edge.
-Ain [%vd(clk gnd) %vd(rst_n gnd) %vd(start gnd) %vd(cmp gnd) %vd(load gnd)
-+ %vd(ci4 gnd) %vd(ci3 gnd) %vd(ci2 gnd) %vd(ci1 gnd) %vd(ci0 gnd)]
+Ain [%vd(clk vss) %vd(rst_n vss) %vd(start vss) %vd(cmp vss) %vd(load vss)
++ %vd(ci4 vss) %vd(ci3 vss) %vd(ci2 vss) %vd(ci1 vss) %vd(ci0 vss)]
 + [lclk lrst_n lstart lcmp lload lci4 lci3 lci2 lci1 lci0] sar_in
 .model sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
-Cw_clk clk gnd 2f      ; flop clock pins and wire
-Cw_rst_n rst_n gnd 2f
-Cw_start start gnd 1f
-Cw_cmp cmp gnd 1f
-Cw_load load gnd 1f
-Cw_ci0 ci0 gnd 1f
-Cw_ci1 ci1 gnd 1f
-Cw_ci2 ci2 gnd 1f
-Cw_ci3 ci3 gnd 1f
-Cw_ci4 ci4 gnd 1f
+Cw_clk clk vss 2f      ; flop clock pins and wire
+Cw_rst_n rst_n vss 2f
+Cw_start start vss 1f
+Cw_cmp cmp vss 1f
+Cw_load load vss 1f
+Cw_ci0 ci0 vss 1f
+Cw_ci1 ci1 vss 1f
+Cw_ci2 ci2 vss 1f
+Cw_ci3 ci3 vss 1f
+Cw_ci4 ci4 vss 1f
 
 * LOGIC
 * Vector order is MSB first: the first node of each list is i[9] and o[7] of jorna_sar_cosim.
@@ -35,34 +35,34 @@ Asar [lclk lrst_n lstart lcmp lload lci4 lci3 lci2 lci1 lci0]
 * OUTPUT BRIDGES
 * out_high follows the corner's supply, so the buffers see full-swing inputs at 1.08 and 1.32 V.
 Aout [lcode4 lcode3 lcode2 lcode1 lcode0 ldone lrange_err ldet_rst]
-+ [%vd(q4 gnd) %vd(q3 gnd) %vd(q2 gnd) %vd(q1 gnd) %vd(q0 gnd) %vd(qdone gnd) %vd(qrange_err gnd) %vd(qdet_rst gnd)]
++ [%vd(q4 vss) %vd(q3 vss) %vd(q2 vss) %vd(q1 vss) %vd(q0 vss) %vd(qdone vss) %vd(qrange_err vss) %vd(qdet_rst vss)]
 + sar_out
 .model sar_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n
 
-Cw_q0 q0 gnd 1f
-Cw_q1 q1 gnd 1f
-Cw_q2 q2 gnd 1f
-Cw_q3 q3 gnd 1f
-Cw_q4 q4 gnd 1f
-Cw_qdone qdone gnd 1f
-Cw_qrange_err qrange_err gnd 1f
-Cw_qdet_rst qdet_rst gnd 1f
+Cw_q0 q0 vss 1f
+Cw_q1 q1 vss 1f
+Cw_q2 q2 vss 1f
+Cw_q3 q3 vss 1f
+Cw_q4 q4 vss 1f
+Cw_qdone qdone vss 1f
+Cw_qrange_err qrange_err vss 1f
+Cw_qdet_rst qdet_rst vss 1f
 
 * OUTPUT BUFFERS
 * buf_2 on the code: each bit fans out to a level of the DAC's switch tree.
-Xbuf_d0 d0 q0 vdd gnd sg13g2_buf_2
-Xbuf_d1 d1 q1 vdd gnd sg13g2_buf_2
-Xbuf_d2 d2 q2 vdd gnd sg13g2_buf_2
-Xbuf_d3 d3 q3 vdd gnd sg13g2_buf_2
-Xbuf_d4 d4 q4 vdd gnd sg13g2_buf_2
-Xbuf_det_rst det_rst qdet_rst vdd gnd sg13g2_buf_1
-Xbuf_done done qdone vdd gnd sg13g2_buf_1
-Xbuf_range_err range_err qrange_err vdd gnd sg13g2_buf_1
+Xbuf_d0 d0 q0 vdd vss sg13g2_buf_2
+Xbuf_d1 d1 q1 vdd vss sg13g2_buf_2
+Xbuf_d2 d2 q2 vdd vss sg13g2_buf_2
+Xbuf_d3 d3 q3 vdd vss sg13g2_buf_2
+Xbuf_d4 d4 q4 vdd vss sg13g2_buf_2
+Xbuf_det_rst det_rst qdet_rst vdd vss sg13g2_buf_1
+Xbuf_done done qdone vdd vss sg13g2_buf_1
+Xbuf_range_err range_err qrange_err vdd vss sg13g2_buf_1
 
-Cw_d0 d0 gnd 3f        ; routing to the DAC
-Cw_d1 d1 gnd 3f
-Cw_d2 d2 gnd 3f
-Cw_d3 d3 gnd 3f
-Cw_d4 d4 gnd 3f
-Cw_det_rst det_rst gnd 3f
+Cw_d0 d0 vss 3f        ; routing to the DAC
+Cw_d1 d1 vss 3f
+Cw_d2 d2 vss 3f
+Cw_d3 d3 vss 3f
+Cw_d4 d4 vss 3f
+Cw_det_rst det_rst vss 3f
 .ends jorna_sar_logic

@@ -15,7 +15,7 @@ SIZES = kit.sizes("circuit/jorna_bias.spice")
 GAP = 0.8                   # active to active in a row
 TIE = 0.6                   # tie strip width
 TIE_GAP = 1.0               # tie strip to the nearest device
-STRAP = 3.0                 # vdd and gnd strap width
+STRAP = 3.0                 # vdd and vss strap width
 PORT = 1.0                  # room for the right-edge port stacks
 RES_X0 = 2.0
 RES_PX, RES_PY = 3.3, 1.7   # pSD and EXTBlock of neighbours overlap
@@ -145,7 +145,7 @@ class Row:
         top = self.top
         by0, by1 = self.y + BAR[0], self.y + BAR[1]
         for device in self.devices:
-            bulk = "gnd" if device.kind == "nmos" else "vdd"
+            bulk = "vss" if device.kind == "nmos" else "vdd"
             # straps to tracks; a dummy's straps also reach down to its bar
             for index, (sx0, sx1) in enumerate(device.straps):
                 net = bulk if device.dummy else device.strap_net(index)
@@ -220,7 +220,7 @@ def resistor_array(top, y0):
     def oy(j):
         return y0 + j * RES_PY
 
-    # dummy ring as one Metal1 ring, down to the gnd strap
+    # dummy ring as one Metal1 ring, down to the vss strap
     x_end = ox(cols - 1) + hx1
     kit.rect(top, "Metal1", ox(0) + hx0, oy(0) + lo0, x_end, oy(0) + hi1)
     kit.rect(top, "Metal1", ox(0) + hx0, oy(rows - 1) + lo0, x_end, oy(rows - 1) + hi1)
@@ -238,7 +238,7 @@ def resistor_array(top, y0):
             kit.rect(top, "Metal1", ox(i) + hx0, oy(RES_ROWS) + hi0, ox(i + 1) + hx1, oy(RES_ROWS) + hi1)
         else:
             kit.rect(top, "Metal1", ox(i) + hx0, oy(1) + lo0, ox(i + 1) + hx1, oy(1) + lo1)
-    # last unit to gnd through the top dummy row
+    # last unit to vss through the top dummy row
     assert RES_COLS % 2 == 1, "the chain must end at the top"
     kit.rect(top, "Metal1", ox(RES_COLS) + hx0, oy(RES_ROWS) + hi0, ox(RES_COLS) + hx1, oy(rows - 1) + lo0)
     # first unit's free head: vr
@@ -271,24 +271,24 @@ def draw():
     x_dev = x_left + TIE + TIE_GAP        # first device of every row
 
     # NMOS PAIR AND CASCODES: two 3 x 3 arrays, the single device at each centre, dummy columns
-    nslots = dict(zip(["vr", "d2", "vp", "gnd", "vn", "vc"], ns))
-    gnd3 = ("gnd", "gnd", "gnd")
+    nslots = dict(zip(["vr", "d2", "vp", "vss", "vn", "vc"], ns))
+    vss3 = ("vss", "vss", "vss")
     dummy_n = split("XMN1", 2)
     nrows, pair, casc = [], [], []
     for r, y in enumerate(nrow_y):
         row = Row(top, y, band_n, nslots)
-        row.add(*dummy_n, x_dev, gnd3, dummy=True)
+        row.add(*dummy_n, x_dev, vss3, dummy=True)
         pair.append([row.after(*whole(n), nets_of(n)) for n in
                      (["XMN2_1", "XMN1", "XMN2_1"] if r == 1 else ["XMN2_1"] * 3)])
-        x_mid = row.after(*dummy_n, gnd3, dummy=True).x1 + TIE_GAP
-        row.add(*dummy_n, x_mid + TIE + TIE_GAP, gnd3, dummy=True)
+        x_mid = row.after(*dummy_n, vss3, dummy=True).x1 + TIE_GAP
+        row.add(*dummy_n, x_mid + TIE + TIE_GAP, vss3, dummy=True)
         casc.append([row.after(*whole(n), nets_of(n)) for n in
                      (["XMC2_1", "XMC1", "XMC2_1"] if r == 1 else ["XMC2_1"] * 3)])
-        x_right = row.after(*dummy_n, gnd3, dummy=True).x1 + TIE_GAP
+        x_right = row.after(*dummy_n, vss3, dummy=True).x1 + TIE_GAP
         nrows.append(row)
 
     # START-UP ROW: XMS2 under the vn riser, XMS3 beside it
-    misc = Row(top, misc_y, band_s, {"su": ns[0], "vp": ns[2], "gnd": ns[3], "vc": ns[5]})
+    misc = Row(top, misc_y, band_s, {"su": ns[0], "vp": ns[2], "vss": ns[3], "vc": ns[5]})
     vn_x = pair[0][0].centre
     (ax0, _), (ax1, _) = active_box(device_cell(*whole("XMS2")))
     xms2 = misc.add(*whole("XMS2"), vn_x - (ax1 - ax0) / 2, nets_of("XMS2"))
@@ -331,7 +331,7 @@ def draw():
     tie(top, "ntap", x_left, vdd_y0 + 0.2, x_nright + TIE, vdd_y1 - 0.3)
     kit.via_stack(top, "Metal1", "Metal3", 0.0, vdd_y0, width, vdd_y1)
 
-    # SUBSTRATE TIES round the arrays and the start-up row, joined to the gnd strap
+    # SUBSTRATE TIES round the arrays and the start-up row, joined to the vss strap
     for x in [x_left, x_right]:
         for ya, yb in zip(strip, strip[1:]):
             tie(top, "ptap", x, ya + TIE, x + TIE, yb)
@@ -357,7 +357,7 @@ def draw():
         ("vc", casc[0][1].centre, RISER, bar(n0)[0], p2.slot("vc")[1]),
         ("vp", xmp2.centre, RISER, n0.slot("vp")[0], bar(p3)[1]),
         ("su", xms3.centre, RISER, bar(misc)[0], p1.slot("su")[1]),
-        ("gnd", xms1.x0 + 2.0, RISER, misc.slot("gnd")[0], bar(p1)[1]),
+        ("vss", xms1.x0 + 2.0, RISER, misc.slot("vss")[0], bar(p1)[1]),
         ("ibias", xms1.x0 + 8.0, 2.0, p1.slot("ibias")[0], vdd_y0 - 0.6),
         ("iref_sf", xmo2a.centre, 1.0, p1.slot("iref_sf")[0], vdd_y0 - 0.6),
         ("vdd", xmo1a.centre, 1.5, p1.slot("vdd")[0], vdd_y1),
@@ -371,7 +371,7 @@ def draw():
     kit.via_stack(top, "Metal1", "Metal3", vr_x - RISER / 2, vr_y0, vr_x + RISER / 2, vr_y1)
 
     # ROUTE ROWS
-    ptaps = [("gnd", x) for x in (x_left, x_mid, x_right)]
+    ptaps = [("vss", x) for x in (x_left, x_mid, x_right)]
     for row in nrows:
         row.draw(risers, ptaps)
     misc.draw(risers, ptaps[:1])
@@ -390,7 +390,7 @@ def draw():
         kit.via_stack(top, "Metal2", "Metal4", width - PORT, ya, width, yb)
         kit.label(top, net, "Metal4", width - 0.3, (ya + yb) / 2)
     kit.label(top, "vdd", "Metal3", width / 2, (vdd_y0 + vdd_y1) / 2)
-    kit.label(top, "gnd", "Metal3", width / 2, STRAP / 2)
+    kit.label(top, "vss", "Metal3", width / 2, STRAP / 2)
     return top
 
 

@@ -69,7 +69,7 @@ def draw():
     cf_top = fy1 - fy0
 
     # levels
-    tb = (cf_top + BUS_GAP, cf_top + BUS_GAP + TIE)               # gnd ties
+    tb = (cf_top + BUS_GAP, cf_top + BUS_GAP + TIE)               # vss ties
     kb = (tb[1] + GAP, tb[1] + GAP + GATE_BUS)                     # sink_g
     ya = kb[1] + GAP                                               # sink row
     xi = (cf_right + BUS_GAP, cf_right + BUS_GAP + ISLAND)          # plate islands
@@ -172,7 +172,7 @@ def draw():
     kit.label(top, "tank_p", "Metal3", 0.4, (gb[0] + gb[1]) / 2)
     kit.label(top, "out", "Metal5", xe - 0.4, ym - (oy1 - oy0) / 2)
     kit.label(top, "vdd", "Metal4", X_LEFT - 0.1, (vb[0] + vb[1]) / 2)
-    kit.label(top, "gnd", "Metal5", (X_LEFT + cf_right) / 2, 0.4)
+    kit.label(top, "vss", "Metal5", (X_LEFT + cf_right) / 2, 0.4)
     kit.label(top, "iref_sf", "Metal3", X_IREF + 0.3, 0.4)
     return top
 

@@ -77,7 +77,7 @@ def draw():
     ds = (ga[1] + DRAIN_GAP, ga[1] + DRAIN_GAP + DRAIN_BUS)       # tank_s
     dp = (ds[1] + BUS_SPACE, ds[1] + BUS_SPACE + DRAIN_BUS)       # tank_p
     xb = (ay0 - X_GAP - X_BUS, ay0 - X_GAP)                       # x
-    tb = (xb[0] - X_GAP - TIE, xb[0] - X_GAP)                     # gnd ties
+    tb = (xb[0] - X_GAP - TIE, xb[0] - X_GAP)                     # vss ties
 
     # DUMMIES at both ends
     d_cell = kit.pcell("nmos", PREFIX, w=f"{2 * wf:.3f}u", l=f"{l:.3f}u", ng=2)
@@ -164,7 +164,7 @@ def draw():
     kit.label(top, "tank_s", "Metal5", (ts[0] + ts[1]) / 2, ym - 0.4)
     kit.label(top, "vdd", "Metal5", cx0 + (mx0 + mx1) / 2, ym - 0.3)
     kit.label(top, "vb2", "TopMetal1", xe - 0.4, gb[1] - 1.25, half=0.3)
-    kit.label(top, "gnd", "Metal3", xl + 0.4, (tb[0] + tb[1]) / 2)
+    kit.label(top, "vss", "Metal3", xl + 0.4, (tb[0] + tb[1]) / 2)
     return top
 
 

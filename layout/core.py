@@ -103,14 +103,14 @@ def draw():
     g0 = kit.snap(in_w + 1.0)
     g1 = g0 + STRAP
     tank_box = moved((*box["tank"][0], *box["tank"][1]), *at["tank"])
-    tank_g = p["tank"]["gnd"][1]
+    tank_g = p["tank"]["vss"][1]
     kit.rect(top, "Metal5", g0, -RAIL, g1, tank_g[3])
     kit.via_array(top, "Via4", g0, -RAIL, g1, 0.0)
     kit.rect(top, "Metal5", g0, tank_g[1], tank_g[0] + 1.0, tank_g[3])  # to the tank's bottom plates
-    cas_g = p["cascode"]["gnd"][1]
+    cas_g = p["cascode"]["vss"][1]
     kit.rect(top, "Metal3", g0, cas_g[1], cas_g[0] + 1.0, cas_g[3])
     kit.via_stack(top, "Metal3", "Metal5", g0, cas_g[1], g1, cas_g[3])
-    buf_g = p["buffer"]["gnd"][1]
+    buf_g = p["buffer"]["vss"][1]
     b0 = kit.snap(buf_g[0] + 0.5)
     kit.rect(top, "Metal5", b0, -RAIL, b0 + 2 * STRAP, buf_g[1] + 2.0)
     kit.via_array(top, "Via4", b0, -RAIL, b0 + 2 * STRAP, 0.0)
@@ -197,7 +197,7 @@ def draw():
     for name in ("iptat_dac", "iptat_det"):
         b = p["bias"][name][1]
         kit.label(top, name, "Metal4", width - edge, (b[1] + b[3]) / 2, half=0.2)
-    kit.label(top, "gnd", "Metal3", width / 2, -RAIL / 2)
+    kit.label(top, "vss", "Metal3", width / 2, -RAIL / 2)
     return top
 
 

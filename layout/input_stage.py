@@ -127,7 +127,7 @@ def draw():
     yq = kit.snap(2.0 + WIDE - qb_y0)
     kit.place(top, qb, xq, yq)
     c, b, e = (shift(t, xq, yq) for t in (qb_c, qb_b, qb_e))
-    kit.rect(top, "Metal2", e[0][0], 0.0, e[1][0], e[1][1])  # emitter to gnd
+    kit.rect(top, "Metal2", e[0][0], 0.0, e[1][0], e[1][1])  # emitter to vss
     # rbb turned along x, its centre line on the base strip
     rbb_body = boxes(rbb, "GatPoly")
     rbb_len = rbb_body[-1][1][1] - rbb_body[0][0][1]
@@ -240,7 +240,7 @@ def draw():
     tie0 = kit.snap(max(coll1, cx_top) + WIDE)
     tie1 = ties(top, 0.6, right - 0.4, tie0)
     kit.rect(top, "Metal1", right - 1.4, 0.0, right - 0.4, tie1)
-    kit.label(top, "gnd", "Metal3", right / 2, 1.0)
+    kit.label(top, "vss", "Metal3", right / 2, 1.0)
 
     # DC BLOCK AND PAD SHUNT
     yc = kit.snap(tie1 + WIDE)

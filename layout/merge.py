@@ -21,7 +21,7 @@ OUT = ROOT / "build/extracted/jorna_core.merged.spice"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 TINY = 0.1e-15     # farad
-GROUND = "gnd"
+GROUND = "vss"
 UNITS = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
 
 

@@ -11,7 +11,7 @@ import kit  # noqa: E402
 PREFIX = "tank"
 NETLIST = "circuit/jorna_tank.spice"
 
-PLATE_GAP = 1.0     # between the gnd plates
+PLATE_GAP = 1.0     # between the vss plates
 TAB = 3.0           # top plate tab width
 TAB_RISE = 3.0      # tab length above the plate
 TIE = 0.8           # substrate tie row under the plates
@@ -51,7 +51,7 @@ def draw():
     kit.via_stack(top, "Metal1", "Metal5", 0, tb[0], xr, tb[1])
     for x0, x1, y0 in bottoms:
         kit.rect(top, "Metal5", x0, tb[0], x1, y0 + 0.3)
-    kit.label(top, "gnd", "Metal5", xr / 2, (tb[0] + tb[1]) / 2)
+    kit.label(top, "vss", "Metal5", xr / 2, (tb[0] + tb[1]) / 2)
     return top
 
 
