@@ -59,7 +59,7 @@ COMMON = system.COMMON + """
 Vten ten 0 0
 Vrst det_rst 0 0
 Vclk clk 0 0
-Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
+Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 """
 
 TONE = """Jorna compression: {title}

@@ -1,30 +1,32 @@
 Jorna core: the drawn core alone with the lumped coils, the pads and Q1's wiring; vb2 from the DAC at its reset code
 .include circuit/jorna.spice
 .include circuit/jorna_dac.spice
+.include benches/package.spice
 
-* SUPPLY, SOURCE AND LOAD AS IN THE SYSTEM BENCH
-Vdd vdd 0 {vdd}
+* SUPPLY THROUGH THE PACKAGE, SOURCE AND LOAD AS IN THE SYSTEM BENCH
+Vdd vdd_board 0 {vdd}
+Xpackage vdd_board vdd vss jorna_package
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
 Rload out 0 500
 Cload out 0 100f
 
 * THE CORE, ITS COILS, PADS AND WIRING
-Xcore rfin lb b_q1 e_q1 tank_p tank_s out vb2 iptat_dac iptat_det vdd 0 jorna_core
-Xcoils rfin lb b e tank_p tank_s vdd 0 jorna_coils
-Xpad_rfin rfin 0 jorna_pad
-Xpad_out out 0 jorna_pad
+Xcore rfin lb b_q1 e_q1 tank_p tank_s out vb2 iptat_dac iptat_det vdd vss jorna_core
+Xcoils rfin lb b e tank_p tank_s vdd vss jorna_coils
+Xpad_rfin rfin vss jorna_pad
+Xpad_out out vss jorna_pad
 Xwiring b b_q1 e e_q1 jorna_wiring
 * iptat_det feeds the detector, which draws nothing with its test mode off: left open, as in use
 
 * THE DAC AT THE SAR'S RESET CODE (RESET_CODE in rtl/jorna_sar.sv), d4 to d0
 .param code = 14
-Xdac d0 d1 d2 d3 d4 vb2 iptat_dac vdd 0 jorna_dac
-Vd0 d0 0 {vdd * (code - 2 * floor(code / 2))}
-Vd1 d1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-Vd2 d2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-Vd3 d3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-Vd4 d4 0 {vdd * floor(code / 16)}
+Xdac d0 d1 d2 d3 d4 vb2 iptat_dac vdd vss jorna_dac
+Vd0 d0 vss {vdd * (code - 2 * floor(code / 2))}
+Vd1 d1 vss {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vd2 d2 vss {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+Vd3 d3 vss {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+Vd4 d4 vss {vdd * floor(code / 16)}
 
 .control
 op

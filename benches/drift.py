@@ -50,7 +50,7 @@ Vstart start 0 0
 Vld load_t 0 PWL(0 0 {l1}n 0 {l1r}n {{vdd}} {l2}n {{vdd}} {l2r}n 0 {l3}n 0 {l3r}n {{vdd}} {l4}n {{vdd}} {l4r}n 0)
 Rld load_t load 100
 {code_in}
-Xsar clk rst_n start cmp load ci0 ci1 ci2 ci3 ci4 d0 d1 d2 d3 d4 done range_err det_rst vdd 0 jorna_sar_logic
+Xsar clk rst_n start cmp load ci0 ci1 ci2 ci3 ci4 d0 d1 d2 d3 d4 done range_err det_rst vdd vss jorna_sar_logic
 
 .control
 set wr_singlescale
@@ -69,7 +69,7 @@ Rs src rfin 50 noisy=0
 Vten ten 0 0
 Vrst det_rst 0 0
 Vclk clk 0 0
-Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
+Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 
 .control
 set wr_singlescale

@@ -37,7 +37,7 @@ SET_CODE = """ let b4 = floor($code / 16)
 
 # Test mode off, the clocked lines still, the tester's lines at rest
 TESTER_IDLE = """Vten ten 0 0
-Vrst det_rst 0 0
+Vrst det_rst vss 0
 Vclk clk 0 0
 Vvbd vbd_t 0 {vdd-0.1}
 Rvbd vbd_t vbd 10k
@@ -48,20 +48,21 @@ HEAD = """.include {header}
 .include {netlist}
 .include {folder}/probe.spice
 .include {root}/circuit/jorna.spice
+.include {root}/benches/package.spice
 .include {stdcells}
 """
 
 # The IP around the probed core, as circuit/jorna.spice wires it, with the supply and mixer load
-FIXTURE = """Vdd vdd_s 0 {{vdd}}
-Rdd vdd_s vdd 0.1
-Xcore rfin lb b_q1 e_core tank_p tank_s out vb2 iptat_dac iptat_det vdd 0 x jorna_core_probe
+FIXTURE = """Vdd vdd_board 0 {{vdd}}
+Xpackage vdd_board vdd vss jorna_package
+Xcore rfin lb b_q1 e_core tank_p tank_s out vb2 iptat_dac iptat_det vdd vss x jorna_core_probe
 Vie e_core e_q1 0
-Xpad_rfin rfin 0 jorna_pad
-Xpad_out out 0 jorna_pad
-Xdac d0 d1 d2 d3 d4 vb2 iptat_dac vdd 0 jorna_dac
-Xdetector out det rep vbd vbr ten det_rst iptat_det vdd 0 jorna_detector
-Xcomparator det rep clk cmp vdd 0 jorna_comparator
-Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
+Xpad_rfin rfin vss jorna_pad
+Xpad_out out vss jorna_pad
+Xdac d0 d1 d2 d3 d4 vb2 iptat_dac vdd vss jorna_dac
+Xdetector out det rep vbd vbr ten det_rst iptat_det vdd vss jorna_detector
+Xcomparator det rep clk cmp vdd vss jorna_comparator
+Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 Xwiring b b_q1 e e_q1 jorna_wiring
 Rload out 0 500
 Cload out 0 100f
@@ -76,7 +77,7 @@ SPLIT = """Jorna model fit: input, split at x, tank node loads and follower, at 
 .options rshunt=1e12
 Vs src 0 dc 0 ac 0
 Rs src rfin 50
-Xcoils rfin lb b e tank_pc tank_sc vdd 0 jorna_coils
+Xcoils rfin lb b e tank_pc tank_sc vdd vss jorna_coils
 Vtp tank_p vdd 0 ac 0
 Vts tank_s vdd 0 ac 0
 Ix 0 x dc 0 ac 0
@@ -122,7 +123,7 @@ FOLLOWER = """Jorna model fit: follower drive on tank_p
 * rshunt: 1 Tohm from every node to ground, so that the operating point converges in every mismatch sample
 .options rshunt=1e12
 Rs rfin 0 50
-Xcoils rfin lb b e tank_pc tank_sc vdd 0 jorna_coils
+Xcoils rfin lb b e tank_pc tank_sc vdd vss jorna_coils
 Vtp tank_p vdd 0 sin(0 0.1 6e9)
 Vts tank_s vdd 0
 
@@ -172,14 +173,14 @@ save v(det) v(rep)
 
 CIRCUIT_AC = """Jorna model bench: the transistors at every code
 {head}
-Vdd vdd_s 0 {{vdd}}
-Rdd vdd_s vdd 0.1
+Vdd vdd_board 0 {{vdd}}
+Xpackage vdd_board vdd vss jorna_package
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
-Xjorna rfin out vdd 0 d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
+Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
 Rload out 0 500
 Cload out 0 100f
-Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
+Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 {codes}
 {tester_idle}
 
@@ -200,17 +201,17 @@ end
 CIRCUIT_TRAN = """Jorna model bench: the transistors under the -25 dBm 6 GHz tone, test mode on
 {head}
 .options method=trap reltol=1e-3
-Vdd vdd_s 0 {{vdd}}
-Rdd vdd_s vdd 0.1
+Vdd vdd_board 0 {{vdd}}
+Xpackage vdd_board vdd vss jorna_package
 Bsrc src 0 V = {amplitude}*sin(3.7699112e10*time)
 Rs src rfin 50
-Xjorna rfin out vdd 0 d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
+Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
 Rload out 0 500
 Cload out 0 100f
-Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
+Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 {codes}
 Vten ten 0 {{vdd}}
-Vrst det_rst 0 0
+Vrst det_rst vss 0
 Vclk clk 0 0
 Vvbd vbd_t 0 {{vdd-0.1}}
 Rvbd vbd_t vbd 10k

@@ -1,13 +1,15 @@
 Jorna power: supply power at the nominal code, test mode off, from a transient
 .include circuit/jorna.spice
+.include benches/package.spice
 
-Vdd vdd 0 {vdd}
+Vdd vdd_board 0 {vdd}
+Xpackage vdd_board vdd vss jorna_package
 Vs src 0 dc 0
 Rs src rfin 50
-Xjorna rfin out vdd 0 d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
+Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
 Rload out 0 500
 Cload out 0 100f
-Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
+Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 
 * NOMINAL CODE 18 FROM THE LOGIC, TESTER LINES IDLE
 Vd4 d4s 0 {vdd}

@@ -1,14 +1,16 @@
 Jorna stability: two-port S-parameters from rfin to out at every DAC code
 .include circuit/jorna.spice
+.include benches/package.spice
 
 * SUPPLY AND PORTS (50 ohm each; mu above 1 holds for every passive load, the mixer's included)
-Vdd vdd 0 {vdd}
+Vdd vdd_board 0 {vdd}
+Xpackage vdd_board vdd vss jorna_package
 V1 p1 0 dc 0 ac 1
 R1 p1 rfin 50
 V2 p2 0 dc 0 ac 0
 R2 p2 out 50
-Xjorna rfin out vdd 0 d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
-Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
+Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
+Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 
 * STATIC LOGIC AND TESTER LINES
 Vd0 d0s 0 0

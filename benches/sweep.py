@@ -33,6 +33,8 @@ def main(folder):
     print(f"s11_6g_db = {rf.worst(s6, 'max'):.3f}")
     print(f"rel_range_db = {abs(rel[0] - rel[-1]):.3f}")
     print(f"rel_reversals = {rf.reversals(rel)}")
+    # tap 31 is vdd itself, so the last code alone moves G6 by several dB: the travel without it
+    print(f"rel_range_0to30_db = {abs(rel[0] - rel[-2]):.3f}")
     print(f"g6_step_near_target_db = {max(near) if near else float('nan'):.3f}")
     print(f"rel_code0_db = {rel[0]:.3f}")
     print(f"rel_code31_db = {rel[-1]:.3f}")

@@ -1,16 +1,18 @@
 Jorna sweep: gain and S11 at every DAC code
 .include circuit/jorna.spice
+.include benches/package.spice
 
 * SUPPLY AND SOURCE
-Vdd vdd 0 {vdd}
+Vdd vdd_board 0 {vdd}
+Xpackage vdd_board vdd vss jorna_package
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
 
 * IP, TEST MODE OFF
-Xjorna rfin out vdd 0 d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
+Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
 Rload out 0 500
 Cload out 0 100f
-Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
+Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 
 * STATIC LOGIC AND TESTER LINES
 Vd0 d0s 0 0

@@ -54,12 +54,13 @@ osdi {osdi}/r3_cmc.osdi
 COMMON = """.include {header}
 .include {netlist}
 .include {root}/circuit/jorna.spice
+.include {root}/benches/package.spice
 .include {stdcells}
 
-* SUPPLY AND LOAD
-Vdd vdd_s 0 {{vdd}}
-Rdd vdd_s vdd 0.1
-Xjorna rfin out vdd 0 d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
+* SUPPLY THROUGH THE PACKAGE, LOAD ON THE BOARD
+Vdd vdd_board 0 {{vdd}}
+Xpackage vdd_board vdd vss jorna_package
+Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
 Rload out 0 500
 Cload out 0 100f
 
@@ -96,7 +97,7 @@ Vstart start_t 0 PWL(0 0 {start}n 0 {start1}n {{vdd}} {stop}n {{vdd}} {stop1}n 0
 Rstart start_t start 100
 Vload load 0 0
 Vci ci 0 0
-Xsar clk rst_n start cmp load ci ci ci ci ci d0 d1 d2 d3 d4 done range_err det_rst vdd 0 jorna_sar_logic
+Xsar clk rst_n start cmp load ci ci ci ci ci d0 d1 d2 d3 d4 done range_err det_rst vdd vss jorna_sar_logic
 
 .control
 set wr_singlescale
@@ -114,9 +115,9 @@ Vs src 0 dc 0 ac 1
 Rs src rfin 50 noisy=0
 {codes}
 Vten ten 0 0
-Vrst det_rst 0 0
+Vrst det_rst vss 0
 Vclk clk 0 0
-Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
+Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 
 .control
 set wr_singlescale
@@ -160,7 +161,7 @@ def code_sources(code, vdd):
     lines = []
     for bit in range(5):
         level = vdd if (code >> bit) & 1 else 0.0
-        lines.append(f"Vd{bit} d{bit}_s 0 {level}\nRd{bit} d{bit}_s d{bit} 100")
+        lines.append(f"Vd{bit} d{bit}_s vss {level}\nRd{bit} d{bit}_s d{bit} 100")
     return "\n".join(lines)
 
 

@@ -24,21 +24,23 @@ DECK = """Jorna touchstone: two-port S-parameters from rfin to out at every DAC 
 .include {header}
 .include {netlist}
 .include {root}/circuit/jorna.spice
+.include {root}/benches/package.spice
 .include {stdcells}
 
-* SUPPLY AND PORTS
-Vdd vdd 0 {{vdd}}
+* SUPPLY THROUGH THE PACKAGE, PORTS ON THE BOARD
+Vdd vdd_board 0 {{vdd}}
+Xpackage vdd_board vdd vss jorna_package
 V1 p1 0 dc 0 ac 1
 R1 p1 rfin 50
 V2 p2 0 dc 0 ac 0
 R2 p2 out 50
-Xjorna rfin out vdd 0 d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
-Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
+Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
+Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 
 * CODE, TEST MODE OFF, TESTER LINES AT REST
 {codes}
 Vten ten 0 0
-Vrst det_rst 0 0
+Vrst det_rst vss 0
 Vclk clk 0 0
 Vvbd vbd_t 0 {{vdd-0.1}}
 Rvbd vbd_t vbd 10k

@@ -4,7 +4,12 @@
 
 * FOLLOWER
 XMsf vdd tank_p sfo vss sg13_lv_nmos w=80u l=0.13u ng=32 as=11.6p ad=11.6p ps=96u pd=96u   ; 3 mA, 1/gm near 25 ohm
-XCout sfo out cap_cmim w=36.46u l=36.46u    ; 2 pF: 13 ohm at 6 GHz against the 500 ohm load
+
+* OUTPUT SERIES RESISTOR
+* The load's current comes back through the ground down-bonds, whose drop the input sees. 25 ohm here keeps
+* that feedback low enough for a mu of 1.5 or more into any passive load, at 0.45 dB of gain.
+XRout sfo sfr vss rppd w=10u l=0.7u b=0       ; 25 ohm
+XCout sfr out cap_cmim w=36.46u l=36.46u    ; 2 pF: 13 ohm at 6 GHz against the 500 ohm load
 
 * SINK
 XMskd iref_sf iref_sf vss vss sg13_lv_nmos w=1.33u l=0.13u ng=1 as=0.39p ad=0.39p ps=3.2u pd=3.2u   ; 100 uA in

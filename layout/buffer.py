@@ -22,6 +22,8 @@ X_RF = 1.0          # left column: Rf, then the iref_sf wire
 X_IREF = 2.2
 X_LEFT = 3.5        # Cf and the transistors
 ISLAND = 2.0        # plate islands between Cf and Cout
+R_GAP = 2.0         # island to the output resistor
+PAD = 2.0           # landing pads at the resistor's ends
 
 
 def mos(top, params, x, y):
@@ -116,10 +118,9 @@ def draw():
     kit.via_stack(top, "Metal1", "Metal5", X_LEFT - 0.2, tb[0], cf_right, tb[1])
     kit.rect(top, "Metal5", X_LEFT, cf_top - 0.3, cf_right, tb[1])
 
-    # SFO BUS between the rows, out to Cout's top plate
+    # SFO BUS between the rows, out to the output resistor
     kit.via_stack(top, "Metal3", "Metal4", X_LEFT - 0.2, sb[0], x_row, sb[1])
     kit.rect(top, "Metal3", x_row - 0.1, sb[0], xi[1], sb[1])
-    kit.via_stack(top, "Metal3", "TopMetal1", xi[0], sb[0], xi[1], sb[1])
 
     # FOLLOWER: sources down to sfo, drains up to vdd, gates up to tank_p
     for i, cx in enumerate(sf_c):
@@ -159,13 +160,30 @@ def draw():
     kit.via_stack(top, "Metal1", "TopMetal1", xi[0], kb[1] - 2.5, xi[1], kb[1])
     kit.rect(top, "TopMetal1", X_LEFT - fx0 + fm1 - 5.0, fm_top - fy0 - 3.0, xi[1], kb[1])
 
+    # OUTPUT RESISTOR right of the island: sfo at its bottom end, sfr at its top end
+    _, pr, _ = dev["XRout"]
+    ro = kit.pcell("rppd", PREFIX, w=pr["w"], l=pr["l"], b=int(pr["b"]))
+    ends = sorted(kit.shapes(ro, "Metal1"), key=lambda b: b[0][1])
+    (e0x0, e0y0), (e0x1, e0y1) = ends[0]
+    (e1x0, e1y0), (e1x1, e1y1) = ends[-1]
+    rx = xi[1] + R_GAP - e0x0
+    ry = sb[1] + PAD - e0y0
+    kit.place(top, ro, rx, ry)
+    low = (rx + e0x0, sb[0], rx + e0x1, ry + e0y1)
+    high = (rx + e1x0, ry + e1y0, rx + e1x1, ry + e1y1 + PAD)
+    kit.rect(top, "Metal1", *low)
+    kit.via_stack(top, "Metal1", "Metal3", low[0], sb[0], low[2], sb[1])
+    kit.rect(top, "Metal3", xi[1] - 0.1, sb[0], low[2], sb[1])
+    kit.rect(top, "Metal1", *high)
+    kit.via_stack(top, "Metal1", "TopMetal1", high[0], high[3] - PAD, high[2], high[3])
+
     # OUTPUT CAPACITOR at the right, plate top on the top edge
     co = kit.pcell("cmim", PREFIX, w=dev["XCout"][1]["w"], l=dev["XCout"][1]["l"])
     (ox0, oy0), (ox1, oy1) = kit.largest(co, "Metal5")
     (om0, _), _ = kit.largest(co, "TopMetal1")
-    cx0 = xi[1] + 1.1 - ox0                  # 1.64 between top plates
+    cx0 = high[2] + 1.7 - om0                # 1.64 between top plates
     kit.place(top, co, cx0, ym - oy1)
-    kit.rect(top, "TopMetal1", xi[0], sb[0], cx0 + om0 + 1.0, sb[1])
+    kit.rect(top, "TopMetal1", high[0], high[3] - PAD, cx0 + om0 + 1.0, high[3])
     xe = cx0 + ox1
 
     # PORTS

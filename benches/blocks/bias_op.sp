@@ -1,7 +1,7 @@
 jorna_bias operating point with its receiving loads
 .include circuit/jorna_bias.spice
 * ibias into an npn13G2 Nx=8 diode (jorna_input), the others into diode NMOS like the receiving blocks
-* (iptat_dac into jorna_dac itself at its reset code 14, vb2 loaded as in jorna_cascode).
+* (iptat_dac into jorna_dac itself at its reset code 14; vb2 draws no current at the operating point).
 * Each load sits behind a 0 V meter so that the output currents can be printed; so does the DAC's supply.
 
 Vdd vdd 0 {vdd}
@@ -13,8 +13,6 @@ XQ q q 0 0 npn13G2 Nx=8
 Vm_dac iptat_dac ndac 0
 Vm_string vdd vdd_dac 0
 Xdac 0 vdd vdd vdd 0 vb2 ndac vdd_dac 0 jorna_dac
-Cgate vb2 0 0.3p
-XCbypass vb2 vdd_dac cap_cmim w=26u l=26u
 Vm_det iptat_det ndet 0
 XMdet ndet ndet 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Vm_sf iref_sf nsf 0

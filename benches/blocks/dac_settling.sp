@@ -1,20 +1,14 @@
 jorna_dac: vb2 against code, and settling after code changes
-.include circuit/jorna_bias.spice
-* The DAC is fed by the real reference; vb2 carries its real load (Mc2 gate ~0.3 pF, the 1 pF cap_cmim
-* bypass to vdd of jorna_cascode). Bits come through 100 ohm with 0.3 ns edges.
+.include benches/blocks/bias_loads.spice
+* The DAC is fed by the real reference, and vb2 carries its real load: Mc2's gates with the core's operating
+* point and the 1 pF cap_cmim bypass to vdd of jorna_cascode. Bits come through 100 ohm with 0.3 ns edges.
 * A DC sweep of Vcode sets the bits for the static table; the PWL sources drive the transient
 * sequence 0 16 8 15 16 24 31 30 1 0, 250 ns a code.
 
 Vdd vdd 0 {vdd}
 Btemp tc 0 V=temper
-Xbias vdd 0 ibias iptat_dac iptat_det iref_sf jorna_bias
-XQ ibias ibias 0 0 npn13G2 Nx=8
-XMdet iptat_det iptat_det 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMsf iref_sf iref_sf 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-
+Xloads vdd 0 vb2 iptat_dac jorna_bias_loaded
 Xdac d0 d1 d2 d3 d4 vb2 iptat_dac vdd 0 jorna_dac
-Cgate vb2 0 0.3p
-XCbypass vb2 vdd cap_cmim w=26u l=26u
 
 * BIT DRIVERS
 Vcode code 0 DC 0

@@ -1,15 +1,17 @@
 Jorna noise: gain, noise figure and the output-noise breakdown at 6 and 2.45 GHz at one code
 .include circuit/jorna.spice
+.include benches/package.spice
 .param code=18
 
 * SUPPLY, SOURCE AND LOAD
-Vdd vdd 0 {vdd}
+Vdd vdd_board 0 {vdd}
+Xpackage vdd_board vdd vss jorna_package
 Vs src 0 dc 0 ac 1
 Rs src rfin 50 noisy=0
-Xjorna rfin out vdd 0 d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
+Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
 Rload out 0 500
 Cload out 0 100f
-Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
+Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 
 * CODE FROM THE PARAMETER, TEST MODE OFF
 Vd0 d0s 0 {vdd*(code-2*floor(code/2))}
