@@ -4,7 +4,10 @@ Floorplan (um, origin at the bottom left):
   left    the input block: rfin, lb, b and e on its left edge, toward the pad and the coils;
   middle  the cascode row, the tank capacitors above it, tank_p and tank_s up to the top edge on TopMetal2;
   right   the bias block at the bottom, the buffer above it: out, vb2, iptat_dac and iptat_det on the right edge;
-  bottom  a Metal3-Metal4 ground rail along the whole core; vdd on the top edge.
+  bottom  a Metal3-Metal4 ground rail along the whole core;
+  top     the decoupling (layout/decap.py): a band of MIM plates over the input and the buffer, the tank
+          columns through it, the vdd pin between them where the coils' common end lands; one more array
+          over the cascode's vdd tab, between the tank and the vdd lane.
 Each block draws its own devices, substrate ties and wells; this script only places them and draws straps.
 Block labels are dropped, so that the top cell's labels name the core's ports alone.
 """
@@ -19,6 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bias  # noqa: E402
 import buffer  # noqa: E402
 import cascode  # noqa: E402
+import decap  # noqa: E402
 import input_stage  # noqa: E402
 import kit  # noqa: E402
 import tank  # noqa: E402
@@ -31,6 +35,15 @@ TM2_W = 3.0        # tank_p and tank_s on TopMetal2, as wide as the tank's landi
 TANK_GAP = 5.4     # cascode top to the tank's bottom edge
 LANE = 12.0        # cascode to bias: the ibias and vdd straps run in it
 BIAS_GAP = 3.0     # bias top to buffer bottom
+WIDE = 0.8         # Metal4-5 between wide lines of different nets (Mn.f 0.6)
+LANDING = 4.0      # vdd landings on Metal5, over the cascode's vdd tab and the buffer's vdd bus
+BAND_GAP = 4.2     # buffer top to the band's plates: the buffer's vdd landing and WIDE
+BAND_X = 3.8       # tank_p column to the right array's plates
+TM1_SPACE = 1.64   # TM1.b
+TM2_SPACE = 2.0    # TM2.b; the vdd pin runs beside the tank columns for less than 50 um (TM2.bR)
+TAP = 14.0         # the tap's bridge across the tank columns, at the top edge
+STRAP_W = 28.4     # vss straps on Metal4-5: under 30 um, the widest that needs no slit (Slt.c)
+END = 3.0          # Via4 rows at each end of a Metal4-5 strap
 
 
 def port(cell, name):
@@ -95,6 +108,12 @@ def draw():
          for block, names in ports.items()}
     width = max(moved((*box[b][0], *box[b][1]), *at[b])[2] for b in blocks)
     height = max(moved((*box[b][0], *box[b][1]), *at[b])[3] for b in blocks)
+    # the decoupling band along the top: its plates start above the buffer's vdd landing
+    arrays = decap.draw()
+    blocks_top = height
+    yb = kit.snap(blocks_top + BAND_GAP)
+    yt = yb + arrays["right"][1]["mim"][3]
+    height = kit.snap(yt + decap.RING)
 
     # GROUND: RAIL UNDER THE CORE, STRAP BESIDE THE INPUT, STRAP OVER THE BIAS TO THE BUFFER
     kit.rect(top, "Metal3", 0.0, -RAIL, width, 0.0)
@@ -183,6 +202,84 @@ def draw():
         b = p["bias"][name][1]
         kit.rect(top, "Metal4", b[2] - 1.0, b[1], width, b[3])
 
+    # DECOUPLING: THE ARRAYS
+    # top plates on vdd (TopMetal1), bottom plates on vss (Metal5); positions are MIM corners
+    def put(name, x, y):
+        cell, b = arrays[name]
+        kit.place(top, cell, x, y)
+        return {key: moved(value, x, y) for key, value in b.items() if key != "plates"}
+
+    tank_y = at["tank"][1]                   # top of the tank's Metal5 plates
+    in_top_metal5 = box["input"][1][1]       # the input's Cdc plate (lb) along its top
+    cas_flat = blocks["cascode"].copy("cascode_flat").flatten()
+    cas_vb2_top = at["cascode"][1] + max(b[1][1] for b in kit.shapes(cas_flat, "TopMetal1"))
+    cx = (ts[2] + tp[0]) / 2                 # the channel between the tank columns
+    left = put("left", decap.RING, yb - arrays["left"][1]["plates"]["XCd1"][1])
+    tap = put("tap", cx - arrays["tap"][1]["mim"][2] / 2, yb)
+    right = put("right", tp[2] + BAND_X, yb)
+    casd = put("cascode", tank_box[2] + 1.8, cas_box[3] + LANDING + WIDE + decap.RING)
+    clear = [
+        ("left above the input", left["bottom"][1] - in_top_metal5, WIDE),
+        ("left to tank_s", ts[0] - left["mim"][2], 3.0),
+        ("tap between the columns", min(tap["mim"][0] - ts[2], tp[0] - tap["mim"][2]), 2.5),
+        ("right inside the core", width - right["bottom"][2], 0.0),
+        ("cascode array to the vdd lane", v0 - casd["bottom"][2], WIDE),
+        ("cascode array under tank_p", t0 - casd["bottom"][3], 3.0),
+        ("tap under its bridge", yt - TAP - tap["mim"][3], decap.GAP),
+    ]
+    for what, space, need in clear:
+        if space < need - 1e-6:
+            raise ValueError(f"decoupling: {what} {space:.2f} um, needs {need:.2f}")
+
+    # B: THE COILS' TAP. A bridge across the tank columns at the top edge, TopMetal1 over Metal5, the tap's
+    # plate up into it, the vdd pin on TopMetal2 over the bridge between the columns
+    bridge = (left["bottom"][2], kit.snap(yt - TAP), right["bottom"][0], height)
+    kit.rect(top, "Metal5", bridge[0], tap["bottom"][3], bridge[2], bridge[3])
+    tm1_top = min(left["top"][3], right["top"][3])
+    kit.rect(top, "TopMetal1", left["top"][2] - 1.0, bridge[1], right["top"][0] + 1.0, tm1_top)
+    kit.rect(top, "TopMetal1", tap["top"][0], tap["top"][1], tap["top"][2], bridge[1] + 1.0)
+    pin = (kit.snap(ts[2] + TM2_SPACE), bridge[1], kit.snap(tp[0] - TM2_SPACE), height)
+    kit.rect(top, "TopMetal2", *pin)
+    kit.via_array(top, "TopVia2", pin[0], pin[1], pin[2], tm1_top)
+    # vss: the tap's Metal5 down the channel to the tank's plates, Metal4 beside it
+    kit.rect(top, "Metal5", tap["bottom"][0], tank_y - 0.3, tap["bottom"][2], tank_y + 3.6)
+    strap = (kit.snap(cx - STRAP_W / 2), tank_y + 3.6, kit.snap(cx + STRAP_W / 2), tap["bottom"][1])
+    kit.rect(top, "Metal5", *strap)
+    kit.rect(top, "Metal4", *strap)
+    kit.via_array(top, "Via4", strap[0], strap[1], strap[2], strap[1] + END)
+    kit.via_array(top, "Via4", strap[0], strap[3] - END, strap[2], strap[3])
+
+    # D: OVER THE INPUT. vss: a Metal4-5 strap beside the input from the tank's ground strap up to the plates
+    ls = (g0, tank_g[1], g0 + 24.0, left["bottom"][1])
+    kit.rect(top, "Metal5", *ls)
+    kit.rect(top, "Metal4", *ls)
+    kit.via_array(top, "Via4", ls[0], ls[1], ls[2], ls[1] + END)
+    kit.via_array(top, "Via4", ls[0], ls[3] - END, ls[2], ls[3])
+
+    # A: THE CASCODE. vdd: a Metal5 landing on the cascode's vdd tab and bypass plate, TopMetal1 down into it
+    # from the top plate, and a TopMetal1 tab over the vdd lane; vss: Metal5 into the tank's plates
+    land = (cas_v[0], cas_v[3] - 0.1, cas_v[2], cas_box[3] + LANDING)
+    kit.rect(top, "Metal5", *land)
+    tm1_low = kit.snap(cas_vb2_top + TM1_SPACE + 0.05)   # above the bypass plate's top plate (vb2)
+    kit.rect(top, "TopMetal1", land[0], tm1_low, land[2], casd["top"][1] + 1.0)
+    kit.via_array(top, "TopVia1", land[0], tm1_low, land[2], land[3])
+    kit.rect(top, "TopMetal1", casd["top"][2] - 1.0, casd["top"][1], v1, casd["top"][3])
+    kit.via_array(top, "TopVia1", v0, casd["top"][1], v1, casd["top"][3])
+    kit.rect(top, "Metal5", tank_box[2] - 0.2, tank_g[1], casd["bottom"][0] + 0.2, tank_y)
+
+    # C: THE FOLLOWER'S DRAIN. vdd: TopMetal1 down from the plates to a Metal4-5 landing on the buffer's vdd
+    # bus; vss: a Metal4-5 strap down to the buffer's substrate ties
+    bl = (buf_v[0], buf_v[1], buf_v[2], right["bottom"][1] - WIDE)
+    kit.rect(top, "Metal4", *bl)
+    kit.rect(top, "Metal5", *bl)
+    kit.via_array(top, "Via4", *bl)
+    kit.via_array(top, "TopVia1", *bl)
+    kit.rect(top, "TopMetal1", bl[0], bl[1], bl[2], right["top"][1] + 1.0)
+    bs = (bl[2] + WIDE, buf_g[3] - 0.2, buf_g[2] - 0.4, right["bottom"][1])
+    kit.rect(top, "Metal5", *bs)
+    kit.rect(top, "Metal4", *bs)
+    kit.via_array(top, "Via4", bs[0], bs[3] - END, bs[2], bs[3])
+
     # PORTS, IN THE ORDER OF THE SUBCIRCUIT
     edge = 0.4
     for name in ("rfin", "lb", "b", "e"):
@@ -190,7 +287,7 @@ def draw():
         kit.label(top, name, layer, edge if name != "rfin" else b[0] + edge, (b[1] + b[3]) / 2, half=0.2)
     kit.label(top, "tank_p", "TopMetal2", (tp[0] + tp[2]) / 2, height - 0.6)
     kit.label(top, "tank_s", "TopMetal2", (ts[0] + ts[2]) / 2, height - 0.6)
-    kit.label(top, "vdd", "Metal4", (buf_v[0] + buf_v[2]) / 2, buf_v[3] - 0.4)
+    kit.label(top, "vdd", "TopMetal2", cx, height - 0.6)
     out = p["buffer"]["out"][1]
     kit.label(top, "out", "Metal5", width - edge, (out[1] + out[3]) / 2)
     kit.label(top, "vb2", "TopMetal1", width - edge, (vb2[1] + vb2[3]) / 2)

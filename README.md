@@ -15,10 +15,10 @@ and a PMOS-input StrongARM comparator let a SystemVerilog SAR find the code that
 12 dB.
 
 ```
- rfin ─┬─ Cdc ─ Lb ─┬─ Q1 (npn13G2, Le to gnd) ── x ─┬─ Mc1 (gate VDD) ── primary  L11 ∥ C11 ─┐
+ rfin ─┬─ Cdc ─ Lb ─┬─ Q1 (npn13G2, Le to vss) ── x ─┬─ Mc1 (gate VDD) ── primary  L11 ∥ C11 ─┐
        │            Cx                               └─ Mc2 (gate vb2) ── secondary L22 ∥ C22   k = 0.6
     L1 ∥ C1                                                                                  │
-      gnd     PTAT bias ─► Q1 mirror, DAC sink, detector, buffer          primary ─ follower ─ Cout ─ out
+      vss     PTAT bias ─► Q1 mirror, DAC sink, detector, buffer          primary ─ follower ─ Rout ─ Cout ─ out
  SAR (d_cosim) ─ code ─► DAC ─ vb2          out ─ Cc ─ detector ─ det ─┐
  tester: vbd, vbr = vbd + vthr ─ replica ─ rep ────────────────── StrongARM ─ cmp ─► SAR
 ```

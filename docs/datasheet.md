@@ -9,10 +9,10 @@ gain to 12 dB once, with the on-chip peak detector, replica, comparator and SAR,
 system loads it at power-up.
 
 ```
- rfin ─┬─ Cdc ─ Lb ─┬─ Q1 (npn13G2, Le to gnd) ── x ─┬─ Mc1 (gate VDD) ── primary  L11 ∥ C11 ─┐
+ rfin ─┬─ Cdc ─ Lb ─┬─ Q1 (npn13G2, Le to vss) ── x ─┬─ Mc1 (gate VDD) ── primary  L11 ∥ C11 ─┐
        │            Cx                               └─ Mc2 (gate vb2) ── secondary L22 ∥ C22   k = 0.6
     L1 ∥ C1                                                                                  │
-      gnd     PTAT bias ─► Q1 mirror, DAC sink, detector, buffer          primary ─ follower ─ Cout ─ out
+      vss     PTAT bias ─► Q1 mirror, DAC sink, detector, buffer          primary ─ follower ─ Rout ─ Cout ─ out
  SAR ─ code[4:0] ─► DAC ─ vb2               out ─ Cc ─ detector ─ det ─┐
  tester: vbd, vbr = vbd + vthr ─ replica ─ rep ────────────────── StrongARM ─ cmp ─► SAR
 ```
@@ -25,10 +25,10 @@ and buffer) is 392 by 152 um (docs/layout.png).
 
 | pin | type | direction | range | function |
 |---|---|---|---|---|
-| rfin | RF | in | DC 0 V (L1 to gnd) | 50 ohm input, matched at 2.45 and 6 GHz |
+| rfin | RF | in | DC 0 V (L1 to vss) | 50 ohm input, matched at 2.45 and 6 GHz |
 | out | RF | out | DC 0 V (AC-coupled) | into a mixer input of 500 ohm in parallel with 100 fF |
 | vdd | supply | in | 1.08 to 1.32 V | |
-| gnd | supply | in | 0 V | also the substrate |
+| vss | supply | in | 0 V | ground and substrate; on the board through the package's down-bonds |
 | d0..d4 | digital | in | 0 / vdd | trim code from the SAR, d4 the MSB |
 | ten | digital | in | 0 / vdd | test mode: detector and its sinks on when high |
 | det_rst | digital | in | 0 / vdd | from the SAR, one clock high before each trial |
@@ -56,6 +56,18 @@ Supply 1.08 to 1.32 V, temperature -40 to 85 C. The sign-off corners are tt (1.2
 -40 C, slow MOS, slow passives and HBT), ss_hot (1.08 V, 85 C, slow) and ff_cold (1.32 V, -40 C, fast). Gain
 is the voltage gain from the source's EMF to `out` loaded by 500 ohm || 100 fF. Noise figure is from
 .noise, referred to a 50 ohm source at 290 K. Test mode is off except during the trim.
+
+### Supply, ground and package
+
+Every figure assumes the IP in a package, as every RF bench feeds it (benches/package.spice): vdd comes from
+the board's ideal supply through one bond wire of 1 nH in series with 0.1 ohm, and vss returns to the board's
+ground through four down-bonds to the paddle, 0.1 nH in series with 0.05 ohm in all. The RF source, the mixer
+load and the tester's lines return to the board's ground, and the coils L1 and Le return to vss, so the match
+and the noise count the down-bonds. The drawn core carries its own decoupling, 57.5 pF of MIM from vdd to vss
+(jorna_decap) in four groups: over the cascodes' gates and the vb2 bypass, at the coils' tap beside tank_p and
+tank_s, over the follower's drain, and over the input. No capacitor is needed on the board at the vdd pin.
+The load's current returns through the down-bonds, whose drop the input loop sees, so the follower drives
+`out` through 25 ohm (Rout) in series with Cout; this keeps mu above 1.5 from 1 to 20 GHz.
 
 ## Specification
 

@@ -54,6 +54,26 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   (ss_hot), 14.7 dB (ff_cold) (core probe runs, extracted). The schematic alone is now detuned high at
   6 GHz, as the drawn core is what is judged.
 
+## Supply and ground
+
+- 2026-12-24 · stability at tt, code 0, extracted core, vdd through the 1 nH bond wire and vss through the
+  0.1 nH down-bond, nothing on chip from vdd to vss · least mu from 1 to 20 GHz 0.19 at 6.32 GHz (code 29
+  worst). Cause: Mc1's gate, the coils' common end and the follower's drain ride on vdd. Fix: the core's
+  own decoupling (jorna_decap).
+- 2026-12-24 · the same run with an ideal 50 pF from vdd to vss · least mu 0.861 at 6.32 GHz (tt) and
+  0.794 (ff_cold), code 0; 500 pF gave 0.882, so the decoupling was not what failed. With the two ports
+  returned to vss instead of the board, mu was 1.374; with vss held at the board's ground, 1.373. Cause:
+  the load's current comes back to the chip through the ground down-bond, and its drop (3.8 ohm at 6 GHz)
+  stands in series with the input loop, whose source sits on the board: |S12| rose from 0.0013 to 0.051 at
+  6.3 GHz. Fix: a 25 ohm rppd in series with Cout (XRout in jorna_buffer) lowers the output's current into
+  a low-impedance load: least mu from 1 to 20 GHz 1.53 (ff_cold) to 1.76 (ss_cold), 0.1 to 20 GHz 1.0108
+  to 1.0156 (stability bench, all 32 codes, four corners, with 50 pF ideal in place of the drawn
+  decoupling). It costs about 0.45 dB of gain into the mixer at both bands.
+- 2026-12-24 · sweep at tt and ss_hot with the package and the output resistor, Le = 0.307 nH · G6 at the
+  reset code fell to 10.96 dB (tt) and 9.78 dB (ss_hot), 1 dB under the ideal supply. Cause: the 0.1 nH
+  down-bond adds to Le in the input loop. Fix: Le re-centred to 0.25 nH: G6 at code 0 13.85 dB at ss_hot
+  and S11 at most -12.36 dB over ss_hot, ss_cold and ff_cold (0.22 nH gave -11.09 dB at 2.45 GHz, ss_hot).
+
 ## Model
 
 Every entry below is a run of the model bench at tt (`python3 benches/model.py` in a run folder made by
