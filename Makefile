@@ -31,7 +31,7 @@ extracted: layout
 
 # docs/layout.png from the drawn core
 picture: layout
-	klayout -zz -r layout/picture.py
+	$(PYTHON) layout/picture.py
 
 test: rtl model extracted pytest signoff
 

@@ -18,8 +18,9 @@ system loads it at power-up.
 ```
 
 The coils (L1, Lb, Le, L11, L22) are lumped models outside the drawn core, each with Q = 10 at 2.45 and
-6 GHz; L11 and L22 are coupled with k = 0.6. The drawn core (input device, cascodes, tank capacitors, bias
-and buffer) is 392 by 152 um (docs/layout.png).
+6 GHz; L11 and L22 are coupled with k = 0.6. The drawn core (input device, cascodes, tank capacitors, bias,
+buffer, the supply decoupling and the ground rail under it) is 404.09 by 234.61 um, as `make layout` draws it
+(docs/layout.png, `make picture`).
 
 ## Pins
 
