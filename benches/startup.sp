@@ -30,7 +30,9 @@ echo "startup_op_mv = $&startup_op_mv"
 * ngspice starts a transient from the DC values, so zero them: the ramps then begin at 0 V.
 alter vfast dc = 0
 alter vslow dc = 0
-tran 2n 14u
+* The slow ramp ends at 10 us and its reference reaches 90 % by 8.6 us (ss_cold); the end value is read at 14 us.
+* A step of at most 10 ns: against 2 ns (ss_cold) the same end values and 90 % times within 0.1 ns, in half the time.
+tran 10n 14u
 meas tran vr_fast_end find v(xfast.xloads.xbias.vr) at=4u
 meas tran vr_slow_end find v(xslow.xloads.xbias.vr) at=14u
 let iref_ratio_fast = vr_fast_end/$vr_fast

@@ -65,7 +65,9 @@ echo "$table"
 * Code 0 only ends a search, so 1 to 0 is printed but not judged; dac_residual_uv is what is left
 * 240 ns after a judged change, against the DC table.
 option reltol=1e-4 vntol=1e-6 abstol=1e-12
-tran 0.05n 2500n
+* A step of at most 0.25 ns: against 0.05 ns (tt, extracted core) every settling time within 0.37 ns and the
+* judged one within 0.08 ns, the residual within 0.002 uV, in a fifth of the time (CI times).
+tran 0.25n 2500n
 let dropt = v(vdd) - v(vb2)
 compose dst values 16 8 15 16 24 31 30 1 0
 compose sar values 1 1 0 1 1 0 1 0 0
