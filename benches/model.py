@@ -18,7 +18,9 @@ FIT_AC = "ac lin 16 1.74e9 7.065e9"     # 0.355 GHz steps through 2.45 and 6 GHz
 INPUT_CODES = (0, 7, 14, 21, 28, 31)    # the codes whose EMF runs fit the input network
 # lin 3 rather than lin 2, which gives ngspice's first point alone: 2.45, 4.225 and 6 GHz
 BANDS_AC = "ac lin 3 2.45e9 6e9"
-FOLLOWER_DRIVE = (0.05, 0.22, 0.35)      # V peak on tank_p; 0.22 V gives 142 mV on out
+# V peak on tank_p: small signal, and the drive whose compression fits the follower's clipping (0.35 V; the
+# trim tone puts 0.22 V there, 142 mV on out)
+FOLLOWER_DRIVE = (0.05, 0.35)
 DETECTOR_DRIVE = (0.10, 0.142, 0.20)     # V peak on out
 SETTLE_NS = (30.0, 40.0)                 # window after the tone starts
 P1DB_DBM = np.arange(-40.0, -4.0, 1.0)
@@ -85,10 +87,7 @@ Ix 0 x dc 0 ac 0
 .control
 set wr_singlescale
 save vtp#branch vts#branch vie#branch v(x) v(out) v(rfin)
-op
-let collector = -i(vtp) - i(vts)
-echo "fit_ic = $&collector"
-echo "fit_ie = $&i(vie)"
+{operating_point}
 set vv = {vdd}
 foreach code {codes}
 {set_code}
@@ -106,16 +105,25 @@ foreach code {codes}
  alter vts acmag = 0
  destroy all
 end
-alter vs acmag = 1
+{input_runs}
+.endc
+.end
+"""
+
+# Q1's bias at the reference code, for the input network's fit
+SPLIT_OP = """op
+let collector = -i(vtp) - i(vts)
+echo "fit_ic = $&collector"
+echo "fit_ie = $&i(vie)\""""
+
+# The EMF runs that fit the input network
+SPLIT_INPUT = """alter vs acmag = 1
 foreach code {input_codes}
 {set_code}
  {fit_ac}
  wrdata fit_input_{{$code}}.txt vtp#branch vts#branch v(rfin)
  destroy all
-end
-.endc
-.end
-"""
+end"""
 
 FOLLOWER = """Jorna model fit: follower drive on tank_p
 {head}
@@ -285,34 +293,40 @@ def amplitude(data, column, frequency):
     return rf.tone_amplitude(data[:, 0], data[:, column], frequency, stop - periods / frequency, stop)
 
 
-def fit(folder, env, codes, bench="model"):
-    """Run the block fixtures at this corner and fit the model: shared parameters and one set a code."""
+def fit_decks(folder, env):
+    """The head and the fixture of the fit's decks on the whole IP."""
     vdd = float(env["SIGNOFF_VDD"])
     write_spiceinit(folder)
     (folder / "probe.spice").write_text(model.probe_core(Path(env["SIGNOFF_NETLIST"])))
     head = HEAD.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], folder=folder, root=ROOT,
                        stdcells=STDCELLS)
-    fixture = FIXTURE.format(codes=code_sources(REFERENCE_CODE, vdd), tester_idle=TESTER_IDLE)
-    coil = model.coils(ROOT / "circuit/coils.spice")
+    return head, FIXTURE.format(codes=code_sources(REFERENCE_CODE, vdd), tester_idle=TESTER_IDLE)
 
-    # SPLIT, TANK NODES AND FOLLOWER AT EVERY CODE, INPUT NETWORK FROM SOME
-    input_codes = [c for c in codes if c in INPUT_CODES] if len(codes) >= len(INPUT_CODES) else list(codes)
-    out = run(folder, "fit_split", SPLIT.format(head=head, fixture=fixture, vdd=vdd, fit_ac=FIT_AC, set_code=SET_CODE,
-                                                codes=" ".join(str(c) for c in codes),
-                                                input_codes=" ".join(str(c) for c in input_codes)), 20, bench)
+
+def split_runs(folder, env, codes, input_codes, name, bench):
+    """The split deck at codes, with EMF runs at input_codes.
+
+    Returns each code's (steering pair and tank loads, follower gain), the frequencies, the EMF runs of
+    input_codes (split, drawn, input impedance) in code order, and Q1's collector and emitter currents."""
+    head, fixture = fit_decks(folder, env)
+    inputs = ""
+    if input_codes:
+        inputs = SPLIT_INPUT.format(input_codes=" ".join(str(c) for c in input_codes), set_code=SET_CODE,
+                                    fit_ac=FIT_AC)
+    out = run(folder, name, SPLIT.format(head=head, fixture=fixture, vdd=float(env["SIGNOFF_VDD"]), fit_ac=FIT_AC,
+                                         set_code=SET_CODE, operating_point=SPLIT_OP,
+                                         codes=" ".join(str(c) for c in codes), input_runs=inputs), 20, bench)
     op = values(out, "fit_i")
     if set(op) != {"fit_ic", "fit_ie"}:
         raise rf.MeasurementError("the fit run printed no collector or emitter current")
-    ic, ie = op["fit_ic"], op["fit_ie"]
-    beta = ic / (ie - ic)
     per_code, runs = {}, []
     for code in codes:
         runs_of_code = []
-        for name in ("split", "primary", "secondary"):
-            data = rf.read_wrdata(folder / f"fit_{name}_{code}.txt", 8 if name == "primary" else 6)
+        for part in ("split", "primary", "secondary"):
+            data = rf.read_wrdata(folder / f"fit_{part}_{code}.txt", 8 if part == "primary" else 6)
             runs_of_code.append([-rf.complex_columns(data, 1), -rf.complex_columns(data, 3),
                                  rf.complex_columns(data, 5)])
-            if name == "primary":
+            if part == "primary":
                 follower_gain = rf.complex_columns(data, 7)
         freq = data[:, 0]
         parameters = model.fit_cascode(freq, *runs_of_code)
@@ -322,6 +336,38 @@ def fit(folder, env, codes, bench="model"):
             drawn = -np.column_stack([rf.complex_columns(emf, 1), rf.complex_columns(emf, 3)])
             vin = rf.complex_columns(emf, 5)
             runs.append((parameters, drawn, vin / ((1 - vin) / 50.0)))
+    return per_code, freq, runs, (op["fit_ic"], op["fit_ie"])
+
+
+def detector_levels(folder, env, drives, bench, name="fit_detector"):
+    """det - rep of the detector block over the settling window at each 6 GHz drive on out (V peak), and its
+    input capacitance."""
+    runs = []
+    for number, amplitude in enumerate(drives):
+        runs.append(f"alter @vout[sin] = [ 0 {amplitude} 6e9 ]\n"
+                    f"tran 10p {SETTLE_NS[1]}n 0 8p\n"
+                    f"wrdata fit_detector_{number}.txt v(det) v(rep)")
+    out = run(folder, name, DETECTOR.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                                            stdcells=STDCELLS, runs="\n".join(runs)), 10, bench)
+    cdin = values(out, "fit_cdin").get("fit_cdin")
+    if cdin is None:
+        raise rf.MeasurementError("the detector run printed no input capacitance")
+    levels = []
+    for number in range(len(drives)):
+        data = rf.read_wrdata(folder / f"fit_detector_{number}.txt", 2)
+        levels.append(level(data, 1) - level(data, 2))
+    return levels, cdin
+
+
+def fit(folder, env, codes, bench="model"):
+    """Run the block fixtures at this corner and fit the model: shared parameters and one set a code."""
+    head, fixture = fit_decks(folder, env)
+    coil = model.coils(ROOT / "circuit/coils.spice")
+
+    # SPLIT, TANK NODES AND FOLLOWER AT EVERY CODE, INPUT NETWORK FROM SOME
+    input_codes = [c for c in codes if c in INPUT_CODES] if len(codes) >= len(INPUT_CODES) else list(codes)
+    per_code, freq, runs, (ic, ie) = split_runs(folder, env, codes, input_codes, "fit_split", bench)
+    beta = ic / (ie - ic)
     start = {"cin": 0.8e-12, "cdc": 6e-12, "rb": 5.0, "re": 1.0, "cpi": 0.3e-12, "cbe": 1.0e-12, "cb": 50e-15, "cmu": 50e-15,
              "nvt": 0.027}
     # Q1's collector side is in the measured x load and in the model's input network: take it out of the
@@ -337,20 +383,7 @@ def fit(folder, env, codes, bench="model"):
         del parameters["x_load"]
 
     # DETECTOR CONVERSION
-    runs = []
-    for number, amplitude in enumerate((0.0,) + DETECTOR_DRIVE):
-        runs.append(f"alter @vout[sin] = [ 0 {amplitude} 6e9 ]\n"
-                    f"tran 10p {SETTLE_NS[1]}n 0 8p\n"
-                    f"wrdata fit_detector_{number}.txt v(det) v(rep)")
-    out = run(folder, "fit_detector", DETECTOR.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                                                      stdcells=STDCELLS, runs="\n".join(runs)), 10, bench)
-    cdin = values(out, "fit_cdin").get("fit_cdin")
-    if cdin is None:
-        raise rf.MeasurementError("the detector run printed no input capacitance")
-    levels = []
-    for number in range(len(DETECTOR_DRIVE) + 1):
-        data = rf.read_wrdata(folder / f"fit_detector_{number}.txt", 2)
-        levels.append(level(data, 1) - level(data, 2))
+    levels, cdin = detector_levels(folder, env, (0.0,) + DETECTOR_DRIVE, bench)
     steps = np.array(levels[1:]) - levels[0]
     detector, detector_error = model.fit_detector(np.array(DETECTOR_DRIVE), steps)
     shared.update(detector, cdin=cdin, isk=model.DETECTOR_SINK, ch=model.HOLD_C)
@@ -377,6 +410,19 @@ def fit(folder, env, codes, bench="model"):
                "follower_compression_db": 20 * np.log10(amplitudes[-1] / FOLLOWER_DRIVE[-1]
                                                         / (amplitudes[0] / FOLLOWER_DRIVE[0]))}
     return cards, quality
+
+
+def fit_codes(folder, env, cards, codes, name, bench="model"):
+    """Add codes to a fit: the split deck at those codes, each x load less what the model's own Q1 and input
+    network put there. The shared values come from the fit's own codes and do not change."""
+    per_code, freq, _, _ = split_runs(folder, env, codes, [], name, bench)
+    card = next(iter(cards.values()))
+    collector = model.collector_side(freq, card, model.coils(ROOT / "circuit/coils.spice"))
+    for code, (parameters, _) in per_code.items():
+        model.without_collector(freq, parameters, collector)
+        del parameters["x_load"]
+        cards[code] = dict(card, **parameters)
+    return cards
 
 
 def model_instances(entries):

@@ -1,4 +1,8 @@
-"""Model trim bench: the SAR's search on the model of this sample, with its detector and comparator offsets."""
+"""Model trim bench: the SAR's search on the model of this sample, with its detector and comparator offsets.
+
+The SAR's decision at a code is static (det - rep of the model under the trim tone at that code), so the search
+runs as the SAR does, one code at a time: the fit takes the codes of its input network, then each code that the
+search tries, and the code it ends on, are fitted and simulated alone."""
 
 import os
 import sys
@@ -10,10 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from jorna import model, rf  # noqa: E402
-from model import OSDI, SETTLE_NS, code_card_name, fit, level, model_gains, model_instances, run  # noqa: E402
+from model import (INPUT_CODES, OSDI, SETTLE_NS, code_card_name, fit, fit_codes, level, model_gains,  # noqa: E402
+                   model_instances, run)
 from system import REFERENCE_CODE, STDCELLS, TARGET_DB, TRIM_DBM, vthr_at  # noqa: E402
-
-CODES = list(range(32))
 
 # Slow ramp of det - rep through the comparator's trip point, 0.25 mV a clock at 25 MHz
 COMPARATOR = """Jorna model trim: comparator offset at the detector's levels
@@ -77,12 +80,14 @@ def comparator_offset(data, vdd):
     return float(np.interp(sample, time, det) - np.interp(sample, time, rep))
 
 
-def search(decisions):
-    """The SAR's search (rtl/jorna_sar.sv): MSB first, keep a bit when cmp = 1; the code and range_err."""
+def search(decide):
+    """The SAR's search (rtl/jorna_sar.sv): MSB first, keep a bit when cmp = 1; the code and range_err.
+
+    decide(code) is the comparator's decision with the trial code applied."""
     code = 0b10000
     for bit in range(4, -1, -1):
         trial = 1 << bit
-        cmp = decisions[code]
+        cmp = decide(code)
         decided = code if cmp else code & ~trial
         code = decided | (trial >> 1) if bit else decided
     return code, (code == 31 and cmp) or (code == 0 and not cmp)
@@ -94,27 +99,35 @@ def main():
     vthr = vthr_at(float(os.environ["SIGNOFF_TEMP"]))
     if not OSDI.is_file():
         raise rf.MeasurementError(f"{OSDI} is missing: run make model")
-    cards, quality = fit(folder, os.environ, CODES, "model_trim")
+    # the codes of the input network's fit, and 16, where every search starts
+    cards, quality = fit(folder, os.environ, sorted(set(INPUT_CODES) | {16}), "model_trim")
 
     # OFFSETS OF THIS SAMPLE: replica against detector (from the fit's detector run), comparator on its ramp
-    out = run(folder, "comparator", COMPARATOR.format(header=os.environ["SIGNOFF_HEADER"],
-                                                      netlist=os.environ["SIGNOFF_NETLIST"], stdcells=STDCELLS),
-              10, "model_trim")
+    run(folder, "comparator", COMPARATOR.format(header=os.environ["SIGNOFF_HEADER"],
+                                                netlist=os.environ["SIGNOFF_NETLIST"], stdcells=STDCELLS),
+        10, "model_trim")
     cmp_offset = comparator_offset(rf.read_wrdata(folder / "comparator.txt", 3), vdd)
     detector_offset = quality["detector_offset"]
     voff = cmp_offset - detector_offset
 
-    # THE TRIM TONE AT EVERY CODE, THEN THE SAR'S DECISIONS
+    # THE SAR'S SEARCH UNDER THE TRIM TONE, ONE TRIAL CODE AT A TIME
     emf = rf.dbm_to_peak_emf(TRIM_DBM)
-    text = "\n".join(model.card(code_card_name(code), dict(cards[code], vthr=vthr, voff=voff)) for code in CODES)
-    entries = [(f"c{code}", code_card_name(code), f"dc 0 sin(0 {emf} 6e9)") for code in CODES]
-    vectors = " ".join(f"v(det_c{code}) v(rep_c{code})" for code in CODES)
-    run(folder, "model_trim", TRIM.format(cards=text, instances=model_instances(entries), vectors=vectors,
-                                          stop=SETTLE_NS[1]), 10, "model_trim")
-    data = rf.read_wrdata(folder / "model_trim.txt", 2 * len(CODES))
-    decisions = {code: level(data, 2 * n + 1) > level(data, 2 * n + 2) for n, code in enumerate(CODES)}
-    code, range_err = search(decisions)
-    gains = model_gains(folder, cards, CODES, "model_trim")
+
+    def decide(code):
+        if code not in cards:
+            fit_codes(folder, os.environ, cards, [code], f"fit_split_{code}", "model_trim")
+        name = f"model_trim_{code}"
+        run(folder, name, TRIM.format(card=model.card(code_card_name(code), dict(cards[code], vthr=vthr, voff=voff)),
+                                      instances=model_instances([("t", code_card_name(code),
+                                                                  f"dc 0 sin(0 {emf} 6e9)")]),
+                                      stop=SETTLE_NS[1], name=name), 10, "model_trim")
+        data = rf.read_wrdata(folder / f"{name}.txt", 2)
+        return level(data, 1) > level(data, 2)
+
+    code, range_err = search(decide)
+    if code not in cards:
+        fit_codes(folder, os.environ, cards, [code], f"fit_split_{code}", "model_trim")
+    gains = model_gains(folder, cards, sorted({code, REFERENCE_CODE}), "model_trim")
     g6 = gains[code][1]
 
     print(f"model_trim_code = {code}")
@@ -126,14 +139,15 @@ def main():
     print(f"g6_untrimmed_db = {gains[REFERENCE_CODE][1]:.3f}")
 
 
-TRIM = """Jorna model trim: the -25 dBm 6 GHz tone at every code
-{cards}
+TRIM = """Jorna model trim: the -25 dBm 6 GHz tone at one code
+{card}
 {instances}
 .options method=trap reltol=1e-4
 .control
 set wr_singlescale
+save v(det_t) v(rep_t)
 tran 2p {stop}n 0 4p
-wrdata model_trim.txt {vectors}
+wrdata {name}.txt v(det_t) v(rep_t)
 .endc
 .end
 """

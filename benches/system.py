@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -144,12 +145,17 @@ def run(folder, name, text, minutes, bench="system"):
     """Run one deck in folder with ngspice; any error, fatal line or time-out fails the bench."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                                 timeout=60 * minutes)
     except subprocess.TimeoutExpired:
         fail(f"{name} ran past {minutes} minutes", bench)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    with open(folder / "cpu_seconds.txt", "a") as record:   # each deck's ngspice CPU time, for the CI times
+        record.write(f"{name} {cpu:.1f}\n")
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if re.search(r"\berror\b|fatal|timestep too small", line, re.I)]
     if result.returncode != 0 or errors:
