@@ -77,7 +77,7 @@ on-chip trim found.
 | spread_before_trim_mismatch: G6 at code 14 over the samples (model_trim, printed) | none | model | 11.34 to 11.90 | 10.52 to 11.23 | 9.96 to 10.50 | 10.80 to 11.51 |
 | model_trim_tone: output under the -25 dBm 6 GHz tone, model against transistors, code 14 (model, own row) | <= 0.1 dB | model, extracted | 0.315 | 0.167 | 0.019 | 0.372 |
 | model_detector: det - rep under that tone, model against transistors (model, own row) | <= 1 mV | model, extracted | 5.9 | 4.2 | 1.7 | 6.2 |
-| model_replica: det - rep with no signal, detector block (model, own row) | <= 5 mV | schematic detector | 0.004 | 0.010 | 0.046 | 0.001 |
+| model_replica: det - rep with no signal, detector block (replica, own row) | <= 5 mV | schematic detector | 0.004 | 0.010 | 0.046 | 0.001 |
 | p1db_2g45 / p1db_6g of the model (model, stretch) | >= -20 dBm | model | -17.7 / -17.4 | -19.2 / -18.8 | -17.8 / -17.2 | -16.2 / -16.8 |
 | logic_bench: failed checks of the SAR's bench (logic) | 0 | RTL | 0 | | | |
 | logic_reset: outputs unknown after reset (logic) | 0 | RTL | 0 | | | |
@@ -88,7 +88,8 @@ signoff/core.toml (the drawn core alone: DRC, LVS, extraction and core_gain at t
 planted layout fault iref_via_missing, caught by LVS) ends in SIGNOFF PASS in the same CI run. The planted
 circuit fault c1_behind_lb (C1 behind Lb, in the drawing and the schematic alike) is caught by s11_6g:
 -3.65 to -2.98 dB over the corners. The second circuit fault, replica_sink_doubled (the replica's sink drawn
-at twice the detector's), moves the model's detector offset and is caught by model_replica; the logic fault
+at twice the detector's), moves the model's detector offset and is caught by model_replica on the replica
+bench (the model fit's no-signal detector run alone, seconds a corner); the logic fault
 sar_keeps_bit_on_low (the SAR keeps a bit on cmp = 0) is caught by logic_bench. Every locked row is built and
 run in CI. The two rows of the project's own that hold the model to the transistors in large signal are
 unmet (Design failures, section Model) and on the pending list, so signoff/jorna.toml ends in SIGNOFF OPEN.
@@ -138,7 +139,7 @@ signoff/jorna.toml while the model's two large-signal rows are unmet; signoff/co
 | tb/ | the SAR's self-checking testbench and its reset test |
 | flow/ | the SAR's ORFS configuration, timing constraints and the one script (run.py) |
 | model/ | the Verilog-A model (jorna_lna.va) |
-| benches/ | system, sweep, stability, startup, power, core, model, model_trim and logic; blocks/ for the block benches; crossings.toml, compression.toml and datasheet.toml (touchstone, drift), run outside CI |
+| benches/ | system, sweep, stability, startup, power, core, model, model_trim, replica and logic; blocks/ for the block benches; crossings.toml, compression.toml and datasheet.toml (touchstone, drift), run outside CI |
 | layout/ | the drawn core: kit PCells and drawing primitives (kit.py), one script a block, core.py, the wiring resistance (wiring.py), the extraction's finger merge (merge.py) |
 | jorna/ | Python: RF figures (rf.py), the model's parameter fit (model.py), sizing tables (tables.py), datasheet plots (plots.py) |
 | signoff/ | the configuration, the copied locked limits, the pending list |
