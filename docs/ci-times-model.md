@@ -49,7 +49,8 @@ goes.
 | sample | | 127, 95, 98 | 164, 177 |
 
 Per sample: tt 146 to 211 s before, 95 to 127 s after (about 40 % less); ss_cold 325 to 347 s before, 164 to
-177 s after (about 50 % less). The before and after runs did not share the machine at the same moments; the
+177 s after (about 50 % less); ff_cold (samples 1, 2; not in the tables) 242 and 234 s before, 130 and 117 s
+after (about 48 % less). The before and after runs did not share the machine at the same moments; the
 structure gives the cut more surely than the times: 32 codes at 2.6 s against 7 plus one a further code at
 about 4.3 s (netlists, op and the code), and three 16 s follower transients against two. What is left: the
 follower's two transients (about a third), the fit's seven codes and EMF sweeps, the detector's four
@@ -73,18 +74,20 @@ printed digit in every sample run, after each step:
 | run | samples | values.csv and printed figures against before |
 |---|---|---|
 | adaptive search, one instance a code, three follower drives | tt 1 to 3 | identical |
-| and the 0.22 V follower drive dropped (commit 07756e4) | tt 1 to 3; ss_cold 1, 2 | identical |
+| and the 0.22 V follower drive dropped (commit 07756e4) | tt 1 to 3; ss_cold 1, 2; ff_cold 1, 2 | identical |
 
 tt: codes 13, 14, 13; trim_error_db 0.313, 0.284, 0.224; g6_untrimmed_db 12.009, 12.284, 11.922.
 ss_cold: codes 2, 8; trim_error_db 0.503, 0.473; g6_untrimmed_db 10.028, 11.061.
+ff_cold: codes 12, 14; trim_error_db 0.388, 0.072; g6_untrimmed_db 11.802, 12.072.
 
 What moves is det - rep of the model under the trim tone at a tried code, which each decision reads:
 
 - The model alone at its code, instead of 32 instances in one transient (the same card, the same 4 ps step
-  limit and about the same 10,000 time points): -0.025 to -0.113 mV at tt, +0.002 to -0.009 mV at ss_cold
-  (about 0.006 dB of gain at most, at 17.7 mV a dB). Dropping the 0.22 V follower drive moves nothing: the
+  limit and about the same 10,000 time points): -0.025 to -0.113 mV at tt, +0.002 to -0.009 mV at ss_cold,
+  below 0.001 mV at ff_cold (about 0.006 dB of gain at most, at 17.7 mV a dB). Dropping the 0.22 V follower drive moves nothing: the
   clipping fit never read it.
-- The closest decisions of these samples: 1.0 mV at tt (sample 1, code 13); 4 uV at ss_cold (sample 1, code 2:
+- The closest decisions of these samples: 1.0 mV at tt (sample 1, code 13); 0.16 mV at ff_cold (sample 1,
+  code 13); 4 uV at ss_cold (sample 1, code 2:
   +0.004 mV before, +0.006 mV after). A decision that close can go either way under any change of the numerics,
   and then the trim lands one code over.
 
@@ -111,8 +114,9 @@ transistors' 40 ns transient: only the follower's unread drive could go.
 | corner | | 297 | 276 |
 
 Wall time of `signoff sim` 5 min 23 s before, 5 min 5 s after. The transistors' transient (40 %) and the fit
-at 32 codes (25 %) are what the rows need. Every figure printed at tt, before against after: identical to the
-last digit (values.csv and command.log).
+at 32 codes (25 %) are what the rows need. The decks it writes are the same text before and after but for the
+follower's dropped drive, and every figure printed at tt is identical to the last digit (values.csv and
+command.log).
 
 ## The replica bench and the planted fault replica_sink_doubled
 
@@ -135,14 +139,14 @@ model bench) and model_trim's decisions carry the fault's offset too; the model 
 
 ## The sign-off, estimated from these runs
 
-ss_hot and ff_cold were not run; they are taken here at tt's times.
+ss_hot was not run; it is taken here at tt's times.
 
 | part | before | after |
 |---|---|---|
-| model_trim, 48 runs (12 a corner at tt 179 / 107 s, ss_cold 336 / 170 s on average) | about 175 core-min | about 100 core-min |
+| model_trim, 48 runs (12 a corner; on average tt 179 / 107 s, ss_cold 336 / 170 s, ff_cold 238 / 124 s) | about 185 core-min | about 100 core-min |
 | model, 4 corners (tt 297 / 276 s) | about 20 core-min | about 19 core-min |
 | replica, 4 corners (3 to 4 s each) | none | 0.2 core-min |
 | fault replica_sink_doubled: model (before) or replica (after) at 4 corners | about 20 core-min | 0.2 core-min |
 
-About 95 core-min less in all. Not run: the whole sign-off, model_trim at ss_hot and ff_cold, 12 samples at any
-corner, model at the corners other than tt.
+About 105 core-min less in all. Not run: the whole sign-off, model_trim at ss_hot, 12 samples at any corner,
+model at the corners other than tt.
