@@ -28,6 +28,9 @@ Vd2 d2 vss {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 Vd3 d3 vss {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 Vd4 d4 vss {vdd * floor(code / 16)}
 
+* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times)
+.options klu
+
 .control
 op
 ac lin 141 1e9 8e9

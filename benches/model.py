@@ -76,7 +76,8 @@ SPLIT = """Jorna model fit: input, split at x, tank node loads and follower, at 
 {head}
 {fixture}
 * rshunt: 1 Tohm from every node to ground, so that the operating point converges in every mismatch sample
-.options rshunt=1e12
+* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times); no .noise here
+.options rshunt=1e12 klu
 Vs src 0 dc 0 ac 0
 Rs src rfin 50
 Xcoils rfin lb b e tank_pc tank_sc vdd vss jorna_coils
@@ -129,7 +130,8 @@ FOLLOWER = """Jorna model fit: follower drive on tank_p
 {head}
 {fixture}
 * rshunt: 1 Tohm from every node to ground, so that the operating point converges in every mismatch sample
-.options rshunt=1e12
+* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times); no .noise here
+.options rshunt=1e12 klu
 Rs rfin 0 50
 Xcoils rfin lb b e tank_pc tank_sc vdd vss jorna_coils
 Vtp tank_p vdd 0 sin(0 0.1 6e9)
@@ -191,6 +193,8 @@ Cload out 0 100f
 Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 {codes}
 {tester_idle}
+* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times); no .noise here
+.options klu
 
 .control
 set wr_singlescale
@@ -208,7 +212,8 @@ end
 
 CIRCUIT_TRAN = """Jorna model bench: the transistors under the -25 dBm 6 GHz tone, test mode on
 {head}
-.options method=trap reltol=1e-3
+* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times); no .noise here
+.options method=trap reltol=1e-3 klu
 Vdd vdd_board 0 {{vdd}}
 Xpackage vdd_board vdd vss jorna_package
 Bsrc src 0 V = {amplitude}*sin(3.7699112e10*time)

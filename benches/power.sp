@@ -27,6 +27,9 @@ Rvbd vbd_t vbd 10k
 Vvbr vbr_t 0 {vdd-0.1}
 Rvbr vbr_t vbr 10k
 
+* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times)
+.options klu
+
 .control
 tran 0.1n 200n
 meas tran idd_avg avg i(Vdd) from=100n to=200n

@@ -31,6 +31,9 @@ Rvbd vbd_t vbd 10k
 Vvbr vbr_t 0 {vdd-0.1}
 Rvbr vbr_t vbr 10k
 
+* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times)
+.options klu
+
 .control
 set wr_singlescale
 op
