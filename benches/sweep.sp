@@ -51,7 +51,9 @@ foreach b4 0 1
      alter Vd2 dc = $b2 * $vv
      alter Vd1 dc = $b1 * $vv
      alter Vd0 dc = $b0 * $vv
-     ac lin 281 1e9 8e9
+     * 50 MHz points: S11's windows (2.35 to 2.55, 5.9 to 6.1 GHz) and 2.45 and 6 GHz lie on the grid; against
+     * 25 MHz (tt, 10 mismatch samples) every figure within 0.001 dB
+     ac lin 141 1e9 8e9
      let code = 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
      set cc = "$&code"
      wrdata sweep_code{$cc}.txt v(out) v(rfin)
