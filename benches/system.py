@@ -33,9 +33,17 @@ TRIM_DBM = -25.0           # 6 GHz tone during the trim
 WINDOW_DBM = -35.0         # each tone of the two-tone window
 TARGET_DB = 12.0           # G6 target of the trim
 REFERENCE_CODE = 14        # the SAR's reset code, the code the trim finds at tt
-START_NS = 45.0
-SWITCH_NS = 880.0          # after done: test mode off, two tones on
-WINDOW_NS = (890.0, 910.0)  # 49 periods at 2.45 GHz, 120 at 6 GHz
+# The clock rises at 20 + 40 k ns. Start is high from 12.5 to 52 ns, so the edge at 20 ns samples it (edge 0). A bit
+# takes three clocks (det_rst with the new code, settle, strobe): strobes at edges 3, 6, 9, 12 and 15, each reading
+# the comparator's decision from the falling edge before it; done rises with edge 15, at 620 ns.
+START_NS = 12.0
+SWITCH_NS = 630.0          # after done: test mode off, two tones on; the code is read 5 ns before
+# The window starts 30 ns after the switch, when the fast part of the bias step is over (design review, R34): at tt
+# it reads within 0.02 dB of a window from 680 to 720 ns, while a slow tail of vb2 still lifts G6 by about 0.006 dB
+# every 10 ns.
+WINDOW_NS = (660.0, 680.0)  # 49 periods at 2.45 GHz, 120 at 6 GHz
+# The truncation error of the 6 GHz tone holds the step near 10 ps: a 12 ps limit rejected a third of the points,
+# took longer and read the window's G6 0.05 dB higher (system bench, tt, extracted).
 MAX_STEP_PS = 8.0
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -78,7 +86,10 @@ TRIM = """Jorna system: trim with the SAR acting, then a two-tone window
 * The trim transient runs with trap at reltol 1e-3: gear at 1e-4 took six times as long for the same 6 GHz run.
 * rshunt: 1 Tohm from every node to ground, so that the operating point converges in every mismatch sample
 * (one ff_cold sample stopped there without it, with Q1 the device in trouble).
-.options method=trap reltol=1e-3 rshunt=1e12
+* KLU factors and solves this matrix in half the time of the default solver (the device evaluations take three
+* quarters of the run either way). The AC and noise deck keeps the default solver: ngspice 45 runs no .noise
+* with KLU.
+.options method=trap reltol=1e-3 rshunt=1e12 klu
 
 * RF SOURCE THROUGH 50 OHM: the trim tone, then both tones
 Bsrc src 0 V = v(a6)*sin(3.7699112e10*time) + v(a2)*sin(1.5393804e10*time)
@@ -101,10 +112,12 @@ Xsar clk rst_n start cmp load ci ci ci ci ci d0 d1 d2 d3 d4 done range_err det_r
 
 .control
 set wr_singlescale
-save v(out) v(d0) v(d1) v(d2) v(d3) v(d4) v(done) v(range_err) v(xjorna.vb2) v(xjorna.det) v(xjorna.rep) v(cmp)
+* saved: what the bench reads (out, the code, done, range_err) and what the trim plot draws (vb2, det, rep)
+save v(out) v(d0) v(d1) v(d2) v(d3) v(d4) v(done) v(range_err) v(xjorna.vb2) v(xjorna.det) v(xjorna.rep)
 tran 10p {stopall}n 0 {maxstep}p
+rusage all
 wrdata trim_out.txt v(out)
-wrdata trim_logic.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(done) v(range_err) v(xjorna.vb2) v(xjorna.det) v(xjorna.rep) v(cmp)
+wrdata trim_logic.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(done) v(range_err) v(xjorna.vb2) v(xjorna.det) v(xjorna.rep)
 .endc
 .end
 """
@@ -188,7 +201,7 @@ def main():
                                     start=START_NS, start1=START_NS + 0.5, stop=START_NS + CLOCK_NS,
                                     stop1=START_NS + CLOCK_NS + 0.5, stopall=WINDOW_NS[1] + 0.5,
                                     maxstep=MAX_STEP_PS), minutes=80)
-    logic = rf.read_wrdata(folder / "trim_logic.txt", 11)
+    logic = rf.read_wrdata(folder / "trim_logic.txt", 10)
     row = np.searchsorted(logic[:, 0], (SWITCH_NS - 5) * 1e-9)
     bits = [logic[row, 1 + bit] > vdd / 2 for bit in range(5)]
     code = sum(1 << bit for bit, high in enumerate(bits) if high)
@@ -198,7 +211,7 @@ def main():
         fail("done did not rise before the two-tone window")
     out = rf.read_wrdata(folder / "trim_out.txt", 1)
     start, stop = (x * 1e-9 for x in WINDOW_NS)
-    tone = {f: rf.tone_amplitude(out[:, 0], out[:, 1], f, start, stop) for f in (2.45e9, 6e9)}
+    tone = {f: rf.tone_amplitude(out[:, 0], out[:, 1], f, start, stop, cubic=True) for f in (2.45e9, 6e9)}
     concurrent = {f: rf.gain_db(tone[f], aw) for f in tone}
 
     # AC AND NOISE AT THE TRIMMED CODE, AC AT THE REFERENCE CODE

@@ -79,7 +79,7 @@ def gain_vs_frequency(run, out):
 
 def trim(run, out, corner="tt"):
     path = run / "spec/system" / corner / "trim_logic.txt"
-    data = rf.read_wrdata(path, 11)
+    data = rf.read_wrdata(path, 10)
     t = data[:, 0] * 1e9
     vdd = data[:, 1:6].max()
     code = sum((data[:, 1 + bit] > vdd / 2) * (1 << bit) for bit in range(5))

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import skrf
+from scipy.interpolate import CubicSpline
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0              # noise-figure reference temperature, K
@@ -149,11 +150,13 @@ def reversals(values):
 
 # TRANSIENT TONES
 
-def tone_amplitude(time, value, frequency, start, stop):
+def tone_amplitude(time, value, frequency, start, stop, cubic=False):
     """Peak amplitude of one tone over [start, stop], by a DFT on a uniform resampling of the window.
 
     The window should hold a whole number of periods of every tone present; stop - start is checked for that of
-    this tone.
+    this tone. The resampling is linear, or with cubic=True a cubic spline through the simulator's points. A
+    straight line between points h apart reads a tone of frequency f low by the factor sinc(f h)^2: 0.066 dB at
+    6 GHz with 8 ps steps, 0.011 dB at 2.45 GHz; the spline's error is under 0.001 dB there.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -166,7 +169,13 @@ def tone_amplitude(time, value, frequency, start, stop):
         raise MeasurementError(f"the window holds {cycles:.4f} periods of {frequency:g} Hz, not a whole number")
     points = max(2048, int(64 * cycles))
     grid = start + (stop - start) * np.arange(points) / points
-    sample = np.interp(grid, time, value)
+    if cubic:
+        near = (time >= start - 0.5e-9) & (time <= stop + 0.5e-9)
+        t, v = time[near], value[near]
+        keep = np.concatenate([np.diff(t) > 0, [True]])  # one point where the simulator wrote a time twice
+        sample = CubicSpline(t[keep], v[keep])(grid)
+    else:
+        sample = np.interp(grid, time, value)
     phasor = 2 * np.mean(sample * np.exp(-2j * np.pi * frequency * grid))
     return float(np.abs(phasor))
 

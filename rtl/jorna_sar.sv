@@ -15,9 +15,12 @@ module jorna_sar #(
     output logic       det_rst
 );
 
-    // PHASES OF A BIT
+    // PHASES OF A BIT: three clocks, det_rst with the new code, one clock to settle, strobe.
+    // The comparator evaluates while clk is low and holds while it is high, so the strobe edge reads the decision
+    // taken from the falling edge before it: two and a half clocks after the code changes (the DAC needs two at
+    // 25 MHz) and one and a half after det_rst falls (the detector needs one).
     localparam logic [1:0] PHASE_RESET  = 2'd0;
-    localparam logic [1:0] PHASE_STROBE = 2'd3;
+    localparam logic [1:0] PHASE_STROBE = 2'd2;
 
     // STATE
     logic       busy;

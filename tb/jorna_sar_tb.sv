@@ -10,7 +10,8 @@ module jorna_sar_tb;
     localparam real TARGET_DB = 12.0;     // 142 mV peak on out at the target
     localparam real VBD = 1.1;            // tester's vbd, vdd - 0.1 at tt
     localparam real VTHR = 0.08607;       // detector step at 142 mV peak on out, 27 C (detector_step bench)
-    localparam int SEARCH_CLOCKS = 20;    // 5 bits of 4 clocks
+    localparam int CLOCKS_PER_BIT = 3;    // det_rst with the code, settle, strobe
+    localparam int SEARCH_CLOCKS = 5 * CLOCKS_PER_BIT;
     localparam logic [4:0] RESET_CODE = 5'd14;
     localparam logic [4:0] ALT_RESET_CODE = 5'd21;
 
@@ -107,9 +108,9 @@ module jorna_sar_tb;
 
     // ONE SEARCH
     // Start is raised for one clock; the edge that samples it is edge 0. After edge k (sampled at the next falling
-    // edge): det_rst high for one clock at k = 0, 4, 8, 12, 16, the trial code of bit 4 - k/4, done low until edge
-    // 20, then code and range_err hold the answer. Options: noise toggles cmp inside every bit and keeps the model's
-    // value only across the strobe edges (4, 8, ..., 20); restart raises start at edges 6 to 9 and 14; load_mid
+    // edge): det_rst high for one clock at k = 0, 3, 6, 9, 12, the trial code of bit 4 - k/3, done low until edge
+    // 15, then code and range_err hold the answer. Options: noise toggles cmp inside every bit and keeps the model's
+    // value only across the strobe edges (3, 6, ..., 15); restart raises start at edges 6 to 9 and 14; load_mid
     // raises load with another code_in at edges 10 and 11; with_load raises load together with start.
     task automatic search(input string name, input int answer, input logic err, input logic noise = 1'b0,
                           input logic restart = 1'b0, input logic load_mid = 1'b0, input logic with_load = 1'b0);
@@ -127,14 +128,14 @@ module jorna_sar_tb;
         for (int k = 0; k <= SEARCH_CLOCKS + 4; k++) begin
             // after edge k
             if (det_rst === 1'b1) pulses++;
-            check(det_rst === (k < SEARCH_CLOCKS && k % 4 == 0),
+            check(det_rst === (k < SEARCH_CLOCKS && k % CLOCKS_PER_BIT == 0),
                   $sformatf("%s: det_rst %b after edge %0d of the search", name, det_rst, k));
             check(done === (k >= SEARCH_CLOCKS),
                   $sformatf("%s: done %b after edge %0d of the search", name, done, k));
             if (k < SEARCH_CLOCKS)
-                check(code === trial_code(answer, 4 - k / 4),
+                check(code === trial_code(answer, 4 - k / CLOCKS_PER_BIT),
                       $sformatf("%s: code %0d after edge %0d, trial %0d expected", name, code, k,
-                                trial_code(answer, 4 - k / 4)));
+                                trial_code(answer, 4 - k / CLOCKS_PER_BIT)));
             else begin
                 check(code === 5'(answer),
                       $sformatf("%s: code %0d after edge %0d, %0d expected", name, code, k, answer));
@@ -147,7 +148,7 @@ module jorna_sar_tb;
             if (load_mid) code_in = 5'd3;
             if (noise) begin
                 cmp_force_en = 1'b1;
-                cmp_force = ((k + 1) % 4 == 0) ? !cmp_at(code) : cmp_at(code);
+                cmp_force = ((k + 1) % CLOCKS_PER_BIT == 0) ? !cmp_at(code) : cmp_at(code);
                 #(HALF_NS / 2);
                 cmp_force = !cmp_force;  // the model's value at a strobe edge, the wrong one elsewhere
             end

@@ -164,6 +164,12 @@ def test_two_tone_amplitudes_and_swap():
     v = 0.1 * np.sin(2 * np.pi * 2.45e9 * t + 0.3) + 0.3 * np.cos(2 * np.pi * 6e9 * t) + 0.05
     assert rf.tone_amplitude(t, v, 2.45e9, 5e-9, 25e-9) == pytest.approx(0.1, rel=0.01)
     assert rf.tone_amplitude(t, v, 6e9, 5e-9, 25e-9) == pytest.approx(0.3, rel=0.01)
+    # simulator-like steps of 8 ps: the straight line reads 6 GHz low by sinc(f h)^2, the spline does not
+    coarse = np.arange(0, 30e-9, 8e-12)
+    wave = 0.3 * np.cos(2 * np.pi * 6e9 * coarse + 0.2)
+    linear = rf.tone_amplitude(coarse, wave, 6e9, 5e-9, 25e-9)
+    assert 20 * np.log10(linear / 0.3) == pytest.approx(20 * np.log10(np.sinc(6e9 * 8e-12) ** 2), abs=0.005)
+    assert rf.tone_amplitude(coarse, wave, 6e9, 5e-9, 25e-9, cubic=True) == pytest.approx(0.3, rel=1e-4)
     with pytest.raises(rf.MeasurementError):
         rf.tone_amplitude(t, v, 2.45e9, 5e-9, 24e-9)     # not a whole number of periods
     with pytest.raises(rf.MeasurementError):

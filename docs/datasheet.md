@@ -127,9 +127,11 @@ The trim is run once per part, at the tester's temperature.
 2. Drive rfin with a 6 GHz tone of -25 dBm from 50 ohm (35.6 mV peak EMF), within 0.2 dB at the pad. At the
    12 dB target, `out` carries 142 mV peak.
 3. Run clk at 20 to 25 MHz (never faster: the DAC settles in two clocks and the detector in one at 25 MHz).
-   Release rst_n and raise start for one clock. The SAR tries each bit MSB first in four clocks (det_rst,
-   two to settle, strobe) and keeps it when cmp = 1, that is when det > rep; vthr lives in vbr alone.
-4. After 20 clocks done rises and code[4:0] holds. Read code[4:0] and range_err. A part with range_err high
+   Release rst_n and raise start for one clock. The SAR tries each bit MSB first in three clocks (det_rst
+   with the new code, one to settle, strobe) and keeps it when cmp = 1, that is when det > rep; vthr lives in
+   vbr alone. The comparator decides from the falling edge before the strobe, two and a half clocks after the
+   code changes and one and a half after det_rst falls.
+4. After 15 clocks done rises and code[4:0] holds. Read code[4:0] and range_err. A part with range_err high
    is outside the trim range. Store the code in a fuse or register outside the IP.
 5. Lower ten, and tie vbd and vbr to vdd. At every power-up the system holds rst_n low, releases it, and
    raises load with code_in = the stored code for one clock.

@@ -226,3 +226,14 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   100 by 100 um. Fix: the core's corners on the 0.48 um site grid and the 3.78 um row grid.
 - 2026-12-24 · flow bench · the antenna count was missing from the router's log when there was no
   violation. Fix: the count from the flow's 5_2_route.json.
+- 2026-12-24 · system bench, two-tone rows · every run read the window's tones low: 6 GHz by 0.063 dB and
+  2.45 GHz by 0.011 dB at the trim transient's 8 ps steps, so a finer run would move the main row by about
+  0.05 dB. Cause: rf.tone_amplitude resampled the window by straight lines between the simulator's points,
+  which scales a tone of frequency f by sinc(f h)^2. Fix: the system bench resamples with a cubic spline
+  (tone_amplitude(..., cubic=True)); its window then reads G6 12.314 dB at tt, code 13, against 12.322 dB
+  from AC at the same code (system bench, tt, extracted core, three clocks a bit).
+- 2026-12-24 · system bench time (R33), trim transient at tt on the extracted core · a 12 ps step limit in
+  place of 8 ps rejected 37,692 of 118,618 time points (5,567 of 93,313 at 8 ps), took 1081 s of CPU
+  against 849 s and read the window's G6 0.05 dB higher. Cause: the 6 GHz tone's truncation error holds
+  the step near 10 ps. Not used: the bench keeps 8 ps; what shortened it is three clocks a bit, the
+  window 30 ns after the switch and KLU (CI times, section System bench).
