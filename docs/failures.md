@@ -230,8 +230,9 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   2.45 GHz by 0.011 dB at the trim transient's 8 ps steps, so a finer run would move the main row by about
   0.05 dB. Cause: rf.tone_amplitude resampled the window by straight lines between the simulator's points,
   which scales a tone of frequency f by sinc(f h)^2. Fix: the system bench resamples with a cubic spline
-  (tone_amplitude(..., cubic=True)); its window then reads G6 12.314 dB at tt, code 13, against 12.322 dB
-  from AC at the same code (system bench, tt, extracted core, three clocks a bit).
+  (tone_amplitude(..., cubic=True)); its window then reads G6 12.314 dB at tt, code 13 (system bench, tt,
+  extracted core, three clocks a bit). Not fixed with it: the same run at a 4 ps step limit reads 12.208 dB,
+  so the 8 ps step itself overstates the 6 GHz tone by about 0.1 dB (CI times, section System bench).
 - 2026-12-24 · system bench time (R33), trim transient at tt on the extracted core · a 12 ps step limit in
   place of 8 ps rejected 37,692 of 118,618 time points (5,567 of 93,313 at 8 ps), took 1081 s of CPU
   against 849 s and read the window's G6 0.05 dB higher. Cause: the 6 GHz tone's truncation error holds
