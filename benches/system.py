@@ -1,4 +1,4 @@
-"""System bench: the on-chip trim with the SAR acting, a two-tone window, then AC and .noise at the trimmed code."""
+"""System bench: the on-chip trim with the SAR acting, both tones at the trimmed code, then AC and .noise there."""
 
 import os
 import re
@@ -38,14 +38,19 @@ REFERENCE_CODE = 14        # the SAR's reset code, the code the trim finds at tt
 # takes three clocks (det_rst with the new code, settle, strobe): strobes at edges 3, 6, 9, 12 and 15, each reading
 # the comparator's decision from the falling edge before it; done rises with edge 15, at 620 ns.
 START_NS = 12.0
-SWITCH_NS = 630.0          # after done: test mode off, two tones on; the code is read 5 ns before
-# The window starts 30 ns after the switch, when the fast part of the bias step is over (design review, R34): at tt
-# it reads within 0.02 dB of a window from 680 to 720 ns, while a slow tail of vb2 still lifts G6 by about 0.006 dB
-# every 10 ns.
-WINDOW_NS = (660.0, 680.0)  # 49 periods at 2.45 GHz, 120 at 6 GHz
+READ_NS = 625.0            # the code, done and range_err are read here, after done rose
+STOP_NS = 626.0            # the trim transient ends here
 # The truncation error of the 6 GHz tone holds the step near 10 ps: a 12 ps limit rejected a third of the points,
-# took longer and read the window's G6 0.05 dB higher (system bench, tt, extracted).
+# took longer and read G6 0.05 dB higher (system bench, tt, extracted). At 8 ps the trim tone still reads about
+# 0.1 dB higher than at 4 ps (det - rep 1.2 to 1.5 mV at each strobe), which shifts the decisions by that much:
+# left as it is, recorded in CI times.
 MAX_STEP_PS = 8.0
+# Both tones then run in their own transient from the operating point at the trimmed code with the test mode off
+# (design review, R34: no bias step from a switch inside the window), at a 2 ps step limit: trap's phase error
+# reads the 6 GHz tone 0.16 dB high at 8 ps, 0.05 at 4 ps, 0.012 at 2 ps against 1 ps; the window from 20 to 40 ns
+# reads within 0.002 dB of one from 40 to 60 ns (CI times, section System bench).
+TONES_WINDOW_NS = (20.0, 40.0)  # 49 periods at 2.45 GHz, 120 at 6 GHz
+TONES_STEP_PS = 2.0
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -80,7 +85,7 @@ Vvbr vbr_t 0 {{vdd-0.1+{vthr}}}
 Rvbr vbr_t vbr 10k
 """
 
-TRIM = """Jorna system: trim with the SAR acting, then a two-tone window
+TRIM = """Jorna system: trim with the SAR acting
 {common}
 .include {folder}/jorna_sar.spice
 
@@ -92,16 +97,14 @@ TRIM = """Jorna system: trim with the SAR acting, then a two-tone window
 * with KLU.
 .options method=trap reltol=1e-3 rshunt=1e12 klu
 
-* RF SOURCE THROUGH 50 OHM: the trim tone, then both tones
-Bsrc src 0 V = v(a6)*sin(3.7699112e10*time) + v(a2)*sin(1.5393804e10*time)
-Va6 a6 0 PWL(0 {a6} {switch}n {a6} {switch1}n {aw})
-Va2 a2 0 PWL(0 0 {switch}n 0 {switch1}n {aw})
+* RF SOURCE THROUGH 50 OHM: the trim tone
+Vsrc src 0 sin(0 {a6} 6e9)
 Rs src rfin 50
 
 * CLOCK, MODE AND CONTROL FROM THE TESTER
 Vclk clk_t 0 PULSE(0 {{vdd}} 20n 0.3n 0.3n {high}n {period}n)
 Rclk clk_t clk 100
-Vten ten_t 0 PWL(0 {{vdd}} {switch}n {{vdd}} {switch1}n 0)
+Vten ten_t 0 {{vdd}}
 Rten ten_t ten 100
 Vrst rst_t 0 PWL(0 0 10n 0 10.5n {{vdd}})
 Rrst rst_t rst_n 100
@@ -113,12 +116,36 @@ Xsar clk rst_n start cmp load ci ci ci ci ci d0 d1 d2 d3 d4 done range_err det_r
 
 .control
 set wr_singlescale
-* saved: what the bench reads (out, the code, done, range_err) and what the trim plot draws (vb2, det, rep)
-save v(out) v(d0) v(d1) v(d2) v(d3) v(d4) v(done) v(range_err) v(xjorna.vb2) v(xjorna.det) v(xjorna.rep)
+* saved: what the bench reads (the code, done, range_err) and what the trim plot draws (vb2, det, rep)
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(done) v(range_err) v(xjorna.vb2) v(xjorna.det) v(xjorna.rep)
 tran 10p {stopall}n 0 {maxstep}p
 rusage all
-wrdata trim_out.txt v(out)
 wrdata trim_logic.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(done) v(range_err) v(xjorna.vb2) v(xjorna.det) v(xjorna.rep)
+.endc
+.end
+"""
+
+TONES = """Jorna system: both tones at the trimmed code, test mode off
+{common}
+* The trimmed code held on the DAC's bits, the test mode off: the operating point that the part keeps after its
+* trim. Both tones start at 0 from that operating point, so no bias settles from a switch inside the window.
+* Trap at reltol 1e-3 as in the trim; the step limit is the bench's TONES_STEP_PS. KLU: no .noise in this deck.
+.options method=trap reltol=1e-3 rshunt=1e12 klu
+Vsrc src 0 sin(0 {aw} 6e9)
+Vsrc2 src2 src sin(0 {aw} 2.45e9)
+Rs src2 rfin 50
+{codes}
+Vten ten 0 0
+Vrst det_rst vss 0
+Vclk clk 0 0
+Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
+
+.control
+set wr_singlescale
+save v(out)
+tran 10p {stop}n 0 {maxstep}p
+rusage all
+wrdata tones_out.txt v(out)
 .endc
 .end
 """
@@ -199,24 +226,27 @@ def main():
     common = COMMON.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
                            stdcells=STDCELLS, vthr=vthr_at(float(os.environ["SIGNOFF_TEMP"])))
 
-    # TRIM AND TWO-TONE WINDOW
+    # TRIM
     a6 = rf.dbm_to_peak_emf(TRIM_DBM)
     aw = rf.dbm_to_peak_emf(WINDOW_DBM)
-    run(folder, "trim", TRIM.format(common=common, folder=folder, a6=a6, aw=aw, switch=SWITCH_NS,
-                                    switch1=SWITCH_NS + 1, period=CLOCK_NS, high=CLOCK_NS / 2 - 0.3,
+    run(folder, "trim", TRIM.format(common=common, folder=folder, a6=a6, period=CLOCK_NS, high=CLOCK_NS / 2 - 0.3,
                                     start=START_NS, start1=START_NS + 0.5, stop=START_NS + CLOCK_NS,
-                                    stop1=START_NS + CLOCK_NS + 0.5, stopall=WINDOW_NS[1] + 0.5,
+                                    stop1=START_NS + CLOCK_NS + 0.5, stopall=STOP_NS,
                                     maxstep=MAX_STEP_PS), minutes=80)
     logic = rf.read_wrdata(folder / "trim_logic.txt", 10)
-    row = np.searchsorted(logic[:, 0], (SWITCH_NS - 5) * 1e-9)
+    row = np.searchsorted(logic[:, 0], READ_NS * 1e-9)
     bits = [logic[row, 1 + bit] > vdd / 2 for bit in range(5)]
     code = sum(1 << bit for bit, high in enumerate(bits) if high)
     done = logic[row, 6] > vdd / 2
     range_err = logic[row, 7] > vdd / 2
     if not done:
-        fail("done did not rise before the two-tone window")
-    out = rf.read_wrdata(folder / "trim_out.txt", 1)
-    start, stop = (x * 1e-9 for x in WINDOW_NS)
+        fail(f"done did not rise by {READ_NS} ns")
+
+    # BOTH TONES AT THE TRIMMED CODE
+    run(folder, "tones", TONES.format(common=common, aw=aw, codes=code_sources(code, vdd),
+                                      stop=TONES_WINDOW_NS[1] + 0.5, maxstep=TONES_STEP_PS), minutes=20)
+    out = rf.read_wrdata(folder / "tones_out.txt", 1)
+    start, stop = (x * 1e-9 for x in TONES_WINDOW_NS)
     tone = {f: rf.tone_amplitude(out[:, 0], out[:, 1], f, start, stop, cubic=True) for f in (2.45e9, 6e9)}
     concurrent = {f: rf.gain_db(tone[f], aw) for f in tone}
 

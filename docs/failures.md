@@ -238,3 +238,18 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   against 849 s and read the window's G6 0.05 dB higher. Cause: the 6 GHz tone's truncation error holds
   the step near 10 ps. Not used: the bench keeps 8 ps; what shortened it is three clocks a bit, the
   window 30 ns after the switch and KLU (CI times, section System bench).
+- 2026-12-24 · the DAC's string written with m = 4 (CI time, R33) · one rppd instance with m = 4 a step in
+  place of four parallel units: the kit's r3_cmc divides the resistance by m and its mismatch by sqrt(m), so
+  the circuit is the same (the sweep at tt read within 0.001 dB, the system bench at tt gave the same code, 13,
+  and the same AC and noise rows), and with 134 string instances in place of 536 a 40 ns piece of the trim
+  deck ran in 18.8 s of CPU against 30.0 s (an ideal resistor in place of every rppd of the DAC: 15.7 s). But
+  the sweep's operating points, one from scratch at each code, stopped converging: with KLU at tt sample 10,
+  then with rshunt = 1e12 at ss_hot nominal and samples 1, 2 and 8 ("singular matrix" at a string node or
+  an rppd's internal node, then gmin and source stepping failed); on the default solver at ss_cold sample 4,
+  which hung in the transient operating point for 8 minutes, and with singular warnings at ss_hot samples 5
+  and 10. rshunt from 1e9 to 1e11, itl1 = 500, gminsteps = 100 and srcsteps = 100 each left runs
+  unconverged; `optran 1 1 1 100p 1u 1` (supply ramp) ran at every code but read the gain 11 to 59 dB off
+  from code 2 on: a dead operating point, which nothing in the run flagged. An earlier try, one rppd of w =
+  12.018 um a step, had stopped at an operating point the same way. Cause: not traced; with fewer string
+  instances the homotopy of each from-scratch operating point fails in some draws and corners. Not used:
+  the DAC keeps four instances a step, with which every operating point of the sign-off has converged.
