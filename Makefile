@@ -2,6 +2,9 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
+# two jobs: in `make test` the Touchstone bench and pytest run beside the sign-off (the Touchstone deck is one
+# ngspice run of about six minutes); each output line stays whole
+MAKEFLAGS += -j2 --output-sync=line
 
 .PHONY: main rtl model layout extracted picture test pytest signoff tables sweeps flow touchstone drift plots clean
 main: rtl model extracted

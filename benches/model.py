@@ -76,7 +76,8 @@ SPLIT = """Jorna model fit: input, split at x, tank node loads and follower, at 
 {head}
 {fixture}
 * rshunt: 1 Tohm from every node to ground, so that the operating point converges in every mismatch sample
-* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times); no .noise here
+* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times); no .noise here;
+* where its operating point fails, the bench runs the deck again with the default solver
 .options rshunt=1e12 klu
 Vs src 0 dc 0 ac 0
 Rs src rfin 50
@@ -130,7 +131,8 @@ FOLLOWER = """Jorna model fit: follower drive on tank_p
 {head}
 {fixture}
 * rshunt: 1 Tohm from every node to ground, so that the operating point converges in every mismatch sample
-* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times); no .noise here
+* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times); no .noise here;
+* where its operating point fails, the bench runs the deck again with the default solver
 .options rshunt=1e12 klu
 Rs rfin 0 50
 Xcoils rfin lb b e tank_pc tank_sc vdd vss jorna_coils
@@ -193,7 +195,8 @@ Cload out 0 100f
 Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 {codes}
 {tester_idle}
-* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times); no .noise here
+* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times); no .noise here;
+* where its operating point fails, the bench runs the deck again with the default solver
 .options klu
 
 .control
@@ -212,7 +215,8 @@ end
 
 CIRCUIT_TRAN = """Jorna model bench: the transistors under the -25 dBm 6 GHz tone, test mode on
 {head}
-* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times); no .noise here
+* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times); no .noise here;
+* where its operating point fails, the bench runs the deck again with the default solver
 .options method=trap reltol=1e-3 klu
 Vdd vdd_board 0 {{vdd}}
 Xpackage vdd_board vdd vss jorna_package
@@ -320,7 +324,8 @@ def split_runs(folder, env, codes, input_codes, name, bench):
                                     fit_ac=FIT_AC)
     out = run(folder, name, SPLIT.format(head=head, fixture=fixture, vdd=float(env["SIGNOFF_VDD"]), fit_ac=FIT_AC,
                                          set_code=SET_CODE, operating_point=SPLIT_OP,
-                                         codes=" ".join(str(c) for c in codes), input_runs=inputs), 20, bench)
+                                         codes=" ".join(str(c) for c in codes), input_runs=inputs), 20, bench,
+              klu_fallback=True)
     op = values(out, "fit_i")
     if set(op) != {"fit_ic", "fit_ie"}:
         raise rf.MeasurementError("the fit run printed no collector or emitter current")
@@ -401,7 +406,8 @@ def fit(folder, env, codes, bench="model"):
         runs.append(f"alter @vtp[sin] = [ 0 {amplitude} 6e9 ]\n"
                     f"tran 5p 6n 0 4p\n"
                     f"wrdata fit_follower_{number}.txt v(out)")
-    run(folder, "fit_follower", FOLLOWER.format(head=head, fixture=fixture, runs="\n".join(runs)), 10, bench)
+    run(folder, "fit_follower", FOLLOWER.format(head=head, fixture=fixture, runs="\n".join(runs)), 10, bench,
+        klu_fallback=True)
     amplitudes = []
     for number in range(len(FOLLOWER_DRIVE)):
         data = rf.read_wrdata(folder / f"fit_follower_{number}.txt", 1)
@@ -502,7 +508,8 @@ def main():
     # SMALL SIGNAL: TRANSISTORS AND MODEL AT EVERY CODE
     run(folder, "circuit_ac", CIRCUIT_AC.format(head=head, codes=code_sources(0, vdd), vdd=vdd, bands_ac=BANDS_AC,
                                                 set_code=SET_CODE, tester_idle=TESTER_IDLE,
-                                                all_codes=" ".join(str(c) for c in CODES)), 20, "model")
+                                                all_codes=" ".join(str(c) for c in CODES)), 20, "model",
+        klu_fallback=True)
     model_gain = model_gains(folder, cards, list(CODES))
     errors = {2.45e9: [], 6e9: []}
     for code in CODES:
@@ -515,7 +522,8 @@ def main():
     # LARGE SIGNAL: THE TRIM TONE AT THE REFERENCE CODE
     emf = rf.dbm_to_peak_emf(TRIM_DBM)
     run(folder, "circuit_tran", CIRCUIT_TRAN.format(head=head, codes=code_sources(REFERENCE_CODE, vdd), vthr=vthr,
-                                                    amplitude=emf, stop=SETTLE_NS[1]), 20, "model")
+                                                    amplitude=emf, stop=SETTLE_NS[1]), 20, "model",
+        klu_fallback=True)
     data = rf.read_wrdata(folder / "circuit_tran.txt", 3)
     circuit_out = amplitude(data, 1, 6e9)
     circuit_step = level(data, 2) - level(data, 3)

@@ -181,8 +181,8 @@ def fail(message, bench="system"):
     sys.exit(1)
 
 
-def run(folder, name, text, minutes, bench="system"):
-    """Run one deck in folder with ngspice; any error, fatal line or time-out fails the bench."""
+def ngspice(folder, name, text, minutes, bench):
+    """One ngspice run of a deck; its log, its CPU time in cpu_seconds.txt, and the error lines it printed."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -198,7 +198,28 @@ def run(folder, name, text, minutes, bench="system"):
         record.write(f"{name} {cpu:.1f}\n")
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if re.search(r"\berror\b|fatal|timestep too small", line, re.I)]
-    if result.returncode != 0 or errors:
+    return result, errors
+
+
+KLU_OPTION = re.compile(r"^(\.options\b.*?)\s+klu\b", re.M)
+
+
+def run(folder, name, text, minutes, bench="system", klu_fallback=False):
+    """Run one deck in folder with ngspice; any error, fatal line or time-out fails the bench.
+
+    klu_fallback: where KLU's operating point fails (its gmin and source stepping meet a singular matrix at
+    some codes of the slow corners, where the default solver's stepping goes through), the same deck runs
+    again once with the default solver, which gives the same figures (CI times); the KLU run's log is kept
+    as NAME.klu.log. Any other failure, or a failure of the second run, fails the bench."""
+    result, errors = ngspice(folder, name, text, minutes, bench)
+    failed = result.returncode != 0 or errors
+    if failed and klu_fallback and KLU_OPTION.search(text) and any(
+            "operating point could not be simulated" in line for line in errors):
+        (folder / f"{name}.log").rename(folder / f"{name}.klu.log")
+        print(f"{name}: KLU's operating point failed; the deck runs again with the default solver", file=sys.stderr)
+        result, errors = ngspice(folder, name, KLU_OPTION.sub(r"\1", text), minutes, bench)
+        failed = result.returncode != 0 or errors
+    if failed:
         fail(f"{name}: ngspice exit {result.returncode}; {'; '.join(errors[:3])}", bench)
     return result.stdout
 
