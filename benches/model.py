@@ -369,10 +369,16 @@ def detector_levels(folder, env, drives, bench, name="fit_detector"):
     return levels, cdin
 
 
+def coil_values():
+    """The coils of circuit/coils.spice and the package's ground return (benches/package.spice), as the model
+    takes them."""
+    return dict(model.coils(ROOT / "circuit/coils.spice"), **model.package(ROOT / "benches/package.spice"))
+
+
 def fit(folder, env, codes, bench="model"):
     """Run the block fixtures at this corner and fit the model: shared parameters and one set a code."""
     head, fixture = fit_decks(folder, env)
-    coil = model.coils(ROOT / "circuit/coils.spice")
+    coil = coil_values()
 
     # SPLIT, TANK NODES AND FOLLOWER AT EVERY CODE, INPUT NETWORK FROM SOME
     input_codes = [c for c in codes if c in INPUT_CODES] if len(codes) >= len(INPUT_CODES) else list(codes)
@@ -428,7 +434,7 @@ def fit_codes(folder, env, cards, codes, name, bench="model"):
     network put there. The shared values come from the fit's own codes and do not change."""
     per_code, freq, _, _ = split_runs(folder, env, codes, [], name, bench)
     card = next(iter(cards.values()))
-    collector = model.collector_side(freq, card, model.coils(ROOT / "circuit/coils.spice"))
+    collector = model.collector_side(freq, card, coil_values())
     for code, (parameters, _) in per_code.items():
         model.without_collector(freq, parameters, collector)
         del parameters["x_load"]

@@ -19,6 +19,7 @@ WIRE_E = 0.174
 RBIAS = 3e3           # circuit/jorna_input.spice, XRb
 DETECTOR_SINK = 5e-6  # circuit/jorna_detector.spice: four 1.25 uA followers
 HOLD_C = 0.5e-12
+DECAP_C = 57.5e-12    # circuit/jorna_decap.spice: the core's MIM decoupling from vdd to vss
 
 
 class FitError(Exception):
@@ -39,6 +40,20 @@ def coils(path):
         raise FitError(f"{path}: no XT line")
     values["l11"], values["l22"] = float(found.group(1)) * 1e-9, float(found.group(2)) * 1e-9
     values["k"] = float(found.group(3))
+    return values
+
+
+def package(path):
+    """The package of benches/package.spice (the down-bonds from vss to the board, lg and rg; the supply's bond
+    wire, ls and rs) and the core's decoupling cd."""
+    text = path.read_text()
+    values = {}
+    for name, key, unit in (("Lvss", "lg", 1e-9), ("Rvss", "rg", 1.0), ("Lvdd", "ls", 1e-9), ("Rvdd", "rs", 1.0)):
+        found = re.search(rf"^{name}\s+\S+\s+\S+\s+([0-9.e+-]+)(n?)\s*$", text, re.M)
+        if not found or (unit == 1e-9) != (found.group(2) == "n"):
+            raise FitError(f"{path}: no {name} line")
+        values[key] = float(found.group(1)) * unit
+    values["cd"] = DECAP_C
     return values
 
 
@@ -75,15 +90,24 @@ def _subckt(path, name):
 
 
 # INPUT NETWORK: source through 50 ohm, pad, L1 || C1, Cdc, Lb, Q1 with Le, into the steering cascodes
-INPUT_NODES = ["rfin", "pad", "l1m", "lb", "lbm", "b", "bq", "bi", "ei", "ew", "e", "lem", "x"]
+INPUT_NODES = ["rfin", "pad", "l1m", "lb", "lbm", "b", "bq", "bi", "ei", "ew", "e", "lem", "x", "g", "d"]
 
 
 def _coil_loss(inductance):
     return inductance * W1 * W2 / (Q * (W1 + W2)), inductance * Q * (W1 + W2)
 
 
+def _packaged(coil):
+    """Whether coil carries the package: both bond wires (otherwise g and d are the board's ground)."""
+    return bool(coil.get("lg", 0.0) or coil.get("rg", 0.0)) and bool(coil.get("ls", 0.0) or coil.get("rs", 0.0))
+
+
 def _input_matrix(f, p, coil):
-    """Nodal admittance matrix of the input network at f, rfin terminated in 50 ohm, x unloaded."""
+    """Nodal admittance matrix of the input network at f, rfin terminated in 50 ohm, x unloaded.
+
+    The IP's ground g returns to the board through coil's lg + rg (the package's down-bond), its supply d
+    through ls + rs, and cd joins them; the source's 50 ohm returns to the board. Without a package in coil,
+    g and d are the board's ground."""
     index = {name: number for number, name in enumerate(INPUT_NODES)}
     size = len(INPUT_NODES)
     gm = p["ic"] / p["nvt"]
@@ -92,6 +116,9 @@ def _input_matrix(f, p, coil):
     rse, rpe = _coil_loss(coil["le"])
     s = 2j * np.pi * f
     y = np.zeros((size, size), complex)
+    bond = coil.get("rg", 0.0) + s * coil.get("lg", 0.0)
+    supply = coil.get("rs", 0.0) + s * coil.get("ls", 0.0)
+    ground = "g" if _packaged(coil) else None
 
     def admit(a, b, value):
         for one, other in ((a, b), (b, a)):
@@ -107,16 +134,16 @@ def _input_matrix(f, p, coil):
 
     admit("rfin", None, 1 / 50.0)
     admit("rfin", "pad", s * PAD_C)
-    admit("pad", None, 1 / PAD_R)
-    admit("rfin", None, s * p["cin"] + 1 / rp1)
-    admit(None, "l1m", 1 / (s * coil["l1"]))
+    admit("pad", ground, 1 / PAD_R)
+    admit("rfin", ground, s * p["cin"] + 1 / rp1)
+    admit(ground, "l1m", 1 / (s * coil["l1"]))
     admit("l1m", "rfin", 1 / rs1)
     admit("rfin", "lb", s * p["cdc"])
     admit("lb", "lbm", 1 / (s * coil["lbase"]))
     admit("lbm", "b", 1 / rsb)
     admit("lb", "b", 1 / rpb)
     admit("b", "bq", 1 / WIRE_B)
-    admit("bq", None, s * p["cb"] + 1 / RBIAS)
+    admit("bq", ground, s * p["cb"] + 1 / RBIAS)
     admit("bq", "bi", 1 / p["rb"])
     admit("bi", "ei", s * p["cpi"])
     admit("bq", "ew", s * p["cbe"])
@@ -126,15 +153,24 @@ def _input_matrix(f, p, coil):
     admit("ei", "ew", 1 / p["re"])
     admit("ew", "e", 1 / WIRE_E)
     admit("e", "lem", 1 / rse)
-    admit("lem", None, 1 / (s * coil["le"]))
-    admit("e", None, 1 / rpe)
+    admit("lem", ground, 1 / (s * coil["le"]))
+    admit("e", ground, 1 / rpe)
+    if ground is None:
+        for node in ("g", "d"):                # g and d are the board's ground: their rows hold v = 0
+            y[index[node], :] = 0.0
+            y[:, index[node]] = 0.0
+            y[index[node], index[node]] = 1.0
+    else:
+        admit("g", None, 1 / bond)
+        admit("d", None, 1 / supply)
+        admit("d", "g", s * coil.get("cd", 0.0))
     return y, index
 
 
 def input_network(freq, p, coil, split):
     """Drawn tank currents and input impedance for a 1 V EMF, by nodal analysis of the model's input.
 
-    split: the steering pair of the code (fit_cascode); the tank nodes are held at signal ground."""
+    split: the steering pair of the code (fit_cascode); the tank nodes are held at the IP's supply d."""
     drawn = np.empty((len(freq), 2), complex)
     impedance = np.empty(len(freq), complex)
     for row, f in enumerate(freq):
@@ -142,11 +178,19 @@ def input_network(freq, p, coil, split):
         y, index = _input_matrix(f, p, coil)
         first = split["g1"] + s * split["cg1"] + split["gd1"] + s * split["cd1"]
         second = split["g2"] + s * split["cg2"] + split["gd2"] + s * split["cd2"]
-        y[index["x"], index["x"]] += split["gx"] + s * split["cx"] + first + second
+        x = index["x"]
+        for node, value in (("g", split["gx"] + s * split["cx"]), ("d", first + second)):
+            y[x, x] += value
+            if _packaged(coil):                       # the held tank nodes sit on d, x's own load on g
+                other = index[node]
+                y[x, other] -= value
+                y[other, x] -= value
+                y[other, other] += value
         source = np.zeros(len(index), complex)
         source[index["rfin"]] = 1 / 50.0
         v = np.linalg.solve(y, source)
-        drawn[row] = -first * v[index["x"]], -second * v[index["x"]]
+        vx = v[index["x"]] - v[index["d"]]
+        drawn[row] = -first * vx, -second * vx
         impedance[row] = v[index["rfin"]] / ((1 - v[index["rfin"]]) / 50.0)
     return drawn, impedance
 

@@ -3,7 +3,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Signal-level model. Every node is a deviation from its operating point, and the supply is signal ground.
+// Signal-level model. Every node is a deviation from its operating point. The IP's ground g (vss) returns to
+// the board's ground, the ports' reference, through the package's down-bond lg + rg, and its supply d (vdd)
+// through the supply's bond wire ls + rs to the board's source; the on-chip decoupling cd joins d to g. The
+// input network returns to g and the tank's coils hang from d, as on the chip; the tank nodes' loads are taken
+// to d, where the model bench measures them (C11 and C22 on vss, in series with the decoupling).
 // Ports: rfin (the pad), out (the output pin), det and rep (the detector's and replica's outputs, each taken
 // from its idle level, so that det - rep = step(amplitude) - vthr - offset).
 // Parameters come from the model bench's block runs (jorna/model.py writes one card a code); the defaults are
@@ -12,7 +16,7 @@
 module jorna_lna(rfin, out, det, rep);
     inout rfin, out, det, rep;
     electrical rfin, out, det, rep;
-    electrical pad, pado, l1m, lb, lbm, b, bq, bi, ei, ew, e, lem, x, pm, p, sm, s, sfo;
+    electrical pad, pado, l1m, lb, lbm, b, bq, bi, ei, ew, e, lem, x, pm, p, sm, s, sfo, g, d;
 
     // COILS (lumped, outside the core): Q = q at f1 and f2
     parameter real l1 = 2.54n;      // pad shunt
@@ -24,6 +28,14 @@ module jorna_lna(rfin, out, det, rep);
     parameter real q = 10;
     parameter real f1 = 2.45e9;
     parameter real f2 = 6e9;
+
+    // PACKAGE AND DECOUPLING: the down-bonds from vss to the board, the supply's bond wire, the on-chip
+    // decoupling from vdd to vss (none by default; the model bench's cards give the package's and the core's)
+    parameter real lg = 0;
+    parameter real rg = 0;
+    parameter real ls = 0;
+    parameter real rs = 0;
+    parameter real cd = 0;
 
     // PAD, SHUNT AND DC BLOCK
     parameter real cpad = 30.7f;    // bondpad, and its substrate loss
@@ -83,11 +95,13 @@ module jorna_lna(rfin, out, det, rep);
 
     real w1, w2, m, wq, vbe, icq, isig, wf;
 
-    branch (l1m) bl1;
+    branch (l1m, g) bl1;
     branch (lb, lbm) blb;
-    branch (lem) ble;
-    branch (pm) bl11;
-    branch (sm) bl22;
+    branch (lem, g) ble;
+    branch (pm, d) bl11;
+    branch (sm, d) bl22;
+    branch (g) bg;
+    branch (d) bs;
 
     analog begin
         w1 = `M_TWO_PI * f1;
@@ -97,13 +111,18 @@ module jorna_lna(rfin, out, det, rep);
         // COIL LOSS: series rs = L w1 w2 / (q (w1 + w2)), parallel rp = L q (w1 + w2)
         wq = w1 * w2 / (q * (w1 + w2));
 
+        // GROUND RETURN
+        V(bg) <+ lg * ddt(I(bg)) + rg * I(bg);
+        V(bs) <+ ls * ddt(I(bs)) + rs * I(bs);
+        I(d, g) <+ cd * ddt(V(d, g));
+
         // PAD AND INPUT NETWORK
         I(rfin, pad) <+ cpad * ddt(V(rfin, pad));
-        I(pad) <+ V(pad) / rsub;
-        I(rfin) <+ cin * ddt(V(rfin));
+        I(pad, g) <+ V(pad, g) / rsub;
+        I(rfin, g) <+ cin * ddt(V(rfin, g));
         V(bl1) <+ l1 * ddt(I(bl1));
         I(l1m, rfin) <+ V(l1m, rfin) / (l1 * wq);
-        I(rfin) <+ V(rfin) / (l1 * q * (w1 + w2));
+        I(rfin, g) <+ V(rfin, g) / (l1 * q * (w1 + w2));
         I(rfin, lb) <+ cdc * ddt(V(rfin, lb));
         V(blb) <+ lbase * ddt(I(blb));
         I(lbm, b) <+ V(lbm, b) / (lbase * wq);
@@ -111,7 +130,7 @@ module jorna_lna(rfin, out, det, rep);
 
         // INPUT DEVICE: exponential core, so that it compresses
         I(b, bq) <+ V(b, bq) / rwb;
-        I(bq) <+ cb * ddt(V(bq)) + V(bq) / rbias;
+        I(bq, g) <+ cb * ddt(V(bq, g)) + V(bq, g) / rbias;
         I(bq, bi) <+ V(bq, bi) / rb;
         vbe = V(bi, ei);
         icq = ic * (limexp(vbe / nvt) - 1);
@@ -123,36 +142,37 @@ module jorna_lna(rfin, out, det, rep);
         I(ew, e) <+ V(ew, e) / rwe;
         V(ble) <+ le * ddt(I(ble));
         I(e, lem) <+ V(e, lem) / (le * wq);
-        I(e) <+ V(e) / (le * q * (w1 + w2));
+        I(e, g) <+ V(e, g) / (le * q * (w1 + w2));
 
-        // SPLIT: Mc1 and Mc2 draw from the tank the current that Q1 pulls out of x
-        I(x) <+ cx * ddt(V(x)) + gx * V(x);
-        I(p, x) <+ -g1 * V(x) - cg1 * ddt(V(x)) + gd1 * V(p, x) + cd1 * ddt(V(p, x));
-        I(s, x) <+ -g2 * V(x) - cg2 * ddt(V(x)) + gd2 * V(s, x) + cd2 * ddt(V(s, x));
+        // SPLIT: Mc1 and Mc2 (gates on vdd and on vb2, bypassed to vdd) draw from the tank the current that Q1 pulls
+        // out of x
+        I(x, g) <+ cx * ddt(V(x, g)) + gx * V(x, g);
+        I(p, x) <+ -g1 * V(x, d) - cg1 * ddt(V(x, d)) + gd1 * V(p, x) + cd1 * ddt(V(p, x));
+        I(s, x) <+ -g2 * V(x, d) - cg2 * ddt(V(x, d)) + gd2 * V(s, x) + cd2 * ddt(V(s, x));
 
         // COUPLED TANK, thesis eq. (5.1a) and (5.1b); both coils hang from the supply, dotted there
         V(bl11) <+ l11 * ddt(I(bl11)) + m * ddt(I(bl22));
         V(bl22) <+ l22 * ddt(I(bl22)) + m * ddt(I(bl11));
         I(pm, p) <+ V(pm, p) / (l11 * wq);
-        I(p) <+ V(p) / (l11 * q * (w1 + w2));
+        I(p, d) <+ V(p, d) / (l11 * q * (w1 + w2));
         I(sm, s) <+ V(sm, s) / (l22 * wq);
-        I(s) <+ V(s) / (l22 * q * (w1 + w2));
-        I(p) <+ cp * ddt(V(p)) + gp * V(p);
-        I(s) <+ cs * ddt(V(s)) + gs * V(s);
+        I(s, d) <+ V(s, d) / (l22 * q * (w1 + w2));
+        I(p, d) <+ cp * ddt(V(p, d)) + gp * V(p, d);
+        I(s, d) <+ cs * ddt(V(s, d)) + gs * V(s, d);
         I(p, s) <+ cps * ddt(V(p, s)) + gps * V(p, s);
 
-        // FOLLOWER: square law about idf; the device cuts off where the load asks more than idf
-        isig = gmf * V(p) - gsf * V(sfo);
+        // FOLLOWER: drain on vdd, square law about idf; the device cuts off where the load asks more than idf
+        isig = gmf * V(p, g) - gsf * V(sfo, g);
         wf = max(1 + isig / (2 * idf), 0);
-        I(sfo) <+ -idf * (wf * wf - 1);
-        I(sfo) <+ csf * ddt(V(sfo));
+        I(d, sfo) <+ idf * (wf * wf - 1);
+        I(sfo, g) <+ csf * ddt(V(sfo, g));
         I(sfo, out) <+ cout * ddt(V(sfo, out));
-        I(out) <+ cdin * ddt(V(out));
+        I(out, g) <+ cdin * ddt(V(out, g));
         I(out, pado) <+ cpad * ddt(V(out, pado));
-        I(pado) <+ V(pado) / rsub;
+        I(pado, g) <+ V(pado, g) / rsub;
 
         // DETECTOR: emitter follower onto the hold capacitor against its sink
-        I(det) <+ ch * ddt(V(det)) - isk * (limexp((kc * V(out) - V(det)) / nvd) - 1);
-        V(rep) <+ vthr + voff;
+        I(det, g) <+ ch * ddt(V(det, g)) - isk * (limexp((kc * V(out, g) - V(det, g)) / nvd) - 1);
+        V(rep, g) <+ vthr + voff;
     end
 endmodule

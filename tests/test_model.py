@@ -185,12 +185,12 @@ def test_tank_poles_and_zero_match_thesis(osdi, tmp_path, alpha):
 FAULTS = {
     "mutual_doubled": ("m = k * sqrt(l11 * l22);", "m = 2 * k * sqrt(l11 * l22);", 1.0),
     # the follower on s reads V2 / I1 = Z21 + alpha Z22, whose zero lies above both poles (2.33 GHz at alpha = 0.5)
-    "follower_on_secondary": ("isig = gmf * V(p)", "isig = gmf * V(s)", 0.5),
+    "follower_on_secondary": ("isig = gmf * V(p, g)", "isig = gmf * V(s, g)", 0.5),
     # g1 from s and g2 from p turn alpha into 1 / alpha; at alpha = 1 the swap would not show
-    "cascodes_swapped": ("I(p, x) <+ -g1 * V(x) - cg1 * ddt(V(x)) + gd1 * V(p, x) + cd1 * ddt(V(p, x));\n"
-                         "        I(s, x) <+ -g2 * V(x) - cg2 * ddt(V(x))",
-                         "I(s, x) <+ -g1 * V(x) - cg1 * ddt(V(x)) + gd1 * V(p, x) + cd1 * ddt(V(p, x));\n"
-                         "        I(p, x) <+ -g2 * V(x) - cg2 * ddt(V(x))", 0.5),
+    "cascodes_swapped": ("I(p, x) <+ -g1 * V(x, d) - cg1 * ddt(V(x, d)) + gd1 * V(p, x) + cd1 * ddt(V(p, x));\n"
+                         "        I(s, x) <+ -g2 * V(x, d) - cg2 * ddt(V(x, d))",
+                         "I(s, x) <+ -g1 * V(x, d) - cg1 * ddt(V(x, d)) + gd1 * V(p, x) + cd1 * ddt(V(p, x));\n"
+                         "        I(p, x) <+ -g2 * V(x, d) - cg2 * ddt(V(x, d))", 0.5),
 }
 
 

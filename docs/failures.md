@@ -131,6 +131,25 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   its row failed without the fault. Cause: a matched replica's offset is tens of microvolts, which signoff
   takes for a missing prefix. Fix: the figure listed in the bench's as_printed.
 
+- 2026-12-25 · model bench at every corner on the package (the clean-clone CI run of commit 3b2f329, and
+  `signoff sim signoff/jorna.toml model --corner C` on its tree) · model_agreement 0.793 (tt), 0.774 (ss_cold),
+  1.359 (ss_hot, over the 1 dB limit) and 0.737 dB (ff_cold), each at 2.45 GHz, the model low at every code;
+  on the ideal supply it had been 0.49 to 0.67 dB. Cause: the model took vdd, vss and the board's ground as
+  one node, while the transistors' vss returns through the 0.1 nH down-bond, which carries the input's and
+  the load's currents, and their coils hang from vdd, which the 57.5 pF decoupling joins to vss (with the
+  down-bond in series, a resonance near 2.1 GHz). Attempts, each the model bench at the four corners:
+  (1) the down-bond's 0.1 nH added to Le: 2.045 dB at ss_hot (input fit residual 0.84 from 0.20), since
+  most of Q1's signal current closes through the decoupling, not the bond; (2) the model's ground g
+  returned to the ports' ground through the down-bond (lg, rg) in the Verilog-A and in the fit's input
+  network: 0.806, 0.689, 0.828 and 1.185 dB (ff_cold); (3) with the supply d as its own node as well (the
+  supply's bond ls, rs to the board, the decoupling cd from d to g, the coils and the cascodes' gates on
+  d), the tank nodes' loads to g: 2.075 dB at tt, as the decoupling then stood twice in the tank's loop
+  (the fit measures those loads against vdd); (4) the same with the loads to d: 0.803, 0.671, 0.773 and
+  1.037 dB (ff_cold, code 31; 0.89 dB at code 30), with the trim tone's amplitude within 0.057 dB at tt.
+  Attempt 4 is committed, the best so far; model_agreement stays on signoff/pending with it. The model is
+  low at 2.45 GHz by 0.6 to 0.9 dB at every code and corner; the input fit ends on the bounds of rb, re,
+  cpi and cdc, so a part of the input loop is still missing from it.
+
 ## Blocks
 
 - 2026-12-23 · detector, ss_hot · iptat_det read 10.4 uA instead of 11.9 uA. Cause: an NMOS-only enable
@@ -178,7 +197,7 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   the truncation-error control at that tolerance, and the XSPICE bridges of the logic double the time
   points again (a run with plain XSPICE buffers in place of d_cosim gave the same count). Fix: the trim
   deck integrates with trap at reltol 1e-3. The bench still takes 15 to 18 minutes a corner on one core in CI,
-  over the plan's 8 minutes; the times of the last CI run are in docs/ci-times.md.
+  over the plan's 8 minutes; the times of the last CI run are in CI times.
 - 2026-12-23 · startup and bias_op benches, after the DAC sink changed · both loaded iptat_dac with a
   scaled copy of the DAC's old diode (64/1 and 6/4 um), which no longer matched the 8 um sink. Cause: a
   stand-in of the next stage written out by hand. Fix: both benches load the reference with jorna_dac
@@ -253,3 +272,16 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   12.018 um a step, had stopped at an operating point the same way. Cause: not traced; with fewer string
   instances the homotopy of each from-scratch operating point fails in some draws and corners. Not used:
   the DAC keeps four instances a step, with which every operating point of the sign-off has converged.
+- 2026-12-25 · model and model_trim benches, the clean-clone CI run of commit 3b2f329 · with KLU, the
+  transistor deck circuit_ac at ss_hot stopped at code 16, and the fit decks of 7 of 48 mismatch samples
+  (fit_split at ss_hot samples 3, 5, 6, 10 and 11 and ss_cold sample 8, fit_follower at ss_cold sample 12)
+  stopped at an operating point: "singular matrix" at an rppd's internal node of the DAC or at a detector
+  device's base, then gmin stepping, source stepping and the transient operating point failed. KLU had
+  been compared with the default solver at tt alone. The same decks ran with the default solver (circuit_ac
+  at ss_hot codes 15 to 17, fit_split of ss_hot sample 3 and ss_cold sample 8); with KLU, rshunt from 1e9
+  to 1e12, gmin = 1e-10 and itl1 = 500 each left fit_split of ss_hot sample 3 unconverged. Cause: every
+  operating point of these decks needs gmin stepping (the direct iteration fails at once; ngspice reports a
+  NaN in a device's temperature limiter), and KLU's stepping stops at a singular matrix where the default
+  solver's goes on. Fix: the model benches run a deck again with the default solver where KLU's operating
+  point fails (run(..., klu_fallback=True) in benches/system.py), and keep the KLU run's log beside it;
+  both solvers gave the same figures at tt (CI times).
