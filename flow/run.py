@@ -90,7 +90,10 @@ def main():
     (out / "make_tracks.tcl").write_text(TRACKS)
     (out / "fastroute.tcl").write_text(FASTROUTE)
 
-    env = dict(os.environ, FLOW_HOME=str(flow_home), WORK_HOME=str(out), NUM_CORES=str(CORES),
+    # the flow's own make runs its steps one after the other: it takes no job count or output mode from a make
+    # that called this script (`make test` runs two jobs)
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env.update(FLOW_HOME=str(flow_home), WORK_HOME=str(out), NUM_CORES=str(CORES),
                MAKE_TRACKS=str(out / "make_tracks.tcl"), FASTROUTE_TCL=str(out / "fastroute.tcl"))
     logs = out / "logs" / PLATFORM / DESIGN / VARIANT
     reports = out / "reports" / PLATFORM / DESIGN / VARIANT
