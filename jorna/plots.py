@@ -25,7 +25,6 @@ from jorna import rf  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-NETLIST = "extracted core"   # the netlist of signoff/jorna.toml's runs: the drawn core as extracted
 COLORS = dict(zip(CORNERS, ("k", "b", "r", "g")))
 LIMITS = ROOT / "signoff/jorna.limits.toml"
 CODES = 32
@@ -64,7 +63,7 @@ def gain_vs_code(run, out):
         axis.plot(t["code"], t["g6_db"], "-", color=color, label=f"6 GHz, {corner}")
         axis.plot(t["code"], t["g2g45_db"], "--", color=color, label=f"2.45 GHz, {corner}")
     axis.axhline(12.0, color="grey", lw=0.8)
-    axis.set(xlabel="DAC code", ylabel="gain, EMF to loaded out (dB)", title=f"sweep bench, {NETLIST}")
+    axis.set(xlabel="DAC code", ylabel="gain, EMF to loaded out (dB)", title=f"sweep bench, {core_netlist(run)}")
     finish(figure, axis, out, "gain_vs_code.png", 6)
 
 
@@ -73,7 +72,7 @@ def gain_vs_frequency(run, out):
     for corner, color, path in corner_files(run, "system", "ac_trim.txt"):
         data = rf.read_wrdata(path, 2)
         axis.plot(data[:, 0] / 1e9, rf.gain_db(rf.complex_columns(data, 1)), color=color, label=corner)
-    axis.set(xlabel="frequency (GHz)", ylabel="gain (dB)", title=f"system bench, trimmed code, {NETLIST}", ylim=(-10, 25))
+    axis.set(xlabel="frequency (GHz)", ylabel="gain (dB)", title=f"system bench, trimmed code, {core_netlist(run)}", ylim=(-10, 25))
     finish(figure, axis, out, "gain_vs_frequency.png", 7)
 
 
@@ -87,7 +86,7 @@ def trim(run, out, corner="tt"):
     axes[0].plot(t, data[:, 9], label="det")
     axes[0].plot(t, data[:, 10], label="rep")
     axes[0].plot(t, data[:, 8] - data[:, 8].max() + 0.6, label="vb2 - VDD + 0.6 V")
-    axes[0].set(ylabel="V", title=f"system bench, trim at 25 MHz, {corner}, {NETLIST}")
+    axes[0].set(ylabel="V", title=f"system bench, trim at 25 MHz, {corner}, {core_netlist(run)}")
     axes[0].legend(fontsize=7)
     axes[1].step(t, code, where="post")
     axes[1].set(xlabel="time (ns)", ylabel="code")
@@ -157,10 +156,17 @@ def row_values(values, row, samples=None):
     return {corner: rows for corner, rows in found.items() if rows}
 
 
-def netlists(*groups):
-    """The netlists that the values say they ran, for a title."""
-    names = sorted({v.netlist for group in groups for rows in group.values() for v in rows})
-    return " and ".join(names) if names else "netlist not in values.csv"
+def core_netlist(run):
+    """'extracted core' or 'schematic core', from the line that signoff writes above jorna_core in a run's cells
+    file. values.csv says "schematic" for every row of signoff/jorna.toml while the DAC, detector and comparator
+    have no drawing, so the title takes the core's netlist from the cells file instead."""
+    for path in sorted((run / "spec").glob("*/*/cells.spice")):
+        head = path.read_text()[:4000]
+        if re.search(r"^\* jorna_core, extracted\b", head, re.M):
+            return "extracted core"
+        if re.search(r"^\* jorna_core$", head, re.M):
+            return "schematic core"
+    raise rf.MeasurementError(f"{run}: no cells file names jorna_core's netlist")
 
 
 def limit(row):
@@ -221,7 +227,7 @@ def s11(run, out, values):
         axis.plot(freq / 1e9, worst, color=color, label=corner)
     axis.axhline(bound, color="grey", ls="--", lw=1, label=f"limit {bound:g} dB")
     axis.set(xlabel="frequency (GHz)", ylabel="S11, worst of the 32 codes (dB)", xlim=(1, 8),
-             title=f"sweep bench, {netlists(row_values(values, 's11_2g45'))}")
+             title=f"sweep bench, {core_netlist(run)}")
     finish(figure, axis, out, "s11.png", 7)
 
 
@@ -231,7 +237,7 @@ def nominal(found):
     return np.array(xs, dtype=float), np.array([found[CORNERS[x]][0].value for x in xs])
 
 
-def noise(out, values):
+def noise(run, out, values):
     bands = [("nf_2g45", "2.45 GHz", "b", -0.2), ("nf_6g", "6 GHz", "r", 0.2)]
     found = {row: row_values(values, row) for row, *_ in bands}
     if not any(found.values()):
@@ -246,11 +252,11 @@ def noise(out, values):
         axis.axhline(limit(row)[1], color=color, ls="--", lw=1, label=f"{band} limit {limit(row)[1]:g} dB")
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.set(ylabel="noise figure (dB)", ylim=(0, None),
-             title=f"system bench, .noise at the trimmed code, {netlists(*found.values())}")
+             title=f"system bench, .noise at the trimmed code, {core_netlist(run)}")
     finish(figure, axis, out, "noise.png", 7)
 
 
-def trim_mismatch(out, values):
+def trim_mismatch(run, out, values):
     samples = samples_of("model_trim")
     model = row_values(values, "model_trim", samples)
     transistors = row_values(values, "trim")
@@ -275,7 +281,7 @@ def trim_mismatch(out, values):
     axis.set_xlim(-0.5, len(CORNERS) - 0.5)
     top = max(2.0, 1.1 * max(errors, default=0), axis.get_ylim()[1])
     axis.set(ylabel="|G6 after trim - 12 dB| (dB)", ylim=(0, top),
-             title=f"model_trim and system benches, {netlists(model, transistors)}")
+             title=f"model_trim (model) and system ({core_netlist(run)}) benches")
     finish(figure, axis, out, "trim_mismatch.png", 7)
 
 
@@ -290,8 +296,8 @@ def main():
     trim(run, out)
     values = run_values(run)
     s11(run, out, values)
-    noise(out, values)
-    trim_mismatch(out, values)
+    noise(run, out, values)
+    trim_mismatch(run, out, values)
 
 
 if __name__ == "__main__":

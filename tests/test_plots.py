@@ -33,7 +33,18 @@ def test_values_reader_picks_the_rows_corners_and_samples(tmp_path):
     model = plots.row_values(values, "model_trim")
     assert list(model) == ["tt", "ss_hot"]
     assert [(v.sample, v.value) for v in model["ss_hot"]] == [(1, 0.3), (2, 0.8)]
-    assert plots.netlists(model, nf) == "configured and schematic"
+
+
+def test_core_netlist_from_the_cells_file(tmp_path):
+    folder = tmp_path / "spec/sweep/tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* jorna_core, extracted\n.subckt jorna_core a b\n.ends\n")
+    assert plots.core_netlist(tmp_path) == "extracted core"
+    (folder / "cells.spice").write_text("* jorna_core\n.subckt jorna_core a b\n.ends\n")
+    assert plots.core_netlist(tmp_path) == "schematic core"
+    (folder / "cells.spice").write_text(".subckt jorna_core a b\n.ends\n")
+    with pytest.raises(rf.MeasurementError):
+        plots.core_netlist(tmp_path)
 
 
 @pytest.mark.parametrize("text", [

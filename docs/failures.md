@@ -285,3 +285,9 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   solver's goes on. Fix: the model benches run a deck again with the default solver where KLU's operating
   point fails (run(..., klu_fallback=True) in benches/system.py), and keep the KLU run's log beside it;
   both solvers gave the same figures at tt (CI times).
+- 2026-12-25 · flow bench, the clean-clone CI run of commit 81d0f98 · the kit's flow stopped at its floorplan
+  ("No rule to make target ... 2_1_floorplan.sdc"), so the three flow rows had no value. Cause: `make test` now
+  runs two jobs (MAKEFLAGS += -j2 --output-sync=line in the Makefile), and make passes MAKEFLAGS on through the
+  environment to the flow's own make, which then ran its steps two at a time. Fix: flow/run.py gives the flow's
+  make an environment without MAKEFLAGS, MFLAGS and MAKELEVEL; `signoff sim signoff/jorna.toml flow` with
+  MAKEFLAGS="-j2 --output-sync=line" set then read setup slack 30.77 ns, hold slack 0.176 ns, 0 violations.
