@@ -25,78 +25,67 @@ and a PMOS-input StrongARM comparator let a SystemVerilog SAR find the code that
 
 ## Results
 
-Two netlists. **Extracted**, the one that is signed off: circuit/jorna.spice with the drawn core as Magic
-extracts it (capacitance only; parallel fingers merged by layout/merge.py; Q1's drawn base and emitter wiring
-as resistors), lumped coils of Q = 10, the bondpad loads, and the schematic DAC, detector and comparator, which
-are not drawn yet (signoff's table therefore writes "met on the schematic" for every row). **Schematic**: the
-same with the core's schematic, which has no wiring capacitance: the tank is centred on the extracted core, so
-the schematic alone sits about 4 dB low at 6 GHz and its trim runs out of range at code 0.
+The netlist that is signed off, **extracted**: circuit/jorna.spice with the drawn core as Magic extracts it
+(capacitance only; parallel fingers merged by layout/merge.py; Q1's drawn base and emitter wiring as
+resistors), lumped coils of Q = 10, the bondpad loads, and the schematic DAC, detector and comparator, which
+are not drawn yet (signoff's table therefore writes "met on the schematic" for every row). Every RF bench
+feeds the IP through the package (benches/package.spice): vdd through a 1 nH, 0.1 ohm bond wire, vss to the
+board through 0.1 nH and 0.05 ohm; the core carries 57.5 pF of decoupling.
 
-Extracted figures: the CI run on a clean clone of commit a5cde6d (`signoff run signoff/jorna.toml`, CI times
-in docs/ci-times.md; the core and its benches have not changed since commit f7a9128, whose CI run gave the
-same figures). Schematic
-figures: `signoff sim signoff/jorna.toml BENCH --corner C --schematic`, outside CI, on commit 916ac18 (the
-same circuit). Gains are from the source's EMF to `out` loaded by 500 ohm || 100 fF, at the code that the
-on-chip trim found.
+Figures: the CI run on a clean clone of commit 713ec5e (`signoff run signoff/jorna.toml`; its times are in
+CI times). Gains are from the source's EMF to `out` loaded by 500 ohm || 100 fF, at the code that the on-chip
+trim found.
 
 | row (bench) | limit | netlist | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| main: two-tone gain after the trim, lesser band (system) | >= 9 dB | extracted | 11.97 | 12.20 | 12.08 | 11.84 |
-| | | schematic | 9.32 | 9.99 | 9.89 | 8.48 |
-| gain_2g45 at the trimmed code (system) | >= 9 dB | extracted | 17.06 | 16.51 | 16.07 | 15.77 |
-| | | schematic | 14.46 | 15.76 | 15.44 | 13.25 |
-| gain_6g at the trimmed code (system) | >= 9 dB | extracted | 11.90 | 12.70 | 12.60 | 11.57 |
-| | | schematic | 9.07 | 9.70 | 9.58 | 8.30 |
-| trim code found by the SAR (system) | | extracted | 14 | 9 | 6 | 13 |
-| | | schematic | 0, range_err | 0, range_err | 0, range_err | 0, range_err |
-| trim: distance of G6 from 12 dB (system) | <= 1.5 dB | extracted | 0.10 | 0.70 | 0.60 | 0.43 |
-| | | schematic | 2.93 | 2.31 | 2.42 | 3.70 |
-| s11_2g45, worst over 2.35-2.55 GHz and 32 codes (sweep) | <= -8 dB | extracted | -16.20 | -13.11 | -13.11 | -14.49 |
-| | | schematic | -16.26 | -14.97 | -14.94 | -12.11 |
-| s11_6g, worst over 5.9-6.1 GHz and 32 codes (sweep) | <= -8 dB | extracted | -12.40 | -12.08 | -11.82 | -12.05 |
-| | | schematic | -12.45 | -12.84 | -12.58 | -12.07 |
-| nf_2g45 (system, .noise) | <= 4.5 dB | extracted | 1.73 | 1.56 | 2.26 | 1.31 |
-| | | schematic | 1.71 | 1.48 | 2.16 | 1.34 |
-| nf_6g (system, .noise) | <= 5.5 dB | extracted | 4.38 | 4.07 | 5.16 | 3.11 |
-| | | schematic | 3.26 | 3.23 | 4.33 | 2.33 |
-| balance_range: travel of G6 - G2.45 over 32 codes (sweep) | >= 6 dB | extracted | 16.66 | 14.92 | 14.78 | 17.46 |
-| | | schematic | 18.29 | 17.53 | 17.48 | 18.26 |
-| balance_monotonic: reversals (sweep) | 0 | both | 0 | 0 | 0 | 0 |
-| balance range and reversals, 10 mismatch samples at tt (sweep) | >= 6 dB, 0 | extracted | 16.51 to 16.96, 0 | | | |
-| stability: least mu, 0.1-20 GHz, 32 codes (stability) | >= 1 | extracted | 1.0081 | 1.0106 | 1.0093 | 1.0073 |
-| least mu from 1 to 20 GHz, printed (stability) | | extracted | 1.413 | 1.578 | 1.500 | 1.353 |
+| main: two-tone gain after the trim, lesser band (system) | >= 9 dB | extracted | 12.27 | 12.76 | 12.53 | 12.02 |
+| gain_2g45 at the trimmed code (system) | >= 9 dB | extracted | 17.14 | 16.82 | 16.46 | 15.75 |
+| gain_6g at the trimmed code (system) | >= 9 dB | extracted | 12.32 | 12.94 | 12.70 | 12.05 |
+| trim code found by the SAR (system) | | extracted | 13 | 6 | 3 | 13 |
+| trim: distance of G6 from 12 dB (system) | <= 1.5 dB | extracted | 0.32 | 0.94 | 0.70 | 0.05 |
+| s11_2g45, worst over 2.35-2.55 GHz and 32 codes (sweep) | <= -8 dB | extracted | -15.78 | -12.24 | -12.26 | -16.11 |
+| s11_6g, worst over 5.9-6.1 GHz and 32 codes (sweep) | <= -8 dB | extracted | -13.90 | -12.94 | -12.71 | -16.60 |
+| nf_2g45 (system, .noise) | <= 4.5 dB | extracted | 1.73 | 1.55 | 2.25 | 1.32 |
+| nf_6g (system, .noise) | <= 5.5 dB | extracted | 4.12 | 3.79 | 4.91 | 2.96 |
+| balance_range: travel of G6 - G2.45 over 32 codes (sweep) | >= 6 dB | extracted | 16.37 | 14.62 | 14.40 | 17.17 |
+| the same over codes 0 to 30 (sweep, printed) | | extracted | 8.82 | 7.63 | 7.56 | 9.25 |
+| balance_monotonic: reversals (sweep) | 0 | extracted | 0 | 0 | 0 | 0 |
+| balance range and reversals, 10 mismatch samples at tt (sweep) | >= 6 dB, 0 | extracted | 16.17 to 16.61, 0 | | | |
+| stability: least mu, 0.1-20 GHz, 32 codes (stability) | >= 1 | extracted | 1.0121 | 1.0158 | 1.0144 | 1.0103 |
+| least mu from 1 to 20 GHz, printed (stability) | | extracted | 1.600 | 1.755 | 1.723 | 1.328 |
 | startup: reference after 10 ns and 10 us ramps (startup) | 0.95 to 1.05 | schematic bias | 1.000 | 1.000 | 1.000 | 1.000 |
-| power, test mode off (power, transient) | <= 15 mW | extracted | 11.11 | | | |
-| spread_before_trim: G6 at the reset code 14 (system, printed) | none | extracted | 11.90 | 11.44 | 10.55 | 11.27 |
-| dac_settle (dac_settling, own row) | <= 80 ns | schematic DAC | 54.8 | 62.4 | 69.0 | 47.4 |
+| power, test mode off (power, transient) | <= 15 mW | extracted | 11.13 | | | |
+| spread_before_trim: G6 at the reset code 14 (system, printed) | none | extracted | 12.02 | 11.07 | 10.22 | 11.76 |
+| dac_settle (dac_settling, own row) | <= 80 ns | schematic DAC | 53.3 | 60.5 | 66.5 | 46.4 |
 | detector_settle (detector_step, own row) | <= 40 ns | schematic detector | 13.1 | 15.8 | 6.8 | 18.3 |
-| core_gain: the drawn core alone, lesser band, reset code (core, signoff/core.toml) | >= 9 dB | extracted | 12.00 (tt) to 10.67 (ss_hot) | | | |
-| | | schematic | 6.14 | 6.70 | 6.33 | 5.47 |
-| model_agreement: worst model - transistors over both bands and 32 codes (model) | <= 1 dB | model, extracted | 0.49 | 0.67 | 0.38 | 0.34 |
-| model_trim: trim error in the model, worst of 12 mismatch samples (model_trim) | <= 1.5 dB | model | 0.52 | 0.67 | 0.65 | 0.39 |
-| spread_before_trim_mismatch: G6 at code 14 over the samples (model_trim, printed) | none | model | 11.34 to 11.90 | 10.52 to 11.23 | 9.96 to 10.50 | 10.80 to 11.51 |
-| model_trim_tone: output under the -25 dBm 6 GHz tone, model against transistors, code 14 (model, own row) | <= 0.1 dB | model, extracted | 0.315 | 0.167 | 0.019 | 0.372 |
-| model_detector: det - rep under that tone, model against transistors (model, own row) | <= 1 mV | model, extracted | 5.9 | 4.2 | 1.7 | 6.2 |
+| model_agreement: worst model - transistors over both bands and 32 codes (model) | <= 1 dB | model, extracted | 0.80 | 0.67 | 0.77 | 1.04, unmet |
+| model_trim: trim error in the model, worst of 12 mismatch samples (model_trim) | <= 1.5 dB | model | 0.64 | 0.82 | 0.76 | 0.68 |
+| spread_before_trim_mismatch: G6 at code 14 over the samples (model_trim, printed) | none | model | 11.66 to 12.17 | 10.63 to 11.35 | 9.88 to 10.32 | 11.23 to 11.67 |
+| model_trim_tone: output under the -25 dBm 6 GHz tone, model against transistors, code 14 (model, own row) | <= 0.1 dB | model, extracted | 0.057 | 0.373 | 0.274 | 0.575 |
+| model_detector: det - rep under that tone, model against transistors (model, own row) | <= 1 mV | model, extracted | 3.13 | 1.72 | 0.56 | 9.71 |
 | model_replica: det - rep with no signal, detector block (replica, own row) | <= 5 mV | schematic detector | 0.004 | 0.010 | 0.046 | 0.001 |
-| p1db_2g45 / p1db_6g of the model (model, stretch) | >= -20 dBm | model | -17.7 / -17.4 | -19.2 / -18.8 | -17.8 / -17.2 | -16.2 / -16.8 |
-| logic_bench: failed checks of the SAR's bench (logic) | 0 | RTL | 0 | | | |
+| p1db_2g45 / p1db_6g of the model (model, stretch) | >= -20 dBm | model | -15.6 / -17.7 | -18.8 / -19.5 | -16.9 / -17.4 | -14.7 / -17.2 |
+| logic_bench: failed checks of the SAR's bench, of 3687 (logic) | 0 | RTL | 0 | | | |
 | logic_reset: outputs unknown after reset (logic) | 0 | RTL | 0 | | | |
-| flow_setup / flow_hold: worst slack, slow and fast, 5 % derate, 25 MHz (flow) | >= 0 ns | routed SAR | 31.02 / 0.193 | | | |
+| flow_setup / flow_hold: worst slack, slow and fast, 5 % derate, 25 MHz (flow) | >= 0 ns | routed SAR | 30.77 / 0.176 | | | |
 | flow_violations: router violations (flow) | 0 | routed SAR | 0 | | | |
 
 signoff/core.toml (the drawn core alone: DRC, LVS, extraction and core_gain at the four corners, and the
 planted layout fault iref_via_missing, caught by LVS) ends in SIGNOFF PASS in the same CI run. The planted
 circuit fault c1_behind_lb (C1 behind Lb, in the drawing and the schematic alike) is caught by s11_6g:
--3.65 to -2.98 dB over the corners. The second circuit fault, replica_sink_doubled (the replica's sink drawn
+-3.53 to -2.73 dB over the corners. The second circuit fault, replica_sink_doubled (the replica's sink drawn
 at twice the detector's), moves the model's detector offset and is caught by model_replica on the replica
-bench (the model fit's no-signal detector run alone, seconds a corner); the logic fault
-sar_keeps_bit_on_low (the SAR keeps a bit on cmp = 0) is caught by logic_bench. Every locked row is built and
-run in CI. The two rows of the project's own that hold the model to the transistors in large signal are
-unmet (Design failures, section Model) and on the pending list, so signoff/jorna.toml ends in SIGNOFF OPEN.
+bench (14.1 to 22.8 mV, seconds a corner); the logic fault sar_keeps_bit_on_low (the SAR keeps a bit on
+cmp = 0) is caught by logic_bench (938 failed checks). Every locked row is built and run in CI. Three rows are
+unmet and on the pending list, so signoff/jorna.toml ends in SIGNOFF OPEN: model_agreement at ff_cold (1.04
+dB against 1 dB; the model reads 2.45 GHz 0.6 to 0.9 dB low on the package) and the project's own two
+large-signal rows of the model (Design failures, section Model). Every other locked row is met at the four
+corners on the extracted core with the package.
 
 The trim with five mismatch samples at ss_hot and ff_cold, the crossings, the compression runs and the noise
-breakdowns are in docs/review.md. The specification's figures that are not met yet, and the parts not built
-yet, are in signoff/pending, which CI prints.
+breakdowns are in docs/review.md; they were run before the package and are named there with their commit.
+The specification's figures that are not met yet, and the parts not built yet, are in signoff/pending, which
+CI prints.
 
 ## Using it
 
@@ -107,7 +96,7 @@ flow scripts (ORFS) under FLOW_HOME, KLayout, the IHP SG13G2 kit under PDK_ROOT 
 | command | what it does |
 |---|---|
 | `make` | the main job: builds the SAR for ngspice's d_cosim, the model (OpenVAF) and the drawn core, runs the system bench at tt on the extracted core (trim with the SAR acting, then both tones at the trimmed code, AC and .noise there) and prints its table |
-| `make test` | the tests: builds the drawn core, writes the Touchstone files, pytest, then `signoff run` whole on each configuration in signoff/ (signoff/core.toml: the drawn core alone; signoff/jorna.toml: the whole circuit on the extracted core, the model, the logic and its flow), then prints signoff/pending |
+| `make test` | the tests: builds the drawn core, then two jobs side by side: the Touchstone files and pytest, and `signoff run` whole on each configuration in signoff/ (signoff/core.toml: the drawn core alone; signoff/jorna.toml: the whole circuit on the extracted core, the model, the logic and its flow), which then prints signoff/pending |
 
 Python needs numpy, scipy, scikit-rf, matplotlib, pytest and gdstk (`python3 -m pip install numpy scipy
 scikit-rf matplotlib pytest gdstk`). `make layout` draws the core (build/gds/jorna_core.gds, never committed):
@@ -128,7 +117,8 @@ The project needs the sign-off tool `signoff`, which is installed on the machine
 repository. signoff/jorna.toml includes the locked limits (signoff/jorna.limits.toml) and lists the leaf
 cells, the benches and the planted faults. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of
-signoff/jorna.toml while the model's two large-signal rows are unmet; signoff/core.toml ends in SIGNOFF PASS.
+signoff/jorna.toml while the model's agreement at ff_cold and its two large-signal rows are unmet;
+signoff/core.toml ends in SIGNOFF PASS.
 
 ## Layout of the repository
 

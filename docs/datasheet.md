@@ -68,11 +68,13 @@ and the noise count the down-bonds. The drawn core carries its own decoupling, 5
 (jorna_decap) in four groups: over the cascodes' gates and the vb2 bypass, at the coils' tap beside tank_p and
 tank_s, over the follower's drain, and over the input. No capacitor is needed on the board at the vdd pin.
 The load's current returns through the down-bonds, whose drop the input loop sees, so the follower drives
-`out` through 25 ohm (Rout) in series with Cout; this keeps mu above 1.5 from 1 to 20 GHz.
+`out` through 25 ohm (Rout) in series with Cout; with it the least mu from 1 to 20 GHz over the 32 codes is
+1.33 (ff_cold) to 1.76 (ss_cold) (stability bench, CI run of commit 713ec5e).
 
 ## Specification
 
-From the CI run on a clean clone of commit a5cde6d (`signoff run signoff/jorna.toml`, docs/ci-times.md).
+From the CI run on a clean clone of commit 713ec5e (`signoff run signoff/jorna.toml`, CI times), every bench
+on the package of section Supply, ground and package.
 Netlist **extracted**: circuit/jorna.spice with the drawn core as extracted (capacitance, Q1's drawn base and
 emitter wiring as resistors), lumped coils, the pad loads, and the schematic DAC, detector and comparator,
 which are not drawn. **model**: model/jorna_lna.va with the cards that the model bench fits at each corner.
@@ -81,41 +83,47 @@ that the on-chip trim found.
 
 | parameter (bench) | netlist | min | typ | max | limit | unit |
 |---|---|---|---|---|---|---|
-| gain at 2.45 GHz, trimmed code (system) | extracted | 15.77 (ff_cold) | 17.06 | 17.06 | >= 9 | dB |
-| gain at 6 GHz, trimmed code (system) | extracted | 11.57 (ff_cold) | 11.90 | 12.70 (ss_cold) | >= 9 | dB |
-| lesser band of a two-tone transient after the trim, -35 dBm each (system) | extracted | 11.84 (ff_cold) | 11.97 | 12.20 (ss_cold) | >= 9 | dB |
-| S11, worst over 2.35 to 2.55 GHz and 32 codes (sweep) | extracted | | -16.20 | -13.11 (ss_cold, ss_hot) | <= -8 | dB |
-| S11, worst over 5.9 to 6.1 GHz and 32 codes (sweep) | extracted | | -12.40 | -11.82 (ss_hot) | <= -8 | dB |
-| noise figure at 2.45 GHz, trimmed code (system) | extracted | 1.31 (ff_cold) | 1.73 | 2.26 (ss_hot) | <= 4.5 | dB |
-| noise figure at 6 GHz, trimmed code (system) | extracted | 3.11 (ff_cold) | 4.38 | 5.16 (ss_hot) | <= 5.5 | dB |
-| travel of G6 - G2.45 over the 32 codes (sweep) | extracted | 14.78 (ss_hot) | 16.66 | 17.46 (ff_cold) | >= 6 | dB |
-| the same, 10 mismatch samples at tt (sweep) | extracted | 16.51 | | 16.96 | >= 6 | dB |
+| gain at 2.45 GHz, trimmed code (system) | extracted | 15.75 (ff_cold) | 17.14 | 17.14 | >= 9 | dB |
+| gain at 6 GHz, trimmed code (system) | extracted | 12.05 (ff_cold) | 12.32 | 12.94 (ss_cold) | >= 9 | dB |
+| lesser band of a two-tone transient after the trim, -35 dBm each (system) | extracted | 12.02 (ff_cold) | 12.27 | 12.76 (ss_cold) | >= 9 | dB |
+| S11, worst over 2.35 to 2.55 GHz and 32 codes (sweep) | extracted | | -15.78 | -12.24 (ss_cold) | <= -8 | dB |
+| S11, worst over 5.9 to 6.1 GHz and 32 codes (sweep) | extracted | | -13.90 | -12.71 (ss_hot) | <= -8 | dB |
+| noise figure at 2.45 GHz, trimmed code (system) | extracted | 1.32 (ff_cold) | 1.73 | 2.25 (ss_hot) | <= 4.5 | dB |
+| noise figure at 6 GHz, trimmed code (system) | extracted | 2.96 (ff_cold) | 4.12 | 4.91 (ss_hot) | <= 5.5 | dB |
+| travel of G6 - G2.45 over the 32 codes (sweep) | extracted | 14.40 (ss_hot) | 16.37 | 17.17 (ff_cold) | >= 6 | dB |
+| the same over codes 0 to 30 (sweep, printed) | extracted | 7.56 (ss_hot) | 8.82 | 9.25 (ff_cold) | printed | dB |
+| travel over the 32 codes, 10 mismatch samples at tt (sweep) | extracted | 16.17 | | 16.61 | >= 6 | dB |
 | steps of G6 - G2.45 against its direction (sweep) | extracted | | 0 | 0 | 0 | |
-| G6 after the trim, distance from 12 dB (system) | extracted | 0.10 (tt) | 0.10 | 0.70 (ss_cold) | <= 1.5 | dB |
-| the same in the model, 12 mismatch samples a corner (model_trim) | model | | 0.52 (tt, worst sample) | 0.67 (ss_cold) | <= 1.5 | dB |
-| G6 at the reset code 14, before trim (system) | extracted | 10.55 (ss_hot) | 11.90 | 11.90 | printed | dB |
-| the same over mismatch (model_trim) | model | 9.96 (ss_hot) | 11.34 to 11.90 | 11.90 (tt) | printed | dB |
-| least Edwards-Sinsky mu, 0.1 to 20 GHz, 32 codes (stability) | extracted | 1.0073 (ff_cold) | 1.0081 | 1.0106 | >= 1 | |
-| supply power, test mode off (power) | extracted | | 11.11 | | <= 15 | mW |
+| G6 after the trim, distance from 12 dB (system) | extracted | 0.05 (ff_cold) | 0.32 | 0.94 (ss_cold) | <= 1.5 | dB |
+| the same in the model, 12 mismatch samples a corner (model_trim) | model | | 0.64 (tt, worst sample) | 0.82 (ss_cold) | <= 1.5 | dB |
+| G6 at the reset code 14, before trim (system) | extracted | 10.22 (ss_hot) | 12.02 | 12.02 | printed | dB |
+| the same over mismatch (model_trim) | model | 9.88 (ss_hot) | 11.66 to 12.17 | 12.17 (tt) | printed | dB |
+| least Edwards-Sinsky mu, 0.1 to 20 GHz, 32 codes (stability) | extracted | 1.0103 (ff_cold) | 1.0121 | 1.0158 (ss_cold) | >= 1 | |
+| least mu from 1 to 20 GHz, 32 codes (stability, printed) | extracted | 1.328 (ff_cold) | 1.600 | 1.755 (ss_cold) | printed | |
+| supply power, test mode off (power) | extracted | | 11.13 | | <= 15 | mW |
 | bias reference after 10 ns and 10 us supply ramps (startup) | schematic bias | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | |
-| vb2 settled after the worst code change (dac_settling) | schematic DAC | 47.4 | 54.8 | 69.0 | <= 80 | ns |
+| vb2 settled after the worst code change (dac_settling) | schematic DAC | 46.4 | 53.3 | 66.5 | <= 80 | ns |
 | detector settled after det_rst (detector_step) | schematic detector | 6.8 | 13.1 | 18.3 | <= 40 | ns |
-| model against transistors, worst over both bands and 32 codes (model) | model | 0.34 (ff_cold) | 0.49 | 0.67 (ss_cold) | <= 1 | dB |
-| model against transistors, output under the trim tone, code 14 (model) | model | 0.019 (ss_hot) | 0.315 | 0.372 (ff_cold) | <= 0.1, unmet | dB |
-| model against transistors, det - rep under the trim tone (model) | model | 1.7 (ss_hot) | 5.9 | 6.2 (ff_cold) | <= 1, unmet | mV |
-| input P1dB at 2.45 GHz (model) | model | -19.19 (ss_cold) | -17.69 | -16.22 (ff_cold) | >= -20, stretch | dBm |
-| input P1dB at 6 GHz (model) | model | -18.83 (ss_cold) | -17.42 | -16.84 (ff_cold) | >= -20, stretch | dBm |
-| SAR self-checking bench: failed checks of 4502 (logic) | RTL, Icarus | | 0 | | 0 | |
+| model against transistors, worst over both bands and 32 codes (model) | model | 0.67 (ss_cold) | 0.80 | 1.04 (ff_cold) | <= 1, unmet | dB |
+| model against transistors, output under the trim tone, code 14 (model) | model | 0.057 (tt) | 0.057 | 0.575 (ff_cold) | <= 0.1, unmet | dB |
+| model against transistors, det - rep under the trim tone (model) | model | 0.56 (ss_hot) | 3.13 | 9.71 (ff_cold) | <= 1, unmet | mV |
+| input P1dB at 2.45 GHz (model) | model | -18.79 (ss_cold) | -15.63 | -14.72 (ff_cold) | >= -20, stretch | dBm |
+| input P1dB at 6 GHz (model) | model | -19.51 (ss_cold) | -17.65 | -17.17 (ff_cold) | >= -20, stretch | dBm |
+| SAR self-checking bench: failed checks of 3687 (logic) | RTL, Icarus | | 0 | | 0 | |
 | SAR outputs unknown after reset (logic) | RTL, Icarus | | 0 | | 0 | |
-| SAR routed at 25 MHz, worst setup slack, slow and fast, 5 % derate (flow) | ORFS, ihp-sg13g2 | | 31.02 | | >= 0 | ns |
-| the same, worst hold slack (flow) | ORFS, ihp-sg13g2 | | 0.193 | | >= 0 | ns |
+| SAR routed at 25 MHz, worst setup slack, slow and fast, 5 % derate (flow) | ORFS, ihp-sg13g2 | | 30.77 | | >= 0 | ns |
+| the same, worst hold slack (flow) | ORFS, ihp-sg13g2 | | 0.176 | | >= 0 | ns |
 | router violations (flow) | ORFS, ihp-sg13g2 | | 0 | | 0 | |
 
-The two rows marked unmet are the project's own, not the specification's: the model's 6 GHz gain sits
-about 0.27 dB under the transistors' at every code (Design failures, section Model); they are on
-signoff/pending. The flow stops at its final report; its `make lvs` fails as installed and is not run.
-The trim codes found by the SAR are 14 (tt), 9 (ss_cold), 6 (ss_hot) and 13 (ff_cold). The noise figures are
-from .noise with the test mode off; the clocked blocks are idle there.
+The three rows marked unmet are on signoff/pending: model_agreement is the specification's, the other two are
+the project's own. Since the benches feed the IP through the package, the model reads the gain at 2.45 GHz 0.6
+to 0.9 dB low at every code and corner, and at ff_cold, code 31, 1.04 dB (Design failures, section Model); the
+two large-signal rows follow that error at the corners where it is largest. Every other locked row is met at
+the four corners on the extracted core. The flow stops at its final report; its `make lvs` fails as installed
+and is not run. The trim codes found by the SAR are 13 (tt), 6 (ss_cold), 3 (ss_hot) and 13 (ff_cold); at
+ss_hot the code lies three steps from the end of its range, and the model's trim there ends on codes 1 to 5
+over its 12 samples, none at the end (model_trim). The noise figures are from .noise with the test mode off;
+the clocked blocks are idle there.
 
 ## Tester procedure
 
@@ -143,18 +151,26 @@ The trim row holds G6 within 1.5 dB of 12 dB. Its parts, worst case with signs c
 
 | part | worst | from |
 |---|---|---|
-| systematic: the one-sided search, the detector's law against the tester's vthr, compression at -25 dBm | 0.70 dB | system, ss_cold (the trim_error row) |
-| detector, replica and comparator offsets, 3 sigma | 0.39 dB | model_trim: sigma 1.58 mV (detector against replica) and 1.69 mV (comparator) over 45 samples, 17.7 mV a dB |
+| systematic: the one-sided search, the detector's law against the tester's vthr, compression at -25 dBm | 0.94 dB | system, ss_cold (the trim row) |
+| detector, replica and comparator offsets, 3 sigma | 0.39 dB | model_trim: sigma 1.59 mV (detector against replica) and 1.67 mV (comparator) over its 48 samples, 17.7 mV a dB |
 | tester: tone level at the pad, 0.2 dB; vthr, 0.5 mV | 0.23 dB | this procedure |
-| sum | 1.32 dB | against 1.5 dB |
+| sum | 1.56 dB | against 1.5 dB: over |
+
+On the package the systematic part grew from 0.70 to 0.94 dB at ss_cold, and the worst-case sum now exceeds
+the trim row's 1.5 dB by 0.06 dB; the trim row itself is met at every corner (0.94 dB at worst) and in the
+model's 12 mismatch samples a corner (0.82 dB at worst, ss_cold). The budget's 17.7 mV a dB is also larger
+than the detector's measured slope (design review R29), which would raise the offsets' part; both are taken
+up with the tester's offset step of the architecture's trim procedure, not yet built.
 
 The Cc divider's spread (under 0.05 dB) is inside the systematic part, since the transistor runs carry it.
 
 ### G6 in use, at the code trimmed at 27 C
 
 A part is trimmed at 27 C and used at its stored code from -40 to 85 C and 1.08 to 1.32 V. G6 at code 14
-(the code that the trim finds at tt), reloaded through load/code_in; run `make drift` (benches/datasheet.toml,
-bench drift, tt process and passives, extracted core, outside CI):
+(the code that the trim then found at tt), reloaded through load/code_in; `make drift` (benches/datasheet.toml,
+bench drift, tt process and passives, extracted core, outside CI) on commit e4c71ab, before the benches fed the
+IP through the package and the core carried its decoupling. It has not been run again since, so the table is
+not yet that of the IP on the package:
 
 | G6 (dB) at code 14 | 1.08 V | 1.20 V | 1.32 V |
 |---|---|---|---|
@@ -172,8 +188,12 @@ model/jorna_lna.va is a signal-level Verilog-A model of the whole IP (ports rfin
 OpenVAF (`make model` writes build/model/jorna_lna.osdi). It has the input network and Q1 (an exponential
 core, so that it compresses), the two cascodes with their delay and drain-source admittance, the coupled tank
 of Martins' thesis (section 5.3.2), the follower with its square-law cut-off, the pads, and the detector as
-an exponential peak detector against a replica that sits at vthr plus an offset. The model bench fits one
-card a code from block runs at the corner of its run (jorna/model.py).
+an exponential peak detector against a replica that sits at vthr plus an offset. It carries the package as
+every bench does: its ground (vss) returns to the ports' ground through the down-bond (lg, rg), its supply
+(vdd) through the supply's bond wire (ls, rs), and the on-chip decoupling (cd) joins them; the input network
+returns to vss and the coils and the cascodes' gates hang from vdd. A card without these values puts both on
+the ports' ground. The model bench fits one card a code from block runs at the corner of its run
+(jorna/model.py), with the package's values from benches/package.spice.
 
 To use it in ngspice:
 
@@ -192,14 +212,14 @@ ac lin 3 2.45e9 6e9
 
 The cards of a run are in the model bench's deck model_ac.sp of its run folder.
 
-Model bench figures per corner (CI run of commit a5cde6d):
+Model bench figures per corner (CI run of commit 713ec5e):
 
 | corner | worst gain error, 32 codes (dB) | output under the trim tone, model / transistors (mV) | det - rep, model / transistors (mV) | P1dB 2.45 / 6 GHz (dBm) |
 |---|---|---|---|---|
-| tt | 0.49 | 135.7 / 140.7 | -4.7 / 1.2 | -17.69 / -17.42 |
-| ss_cold | 0.67 | see run | see run | -19.19 / -18.83 |
-| ss_hot | 0.38 | 114.1 / 113.9 | -21.9 / -20.2 | -17.82 / -17.20 |
-| ff_cold | 0.34 | see run | see run | -16.22 / -16.84 |
+| tt | 0.80 | 139.4 / 140.4 | -3.4 / -0.3 | -15.63 / -17.65 |
+| ss_cold | 0.67 | 122.4 / 117.3 | -17.2 / -18.9 | -18.79 / -19.51 |
+| ss_hot | 0.77 | 111.8 / 108.3 | -24.2 / -24.8 | -16.89 / -17.37 |
+| ff_cold | 1.04 | 132.1 / 141.1 | -9.7 / 0.0 | -14.72 / -17.17 |
 
 ## Touchstone files
 
@@ -209,7 +229,8 @@ tests/test_touchstone.py reads them back with scikit-rf.
 
 ## Plots
 
-`make plots` redraws these from the whole sign-off run (build/signoff/jorna).
+`make plots` redraws these from the whole sign-off run (build/signoff/jorna); the committed ones are drawn
+from the CI run of commit 713ec5e.
 
 | plot | what |
 |---|---|

@@ -1,15 +1,19 @@
 # Review findings and how they are handled
 
 The plan's design review found R1 to R14; the review of the first cut on transistors found R15 to R26:
-R15 to R22 and R25 are in the second table, and R18, R23, R24 and R26 of the model and the trim in the third. Each row names the run that shows the finding
+R15 to R22 and R25 are in the second table, and R18, R23, R24 and R26 of the model and the trim in the third.
+The review of the drawn core, the model and the logic found R27 to R34; R27, R32, R33 and R34 are in the
+fourth table, and R28 to R31 are not taken up yet. Each row names the run that shows the finding
 handled, or says plainly that it is still open. The figures of the first table are from the schematic of the
 first cut (circuit/jorna.spice with the cells of signoff/jorna.toml: first-cut transistors, estimated wire
 loads, lumped coils), as it stood when they were run; the core has changed since (Design failures, section Core).
 
 Two kinds of run are named:
-- **CI**: the whole sign-off of the last CI run on a clean clone (`signoff run signoff/jorna.toml`; the
-  commit and its times are in docs/ci-times.md). It runs the benches that carry rows: system, sweep, stability, startup,
-  power, dac_settling and detector_step.
+- **CI**: the whole sign-off of a CI run on a clean clone (`signoff run signoff/jorna.toml`; each table
+  names its commit, and the times are in CI times). It runs the benches that carry rows: system, sweep,
+  stability, startup, power, dac_settling, detector_step, model, model_trim, replica, logic and flow. In the
+  first table, CI is the run of commit f7a9128 (before the package) unless a row names commit 713ec5e, the
+  last CI run, on the package.
 - **block**: `signoff sim signoff/jorna.toml BENCH --corner C` on the same netlists, outside CI (`make
   sweeps` runs them all). The block benches op, split, passives, bias_op, comparator_offset and sar_cosim
   carry no row, so the sign-off run does not run them.
@@ -28,10 +32,10 @@ Two kinds of run are named:
 | R6 | noise figure formula | one form, noiseless source, F = 1 + S_in / (4 k 290 K 50 ohm), in jorna/rf.py | tests/test_rf.py (CI pytest): a 6.02 dB pad simulated with .noise at 27, -40 and 85 C reads 1 + (L - 1) T / 290 K within 0.01 dB |
 | R7 | detector levels too low for the comparator | PMOS-input StrongARM; vbd = VDD - 0.1 V | block comparator_offset at the real det and rep levels: 0.065 mV at ss_cold (rep 0.30 V), -0.062 mV at ff_cold (rep 0.55 V); block detector_step: det 0.22 V (ss_cold) to 0.47 V (ff_cold); block runs with 10 mismatch samples at tt (`--samples 10`): comparator offset sigma 1.40 mV (-1.96 to 2.89 mV), detector against replica sigma 1.78 mV (-3.00 to 2.07 mV) |
 | R8 | threshold written twice | cmp = (det > rep); vthr lives only in vbr, set once in benches/system.py | read in the sources: rtl/jorna_sar.sv takes cmp as it is, circuit/jorna_comparator.spice compares det with rep; the SV model of tb/jorna_sar_tb.sv writes vthr once, in rep, and CI logic (logic_bench 0 failures of 4502 checks) finds the answer at every target; the Verilog-A model puts vthr in rep alone (V(rep) = vthr + voff) and CI model holds its det - rep to the transistors' at the trim tone (5.9 mV at tt, 1.7 mV at ss_hot: the row model_detector is unmet on the amplitude error, not on a second vthr, which would show as 86 mV) |
-| R9 | detector too slow for the SAR | det_rst before each trial, 4 clocks a bit, DAC in 2 clocks, detector in 1, at 25 MHz | CI rows dac_settle (47.4 to 69.0 ns) and detector_settle (6.8 to 18.3 ns) at every corner; CI system bench trim at every corner (codes 18, 16, 9, 20 at tt, ss_cold, ss_hot, ff_cold; G6 within 0.02 to 1.29 dB of 12 dB) |
+| R9 | detector too slow for the SAR | det_rst with each new code, three clocks a bit (det_rst with the DAC's change, one clock to settle, strobe), DAC in 2 clocks, detector in 1, at 25 MHz | CI of commit 713ec5e: rows dac_settle (46.4 to 66.5 ns) and detector_settle (6.8 to 18.3 ns) at every corner; the system bench's trim at every corner (codes 13, 6, 3 and 13 at tt, ss_cold, ss_hot and ff_cold; G6 within 0.05 to 0.94 dB of 12 dB) |
 | R10 | model took alpha from DC currents | the model takes the split from AC runs of the core with the DAC at every code: a current injected at x with the tank nodes held (complex drain currents), then 1 V on each tank node (benches/model.py, jorna/model.py fit_cascode) | CI model: model_error_db 0.49 (tt), 0.67 (ss_cold), 0.38 (ss_hot), 0.34 dB (ff_cold) over both bands and 32 codes, limit 1 dB |
 | R11 | passive corners detune the tanks | G2.45 budget at the trimmed code; the slow and fast corners carry the cap and rppd corners | CI system rows main, gain_2g45 and gain_6g at every corner (two-tone 11.35 to 12.64 dB, G2.45 16.89 to 19.72 dB, G6 11.19 to 13.29 dB) |
-| R12 | trimmed code volatile and unflagged | load/code_in and range_err in rtl/jorna_sar.sv, reset code a parameter | block sar_cosim (reset code, reload, range_err, done); CI logic: the self-checking bench's reload of 0, 31, 5, 26, 14 and 19, range_err at 0 and at 31 and never elsewhere, reset code 14 and a second instance at 21, with 0 failures; the planted fault sar_keeps_bit_on_low fails it (1154 failures); the reset test counts 0 unknown outputs; the datasheet's procedure reads, stores and reloads the code |
+| R12 | trimmed code volatile and unflagged | load/code_in and range_err in rtl/jorna_sar.sv, reset code a parameter | block sar_cosim (reset code, reload, range_err, done); CI logic: the self-checking bench's reload of 0, 31, 5, 26, 14 and 19, range_err at 0 and at 31 and never elsewhere, reset code 14 and a second instance at 21, with 0 failures; the planted fault sar_keeps_bit_on_low fails it (938 failed checks of 3687 in the CI run of commit 713ec5e); the reset test counts 0 unknown outputs; the datasheet's procedure reads, stores and reloads the code |
 | R13 | reference could not fit 1.08 V at -40 C | no bipolar under a diode PMOS; weak-inversion NMOS pair under a PMOS mirror | block bias_op: headroom 372 mV (tt), 169 mV (ss_cold), 201 mV (ss_hot), 555 mV (ff_cold); CI startup row at every corner (1.000 at every corner) |
 | R14 | trim budget left out the Cc divider | Cc = 400 fF, 14 to 17 times the follower's input | block detector_step: Cc divider -0.50 dB at every corner (-0.498 to -0.496 dB), input 23 to 28 fF; CI model_trim with 12 mismatch samples a corner: worst 0.67 dB (ss_cold) |
 
@@ -52,7 +56,7 @@ of commit f7a9128, recorded in CI times.
 | R17 | ideal 60 fF Cpad inside jorna_input | Cpad left the core; circuit/jorna.spice has jorna_pad at rfin and out: the kit's bondpad instance (an empty placeholder) with 30.7 fF (TopMetal2 80 um pad: area and fringe figures of the kit's Magic extraction rules, nominal) through 865 ohm of substrate (lossiest at 6 GHz, as the kit gives no resistivity) | tests/test_layout.py::test_pad_capacitance_at_rfin (CI pytest): an AC run at 2.45 GHz reads 30.7 fF and 865 ohm at rfin, so an empty pad fails; C1 kept at 0.774 pF: S11 below |
 | R18 | trim systematic error 1.29 dB at ss_hot | The tester's vthr follows its test temperature (benches/system.py: 86.07 mV at 27 C, -0.107 mV/K, through the detector's mean step at -40, 27 and 85 C; the process spreads it by 0.3 mV, 0.03 dB); the fixed 27 C threshold had put G6 0.45 dB high at 85 C and 0.55 dB low at -40 C. Compression at -25 dBm (R22) is left in the budget. Mismatch: see the runs with five samples below | system: trim_error 0.10 dB (tt, code 14), 0.70 (ss_cold, code 9), 0.60 (ss_hot, code 6), 0.43 (ff_cold, code 13), all under 0.8 dB; the fixed threshold gave 0.01, 1.00 and 0.73 dB at ss_cold, ss_hot and ff_cold (same bench, same netlist) |
 | R19 | S11 at ff_cold -9.15 dB at 2.45 GHz | pads and the drawn core's capacitance on b and e; C1 unchanged | CI sweep rows, extracted: s11_2g45 -16.20 (tt), -13.11 (ss_cold), -13.11 (ss_hot), -14.49 dB (ff_cold); s11_6g -12.40, -12.08, -11.82, -12.05 dB: at most -10 dB at every corner |
-| R20 | system bench 15 to 18 min a corner | Still open. Three attempts on the trim transient at tt, each on the extracted core: a 16 ps step limit in place of 8 ps (no faster: past 19 min of CPU unfinished, stopped), trtol = 20 (done never rose: the logic's search broke), reltol = 3e-3 (the same). What did shorten it: merging the extraction's 533 MOS fingers into 36 devices and lumping its 415 couplings under 0.1 fF to ground (layout/merge.py): a 5 ns 6 GHz transient of the core went from 10.0 s to 5.8 s, against 5.2 s on the schematic | system runs of 20 to 24 min a corner on the extracted core while eight to twelve other runs shared the machine; the CI times are in CI times; CI on 8 cores now takes 52.6 min (commit a5cde6d), with the model_trim bench's 48 runs added to the four system runs: the 30 min aim is missed |
+| R20 | system bench 15 to 18 min a corner | Taken up with R33 (fourth table): three clocks a bit, KLU, the two tones in their own transient and the trim transient stopping after done. Three earlier attempts on the trim transient at tt, each on the extracted core: a 16 ps step limit in place of 8 ps (no faster: past 19 min of CPU unfinished, stopped), trtol = 20 (done never rose: the logic's search broke), reltol = 3e-3 (the same); merging the extraction's 533 MOS fingers into 36 devices (layout/merge.py) shortened a 5 ns 6 GHz transient of the core from 10.0 s to 5.8 s | the system bench at tt alone: 9 min 39 s (CI times, section System bench); in the CI run of commit 713ec5e, with eight runs sharing the eight cores, 14.9 to 17.6 min a corner: still open against 12 minutes |
 | R21 | least mu sat at 0.1 GHz | benches/stability.py also prints mu_min_1to20ghz and its code; the locked row is unchanged | CI stability bench, extracted: least mu from 1 to 20 GHz 1.413 (tt), 1.578 (ss_cold), 1.500 (ss_hot), 1.353 (ff_cold), all at code 31; the locked row (0.1 to 20 GHz) 1.0081, 1.0106, 1.0093, 1.0073 |
 | R22 | compression at ss_hot and 6 GHz desense | Found, not yet given room (open). The output follower clips first at 1.08 V: its sink leaves saturation at -33.5 dBm (6 GHz, ss_hot) and -26.5 dBm (ss_cold), and at ss_cold the follower's PTAT current (1.93 mA, 2.96 at ss_hot) runs out of signal current near -21.7 dBm. Two what-ifs on the extracted netlist: a sink three times wider on the same current moved 6 GHz P1dB from -19.48 to -19.98 dBm (worse); a 3.47 mA follower at ss_cold moved it from -21.18 to -19.82 dBm for 0.18 dB of gain and about 2.6 mW at tt (estimated, not run). The fix, a larger follower on a current that does not fall at cold with C11 re-centred, is left for the next step | compression bench (benches/compression.toml, outside CI), extracted: ss_hot code 8: 6 GHz -0.25 dB at -25 dBm, -0.85 at -20, P1dB -19.5 dBm; 2.45 GHz -0.27 and -1.34 dB, P1dB -21.0 dBm; desense of 6 GHz by a -35 dBm 2.45 GHz tone -0.09 dB. ss_cold code 10: 6 GHz -0.36 and -1.31 dB, P1dB -21.2 dBm; 2.45 GHz -0.26 and -1.85 dB, P1dB -21.5 dBm; desense -0.08 dB. At the code the trim finds at ss_hot (6), after the bench took the system bench's deck head and threshold law: 6 GHz -0.28 dB at -25 dBm and -0.96 at -20; 2.45 GHz -0.26 and -1.30 dB, P1dB -20.9 dBm |
 | R25 | Q1's b and e wiring resistance in no row | layout/input_stage.py draws b and e wide, stacked and many-via; layout/core.py computes both from the drawn shapes with the kit's sheet and via figures (layout/wiring.py, typical ITF values) and writes build/gds/jorna_core.wiring.json; circuit/jorna.spice carries Rwire_b 0.085 ohm and Rwire_e 0.174 ohm at the core's b and e ports, under the 0.5 ohm bound | tests/test_layout.py (CI pytest): known answers on straps and via arrays of known size, and the two resistors equal to the drawn figures; noise bench: Q1 wiring 0.6 % of the 6 GHz output noise (tt and ss_hot) |
@@ -119,3 +123,16 @@ Sample 2 at ff_cold first stopped at the trim transient's operating point; it wa
 every later run carries; the nominal figures did not move with it (CI). Sample 3 at ss_hot was not run again.
 Every sample that ran lands within 1.5 dB of the target, the worst 0.87 dB at ss_hot, where the detector,
 replica and comparator offsets of the sample add to the systematic 0.60 dB of the nominal run.
+
+## The drawn core on the package, the CI times and the edges: R27, R32, R33 and R34
+
+Runs named **CI** here are the clean-clone CI run of commit 713ec5e (`HOME=$(mktemp -d) CI=true bash .ci/run`,
+recorded in CI times), extracted core, every bench on the package. R28 to R31 of the same review are not taken
+up here and stay open.
+
+| id | finding | how it is handled | shown by |
+|---|---|---|---|
+| R27 | the IP worked on an ideal supply only | The IP's ground port is vss in every cell, layout label, bench and planted fault, so that a bench can return it through an impedance (ngspice takes gnd as its global ground). Every RF bench (system, sweep, stability, core, model, model_trim, power, startup, and the Touchstone and drift runs) feeds vdd through benches/package.spice: a 1 nH bond wire with 0.1 ohm from the ideal source, and vss to the board's ground through 0.1 nH with 0.05 ohm; the source, the load and the tester's lines return to the board. Startup and DAC settling load vb2 with the real cascode, and no bench holds an ideal capacitor on vdd, vss or a bias node. The drawn core carries 57.5 pF of MIM from vdd to vss (circuit/jorna_decap.spice, layout/decap.py) in four groups: over the cascodes' gates and the vb2 bypass, at the coils' tap beside tank_p and tank_s, over the follower's drain, and over the input; the core is 404.09 by 234.61 um. Le was re-centred to 0.25 nH for the down-bond in the input loop, and a 25 ohm rppd in series with Cout keeps the load's current, which returns through the down-bond, from closing a loop to the input (Design failures, section Supply and ground). The model carries the package too (Design failures, section Model). | CI: signoff/core.toml SIGNOFF PASS (DRC, LVS and extraction of the core with its decoupling, core_gain at four corners); every locked row on the extracted core met at the four corners: main 12.02 to 12.76 dB, G2.45 15.75 to 17.14, G6 12.05 to 12.94, S11 at most -12.24 (2.45 GHz) and -12.71 dB (6 GHz), nf_2g45 at most 2.25 and nf_6g at most 4.91 dB (ss_hot), trim 0.05 to 0.94 dB, balance_range 14.40 to 17.17 dB, power 11.13 mW, startup 1.000; least mu from 1 to 20 GHz over the 32 codes 1.600 (tt), 1.755 (ss_cold), 1.723 (ss_hot) and 1.328 (ff_cold), all at least 1.2, and the locked 0.1 to 20 GHz row 1.0103 to 1.0158. Still open: the model row model_agreement reads 1.037 dB at ff_cold on the package (pending, four attempts) |
+| R32 | the datasheet named plots that were not there | jorna/plots.py draws every plot that the datasheet names from a named sign-off run (`make plots`): gain against frequency and code, worst S11 over the codes, the noise figures, the trim transient, and the trim error over the model's mismatch samples beside the transistors' trim; docs/layout.png (`make picture`, layout/picture.py) names the five blocks, the four decoupling groups with their pF and the ports, with a 50 um scale bar, and fails if two labels overlap. The datasheet's model table has every corner | the committed docs/*.png, drawn from the CI run; tests/test_plots.py (CI pytest: the values reader on a known file and a garbled one); the datasheet's model table, CI |
+| R33 | the sign-off took twice its aim | The trim transient was profiled (ngspice's rusage: device evaluation three quarters of it, the DAC's 536 rppd units 43 % of that) and cut: three clocks a bit, KLU on the decks without .noise, the two tones in their own transient at the trimmed code, the trim transient stopping after done, coarser print steps on DAC settling and start-up, the sweep at 50 MHz points, model_trim one code at a time, the fault replica_sink_doubled on its own seconds-long bench; each against a finer run, every figure within 0.02 dB (CI times, section Cuts). The Touchstone bench runs beside the sign-off. Where KLU's operating point fails, the model benches run the deck again with the default solver | CI: .ci/run 33.6 min (2014 s, exit 0) on 8 cores; the sign-off's runs 214.8 core-minutes (each run's first to last file time; 166.6 min of CPU where the bench writes it); the system bench 14.9 to 17.6 min a corner, 9 min 39 s at tt alone. Still open: all three aims are missed in CI, where eight runs share the eight cores (CI times) |
+| R34 | the steering law and the two-tone window had edges | The sweep prints the travel of G6 - G2.45 over codes 0 to 30 beside the locked row over 32. The two tones run in their own transient at the trimmed code from its operating point (no switch), window 20 to 40 ns, 2 ps step limit: against a window from 40 to 60 ns the rows moved by at most 0.002 dB, against 1 ps by at most 0.012 dB (CI times, section System bench) | CI sweep, travel over codes 0 to 30: 8.82 (tt), 7.63 (ss_cold), 7.56 (ss_hot) and 9.25 dB (ff_cold), against 16.37, 14.62, 14.40 and 17.17 dB over 32 codes; code 31 stays the steep end. CI system, two-tone G6 against the AC G6 at the same code: 12.266 / 12.322 (tt), 12.763 / 12.942 (ss_cold), 12.528 / 12.704 (ss_hot), 12.023 / 12.051 dB (ff_cold): the two-tone reading 0.03 to 0.18 dB under the AC figure at every corner (the review found -0.52 to +0.27 dB with the former window, before the package); the cause of the remaining difference is not traced |
