@@ -125,6 +125,18 @@ wrdata trim_logic.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(done) v(range_err) v(xjorn
 .end
 """
 
+# The trimmed code held on the DAC's bits by sources, the test mode off, the comparator loaded by its buffer;
+# the opening of the control block (shared by the tones and the AC and noise decks).
+HELD = """{codes}
+Vten ten 0 0
+Vrst det_rst vss 0
+Vclk clk 0 0
+Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
+
+.control
+set wr_singlescale
+"""
+
 TONES = """Jorna system: both tones at the trimmed code, test mode off
 {common}
 * The trimmed code held on the DAC's bits, the test mode off: the operating point that the part keeps after its
@@ -134,15 +146,7 @@ TONES = """Jorna system: both tones at the trimmed code, test mode off
 Vsrc src 0 sin(0 {aw} 6e9)
 Vsrc2 src2 src sin(0 {aw} 2.45e9)
 Rs src2 rfin 50
-{codes}
-Vten ten 0 0
-Vrst det_rst vss 0
-Vclk clk 0 0
-Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
-
-.control
-set wr_singlescale
-save v(out)
+""" + HELD + """save v(out)
 tran 10p {stop}n 0 {maxstep}p
 rusage all
 wrdata tones_out.txt v(out)
@@ -154,15 +158,7 @@ SMALL = """Jorna system: AC and noise at the trimmed and reference codes
 {common}
 Vs src 0 dc 0 ac 1
 Rs src rfin 50 noisy=0
-{codes}
-Vten ten 0 0
-Vrst det_rst vss 0
-Vclk clk 0 0
-Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
-
-.control
-set wr_singlescale
-op
+""" + HELD + """op
 ac lin 281 1e9 8e9
 wrdata ac_trim.txt v(out)
 noise v(out) Vs lin 2 2.45e9 6e9
