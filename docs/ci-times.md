@@ -8,7 +8,7 @@ machine with 2 cores stays inside CI's 120 minutes; the system bench within 12 m
 Sections: the last CI run; where the time goes (profile); each cut and its check against a finer run; the
 system bench; the model benches; earlier CI runs.
 
-## The last CI run: commit 713ec5e
+## The last CI runs: commits 713ec5e and f219be3
 
 Run: `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 713ec5e, with ../shared beside it, on
 this machine (8 cores, nothing else running), 2026-12-25 from 01:59 UTC. .ci/run exit 0 after 2014 s (33.6
@@ -48,12 +48,24 @@ The system bench a corner: 14.9 min (tt), 17.6 (ss_cold), 15.3 (ss_hot) and 16.2
 for tt alone on a quiet machine (section System bench). The longest model runs: the model bench at ss_hot 7.2
 min, model_trim samples 6, 10 and 11 at ss_hot 5.0 to 5.2 min.
 
-The aims, plainly: all three are missed. The whole of .ci/run took 33.6 min against 30; the sign-off's runs add
-up to 214.8 core-minutes against 180; the system bench took 14.9 to 17.6 min a corner against 12. Every row is
+The run again on a clean clone of commit f219be3 (the same benches; the system bench's deck texts written from
+one shared piece, byte for byte the same; docs), from 02:40 UTC, nothing else running: .ci/run exit 0 after
+1839 s (30.7 min; `ci seconds = 1837`), the same verdicts, and every row of values.csv the same as in the run
+of commit 713ec5e, value for value. Its parts: the build to 112 s, the Touchstone bench and pytest 112 to 534 s,
+signoff/core.toml 112 to 135 s, the spec group 141 to 1758 s (1623 s as signoff prints it), the faults group
+1759 to 1839 s (81 s). Its runs: 193.7 core-minutes in all (model_trim 91.5, system 63.6, model 14.1, sweep
+7.7, dac_settling 4.5, stability 4.0, startup 3.6, detector_step 3.3, flow 0.9, power 0.2, replica 0.2; CPU
+152.3 min of the benches that write it); the system bench 15.2 (tt), 16.9 (ss_cold), 15.3 (ss_hot) and 16.2
+min (ff_cold). Twelve model decks ran again with the default solver after KLU's operating point failed. The
+same decks took 10 % fewer core-minutes than in the run before it; why is not traced.
+
+The aims, plainly: all three are missed, in both runs. The whole of .ci/run took 33.6 and 30.7 min against 30; the sign-off's
+runs add up to 214.8 and 193.7 core-minutes against 180; the system bench took 14.9 to 17.6 min a corner
+against 12. Every row is
 still judged. With eight runs at once on the eight cores each run is slower than alone by about half (the
-system bench at tt: 14.9 min here, 9 min 39 s alone), so the core-minutes of this run overstate what a
+system bench at tt: 14.9 and 15.2 min in these runs, 9 min 39 s alone), so their core-minutes overstate what a
 2-core machine would spend, but that was not run: no CI run on 2 cores has been made, and whether one would
-stay inside CI's 120 minutes is not shown. The model benches (model_trim and model, 121 core-minutes) are the
+stay inside CI's 120 minutes is not shown. The model benches (model_trim and model, 121 and 106 core-minutes) are the
 largest share; the package's two extra nodes and the default solver's second decks where KLU's operating point
 fails made them longer than in the run of commit 3b2f329 (95 core-minutes, with 7 of its
 48 model_trim samples stopped early).
