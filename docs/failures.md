@@ -291,3 +291,11 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   environment to the flow's own make, which then ran its steps two at a time. Fix: flow/run.py gives the flow's
   make an environment without MAKEFLAGS, MFLAGS and MAKELEVEL; `signoff sim signoff/jorna.toml flow` with
   MAKEFLAGS="-j2 --output-sync=line" set then read setup slack 30.77 ns, hold slack 0.176 ns, 0 violations.
+- 2026-12-25 · Touchstone bench with KLU (CI time, R33), tt, extracted core · the bench's deck with `.options
+  klu` added ran in 84 s against 363 s of CPU with the default solver, but its operating point passed through
+  "singular matrix" warnings (at the DAC's o5 and the core's x), and its 64 AC runs differed from the default
+  solver's by up to 0.68 % in v(out) (code 8, port 1, 0.61 GHz) and up to 0.058 dB in v(rfin) (code 8, port 2,
+  0.6 GHz): over the 0.02 dB that a cut must hold (hand run on commit a53c92e's tree, both decks from
+  `make touchstone`, the files compared point by point). Cause: not traced; the operating point that KLU's
+  stepping reaches is likely not quite the default solver's. Not used: the bench keeps the default solver and
+  runs beside the sign-off in `make test`.
