@@ -18,7 +18,7 @@ from jorna import rf  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 import system  # noqa: E402  (the system bench's deck head, runner, code sources and tester figures)
 
-STORED_CODE = system.REFERENCE_CODE    # the code that the trim finds at tt, 27 C
+STORED_CODE = system.REFERENCE_CODE    # the code that the trim found at tt, 27 C, before the package (13 on it)
 OTHER_CODE = STORED_CODE ^ 0b11111     # loaded first, so that every bit must change for the stored code
 TEMPS_C = (-40, 27, 85)
 VDDS_V = (1.08, 1.2, 1.32)

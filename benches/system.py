@@ -33,7 +33,7 @@ def vthr_at(celsius):
 TRIM_DBM = -25.0           # 6 GHz tone during the trim
 WINDOW_DBM = -35.0         # each tone of the two-tone window
 TARGET_DB = 12.0           # G6 target of the trim
-REFERENCE_CODE = 14        # the SAR's reset code, the code the trim finds at tt
+REFERENCE_CODE = 14        # the SAR's reset code; the trim finds 13 at tt on the package (CI, system bench)
 # The clock rises at 20 + 40 k ns. Start is high from 12.5 to 52 ns, so the edge at 20 ns samples it (edge 0). A bit
 # takes three clocks (det_rst with the new code, settle, strobe): strobes at edges 3, 6, 9, 12 and 15, each reading
 # the comparator's decision from the falling edge before it; done rises with edge 15, at 620 ns.

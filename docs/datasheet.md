@@ -46,7 +46,7 @@ The SAR (rtl/jorna_sar.sv) sits beside the IP:
 | start | in | starts a search when idle |
 | cmp | in | from the comparator |
 | load, code_in[4:0] | in | loads a stored code when idle (power-up) |
-| code[4:0] | out | to d0..d4; 14 after reset (the code that the trim finds at tt) |
+| code[4:0] | out | to d0..d4; 14 after reset (the trim finds 13 at tt, system bench, CI run of commit 713ec5e) |
 | done | out | high when a search has ended, until the next start or load |
 | range_err | out | the search ended at 0 or 31 against its last decision: the part is outside the trim range |
 | det_rst | out | to the detector |
