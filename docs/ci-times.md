@@ -59,8 +59,13 @@ signoff/core.toml 112 to 135 s, the spec group 141 to 1758 s (1623 s as signoff 
 min (ff_cold). Twelve model decks ran again with the default solver after KLU's operating point failed. The
 same decks took 10 % fewer core-minutes than in the run before it; why is not traced.
 
-The aims, plainly: all three are missed, in both runs. The whole of .ci/run took 33.6 and 30.7 min against 30; the sign-off's
-runs add up to 214.8 and 193.7 core-minutes against 180; the system bench took 14.9 to 17.6 min a corner
+A third run, on a clean clone of commit 75dd87d (comments and docs since f219be3), from 03:25 UTC, nothing else
+running: .ci/run exit 0 after 1922 s (32.0 min), the same verdicts and every row of values.csv the same; the
+spec group 1748 s and the faults group 68 s as signoff prints them; its spec runs 205.0 core-minutes; the system
+bench 14.8 (tt), 16.7 (ss_cold), 14.9 (ss_hot) and 15.8 min (ff_cold).
+
+The aims, plainly: all three are missed, in all three runs. The whole of .ci/run took 33.6, 30.7 and 32.0 min against 30; the sign-off's
+runs add up to 214.8, 193.7 and 205.0 core-minutes against 180; the system bench took 14.9 to 17.6 min a corner
 against 12. Every row is
 still judged. With eight runs at once on the eight cores each run is slower than alone by about half (the
 system bench at tt: 14.9 and 15.2 min in these runs, 9 min 39 s alone), so their core-minutes overstate what a
