@@ -32,7 +32,7 @@ extracted: layout
 	cp build/extracted/jorna_core.spice build/extracted/jorna_core.magic.spice
 	$(PYTHON) layout/merge.py
 
-# docs/layout.png from the drawn core
+# doc/layout.png from the drawn core
 picture: layout
 	$(PYTHON) layout/picture.py
 
@@ -61,7 +61,7 @@ touchstone: rtl extracted
 drift: rtl extracted
 	signoff sim benches/datasheet.toml drift --corner tt
 
-# the datasheet's plots (docs/*.png) from the whole sign-off run
+# the datasheet's plots (doc/*.png) from the whole sign-off run
 plots:
 	$(PYTHON) -m jorna.plots build/signoff/jorna
 

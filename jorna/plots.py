@@ -1,8 +1,8 @@
 """Datasheet plots from a sign-off run folder: gain against code and frequency, the trim transient, S11, noise
 figure and the trim error over mismatch.
 
-python3 -m jorna.plots [RUN] writes docs/gain_vs_code.png, docs/gain_vs_frequency.png, docs/trim.png and
-docs/s11.png from RUN/spec/{sweep,system}/CORNER, and docs/noise.png and docs/trim_mismatch.png from the rows of
+python3 -m jorna.plots [RUN] writes doc/gain_vs_code.png, doc/gain_vs_frequency.png, doc/trim.png and
+doc/s11.png from RUN/spec/{sweep,system}/CORNER, and doc/noise.png and doc/trim_mismatch.png from the rows of
 RUN/spec/values.csv (default RUN build/signoff/jorna). Limits are read from signoff/jorna.limits.toml.
 """
 
@@ -288,7 +288,7 @@ def trim_mismatch(run, out, values):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default=str(ROOT / "build/signoff/jorna"))
-    parser.add_argument("--out", default=str(ROOT / "docs"))
+    parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args()
     run, out = Path(args.run), Path(args.out)
     gain_vs_code(run, out)

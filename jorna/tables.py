@@ -1,6 +1,6 @@
 """gm/ID and fT tables of sg13_lv_nmos, sg13_lv_pmos and npn13G2 from ngspice sweeps (make tables).
 
-Writes build/tables/*.csv and the plots docs/tables_mos.png and docs/tables_npn.png.
+Writes build/tables/*.csv and the plots doc/tables_mos.png and doc/tables_npn.png.
 """
 
 import argparse
@@ -110,7 +110,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_cold"])
     parser.add_argument("--out", default=str(ROOT / "build/tables"))
-    parser.add_argument("--plots", default=str(ROOT / "docs"))
+    parser.add_argument("--plots", default=str(ROOT / "doc"))
     args = parser.parse_args()
     out = Path(args.out)
     tables = {}

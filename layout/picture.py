@@ -1,4 +1,4 @@
-"""docs/layout.png: the drawn core at the size it is shown, 1200 px wide.
+"""doc/layout.png: the drawn core at the size it is shown, 1200 px wide.
 
 Blocks and decoupling groups are named where the GDS places them: the block outlines are the cell instances of
 build/gds/jorna_core.gds, the plates of each decoupling group are found in its array's instances in the order
@@ -24,7 +24,7 @@ import decap  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build/gds/jorna_core.gds"
-PNG = ROOT / "docs/layout.png"
+PNG = ROOT / "doc/layout.png"
 CELL = "jorna_core"
 
 WIDTH_PX = 1200

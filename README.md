@@ -83,7 +83,7 @@ large-signal rows of the model (Design failures, section Model). Every other loc
 corners on the extracted core with the package.
 
 The trim with five mismatch samples at ss_hot and ff_cold, the crossings, the compression runs and the noise
-breakdowns are in docs/review.md; they were run before the package and are named there with their commit.
+breakdowns are in doc/review.md; they were run before the package and are named there with their commit.
 The specification's figures that are not met yet, and the parts not built yet, are in signoff/pending, which
 CI prints.
 
@@ -104,12 +104,12 @@ layout/core.py places the blocks that layout/input_stage.py, cascode.py, tank.py
 from the kit's PCells (KLayout's Python, library SG13_dev), writes Q1's drawn base and emitter wiring
 resistance (build/gds/jorna_core.wiring.json, which tests/test_layout.py holds circuit/jorna.spice to).
 `make extracted` then takes Magic's extraction through `signoff extract` (which matches it to the schematic
-first) and merges its parallel fingers (layout/merge.py) into the netlist that every row simulates. `make picture` redraws docs/layout.png. `make tables` rebuilds the gm/ID and fT tables (build/tables) and their
+first) and merges its parallel fingers (layout/merge.py) into the netlist that every row simulates. `make picture` redraws doc/layout.png. `make tables` rebuilds the gm/ID and fT tables (build/tables) and their
 plots, and `make plots` the datasheet's plots from the last sign-off run. `make flow` takes the SAR
 through the kit's stock OpenROAD flow (the flow's own `make lvs` fails as installed and is left out), `make
 touchstone` writes the whole circuit's S-parameters at every code into build/touchstone, and `make drift` runs
 G6 at the reloaded code over temperature and supply (benches/datasheet.toml, outside CI). The datasheet,
-docs/datasheet.md, has the tester procedure and the model's use.
+doc/datasheet.md, has the tester procedure and the model's use.
 
 ## Sign-off
 
@@ -134,8 +134,7 @@ signoff/core.toml ends in SIGNOFF PASS.
 | jorna/ | Python: RF figures (rf.py), the model's parameter fit (model.py), sizing tables (tables.py), datasheet plots (plots.py) |
 | signoff/ | the configuration, the copied locked limits, the pending list |
 | tests/ | pytest with known answers; faults/ holds the planted faults |
-| docs/ | datasheet, design failures, the review table, CI times, plots |
-| doc/ | the second review of the plan |
+| doc/ | the design review's tables (design_review.rst), the datasheet, design failures, the reviews' longer evidence (review.md), CI times, plots |
 
 ## References
 

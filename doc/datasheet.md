@@ -20,7 +20,7 @@ system loads it at power-up.
 The coils (L1, Lb, Le, L11, L22) are lumped models outside the drawn core, each with Q = 10 at 2.45 and
 6 GHz; L11 and L22 are coupled with k = 0.6. The drawn core (input device, cascodes, tank capacitors, bias,
 buffer, the supply decoupling and the ground rail under it) is 404.09 by 234.61 um, as `make layout` draws it
-(docs/layout.png, `make picture`).
+(doc/layout.png, `make picture`).
 
 ## Pins
 
@@ -234,10 +234,10 @@ from the CI run of commit 713ec5e.
 
 | plot | what |
 |---|---|
-| docs/gain_vs_frequency.png | gain against frequency at the trimmed code, four corners (system) |
-| docs/gain_vs_code.png | G2.45 and G6 against code, four corners (sweep) |
-| docs/s11.png | worst S11 over the 32 codes against frequency, four corners (sweep) |
-| docs/noise.png | noise figure at 2.45 and 6 GHz, four corners (system) |
-| docs/trim.png | the trim transient at tt: det, rep, vb2 and the code (system) |
-| docs/trim_mismatch.png | trim error over the 12 mismatch samples of the model, and the transistors' trim (model_trim, system) |
-| docs/layout.png | the drawn core (`make picture`) |
+| doc/gain_vs_frequency.png | gain against frequency at the trimmed code, four corners (system) |
+| doc/gain_vs_code.png | G2.45 and G6 against code, four corners (sweep) |
+| doc/s11.png | worst S11 over the 32 codes against frequency, four corners (sweep) |
+| doc/noise.png | noise figure at 2.45 and 6 GHz, four corners (system) |
+| doc/trim.png | the trim transient at tt: det, rep, vb2 and the code (system) |
+| doc/trim_mismatch.png | trim error over the 12 mismatch samples of the model, and the transistors' trim (model_trim, system) |
+| doc/layout.png | the drawn core (`make picture`) |
