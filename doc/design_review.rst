@@ -1,6 +1,123 @@
 Design review
 =============
 
+The result of every review of Jorna, one table a review: the failing case that the review showed, its
+severity, the fix or the reason for none, and the test or run that covers it, or the plain word that it is
+still open. The reviews' own texts, with their failing cases in full, are kept beside the requirements
+(Jorna design review, one section a review); the longer evidence of the runs named here is in the
+reviews' evidence (review.md in this folder), the sign-off's times in CI times, and each design failure met
+on the way in Design failures.
+
+Severity: **high**, a row of the specification fails or the part misbehaves in use; **medium**, a margin,
+a budget or a figure is wrong while the rows still pass; **low**, a cost, a record or a note.
+
+Runs are named as in the reviews' evidence: **CI** is the whole sign-off of a clean-clone CI run
+(`signoff run signoff/jorna.toml`, extracted core, its commit named); **block** is `signoff sim
+signoff/jorna.toml BENCH --corner C` outside CI. Unless a row says otherwise, the netlist is
+circuit/jorna.spice with the drawn and extracted core and the schematic DAC, detector and comparator.
+
+Review of the plan (R1 to R14)
+------------------------------
+
+Three reviewers read the first plan side by side, with hand arithmetic and numpy; nothing was simulated. Each
+fix went into the plan before its block was designed. The figures of "shown by" are from the first cut's
+runs as the reviews' evidence names them (its first table; CI there is the run of commit f7a9128, before the
+package, unless a row names commit 713ec5e).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R1
+     - ss_cold: VGS(Mc1) 0.60 V + VBE(Q1) 0.95 V = 1.55 V against 1.08 V + 0.40 V; Q1 in quasi-saturation,
+       fT falls (gain_6g, nf_6g, main).
+     - high
+     - VCE(Q1) >= 0.3 V budgeted from a measured fT knee (the plan's VGS budget of 0.52 V can't be met on this
+       kit); cascodes at L = 0.2 um.
+     - block op at the four corners: VCE 0.53 V (tt), 0.40 (ss_cold), 0.37 (ss_hot), 0.68 (ff_cold).
+   * - R2
+     - The split follows VDD - vb2, not VT: an even string from VT up leaves codes 0 to 24 dead and 2 to 3 dB
+       steps at the top; alpha drifts with UT and VDD (trim, balance_range).
+     - high
+     - DAC string hung from VDD and sunk by a PTAT current, tap 31 = VDD, an off tap at least 0.4 V below VDD.
+     - block split at code 16 (alpha6 0.244 to 0.254 over the corners); CI dac_settling (off tap 447 to
+       672 mV below VDD); CI sweep rows balance_range and balance_monotonic.
+   * - R3
+     - vb2 bypassed to ground while Mc1's gate is VDD: 10 mV of ripple moves G6 by about 1.3 dB.
+     - medium
+     - vb2 bypassed to VDD (1.0 pF in jorna_cascode).
+     - block split: G6 moves -0.007 to -0.038 dB for a 10 mV supply step at code 16.
+   * - R4
+     - C1 behind Lb for want of a pad port: S11 about -2.9 dB at 6 GHz (s11_6g).
+     - high
+     - C1 at rfin in jorna_input, the pad's capacitance counted in it.
+     - CI sweep rows s11_2g45 and s11_6g at every corner; the planted fault c1_behind_lb fails s11_6g.
+   * - R5
+     - Wide cascodes give C_x about 2 pF: -2.3 dB at 6 GHz and NF + 0.6 dB (nf_6g).
+     - high
+     - C_x counted in the sizing and the NF budget (budget 1.2 pF).
+     - block op: C_x 0.35 to 0.52 pF; CI system row nf_6g at every corner.
+   * - R6
+     - The NF formula subtracted the source noise twice: a true 6.0 dB read 4.4 dB (false pass).
+     - high
+     - One form, noiseless source, F = 1 + S_in / (4 k 290 K 50 ohm), in jorna/rf.py.
+     - tests/test_rf.py (CI pytest): a 6.02 dB pad reads its loss within 0.01 dB at 27, -40 and 85 C.
+   * - R7
+     - vbd 0.9 V puts det and rep at 0.05 to 0.2 V, where an NMOS-input StrongARM does not evaluate (trim).
+     - high
+     - PMOS-input StrongARM; vbd = VDD - 0.1 V from the tester.
+     - block comparator_offset at the real det and rep levels (0.065 mV at ss_cold, -0.062 mV at ff_cold);
+       block detector_step (det 0.22 to 0.47 V).
+   * - R8
+     - vthr written twice (in vbr and in the decision): a model adding it again trims to 2 vthr, G6 about
+       16.8 dB (logic_bench, model_trim).
+     - high
+     - cmp = (det > rep); vthr lives only in vbr.
+     - CI logic (0 failures of 4502 checks); CI model: det - rep against the transistors at the trim tone.
+   * - R9
+     - The hold capacitor decays at about 20 mV/us: at a 100 ns clock bits are kept wrongly, G6 several dB
+       low (trim).
+     - high
+     - det_rst with each new code, three clocks a bit; the DAC settles in two clocks, the detector in one,
+       at 25 MHz.
+     - CI of commit 713ec5e: rows dac_settle (46.4 to 66.5 ns) and detector_settle (6.8 to 18.3 ns); the
+       system bench's trim at every corner.
+   * - R10
+     - The model took alpha from DC currents: 1.5 to 2 times off near the trim point, 2 to 3 dB in G6
+       (model_agreement).
+     - high
+     - The split from AC runs of the core with the DAC at every code (a current into x, the tank nodes held).
+     - CI model at every corner, row model_agreement: met before the package (0.34 to 0.67 dB); on the
+       package 1.037 dB at ff_cold against 1 dB, on signoff/pending: still open.
+   * - R11
+     - cap_cmim +/-10 % shifts both poles by 5 %: -2 to -3 dB in both bands; the trim pays for 6 GHz with
+       2.45 GHz (gain_2g45, main).
+     - high
+     - G2.45 budgeted at the trimmed code; the slow and fast corners carry the cap and rppd corners.
+     - CI system rows main, gain_2g45 and gain_6g at every corner.
+   * - R12
+     - Power-up resets the code and the field has no tone to trim again; a part beyond the range trims
+       silently to 0 or 31.
+     - high
+     - load/code_in and range_err in rtl/jorna_sar.sv; the reset code a parameter; the datasheet's procedure
+       reads and stores the code.
+     - block sar_cosim; CI logic (reload, range_err, reset code; the planted fault sar_keeps_bit_on_low fails it).
+   * - R13
+     - A delta-VBE reference with its bipolar under a diode PMOS stacks 1.2 to 1.35 V at -40 C (startup).
+     - high
+     - Weak-inversion NMOS pair under a PMOS mirror, no bipolar under a diode; a start-up branch.
+     - block bias_op (headroom 169 mV at ss_cold); CI startup row at every corner.
+   * - R14
+     - The trim budget summed to the limit and left out the Cc divider.
+     - medium
+     - Cc = 400 fF, 14 to 17 times the follower's input; the budget with signs.
+     - block detector_step (divider -0.50 dB at every corner); CI model_trim with 12 samples a corner.
+
 Second review of the plan
 -------------------------
 
@@ -24,3 +141,260 @@ below held for the plan as it stood, and was fixed in the design before its bloc
        corner (80 ns for the DAC, 40 ns for the detector), and every bench with a clock runs at 25 MHz.
      - Rows ``dac_settle`` and ``detector_settle`` of signoff/jorna.toml at every corner; the system
        bench's trim at 25 MHz.
+
+Review of the first cut on transistors (R15 to R26)
+---------------------------------------------------
+
+Held on the first landing (schematic, four corners) by reading, a clean-clone CI run, .noise breakdowns and
+one-tone transients. "Shown by" names the runs of the reviews' evidence (second and third tables).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R15
+     - nf_6g 5.48 dB at tt (limit 5.5) and 6.14 dB at ss_hot; Q1's base resistance about 39 % of the 6 GHz
+       output noise at ss_hot.
+     - high
+     - Four Nx = 10 devices for Q1, L11 1.9 nH, the tank re-centred on the extracted core.
+     - CI of commit 713ec5e: nf_6g at most 4.91 dB (ss_hot) on the extracted core at every corner.
+       The drawn core's cost to the noise is R30, still open.
+   * - R16
+     - The follower's sink carried the bias mirror's noise to out: 5 to 6.5 % of the 6 GHz output noise.
+     - medium
+     - The sink's gate fed through 20 kohm of rppd with 1 pF to vss (8 MHz).
+     - block noise (extracted): sink 1.9 % (tt, code 14), 1.3 % (ss_hot, code 6); CI startup row.
+   * - R17
+     - An ideal 60 fF Cpad inside the drawn block, and the kit's bondpad model is empty: replacing one by the
+       other drops the pad from every row (S11 at 6 GHz -20.7 against -16.6 dB on the ideal match).
+     - high
+     - jorna_pad at rfin and out at the top level, 30.7 fF through 865 ohm beside the kit's bondpad.
+     - tests/test_layout.py::test_pad_capacitance_at_rfin (CI pytest): an empty pad fails.
+   * - R18
+     - trim 1.29 dB at ss_hot before any mismatch (limit 1.5): the detector's law with temperature, the
+       compression at -25 dBm, the one-sided search.
+     - high
+     - The tester's vthr follows the test temperature (-0.107 mV/K); compression left to R22 and R45.
+     - system at the four corners (commit 916ac18): trim_error at most 0.70 dB; CI model_trim with 12 samples
+       a corner. The systematic part on the package is R45, still open.
+   * - R19
+     - s11_2g45 -9.15 dB at ff_cold (limit -8), before the pads and the drawn core's capacitance.
+     - medium
+     - The pads and the drawn core counted; C1 unchanged.
+     - CI sweep, extracted: s11_2g45 at most -13.11 dB, s11_6g at most -11.82 dB (commit f7a9128).
+   * - R20
+     - The system bench took 15 to 18 minutes a corner on one core.
+     - low
+     - Taken up with R33 and R46: three clocks a bit, KLU, the two tones in their own transient, the DAC's
+       string of one unit an LSB step.
+     - See R46.
+   * - R21
+     - The least mu sat at 0.1 GHz and code 31, where both ports reflect fully: it says nothing in band.
+     - low
+     - The stability bench also prints the least mu from 1 to 20 GHz; the locked row is unchanged.
+     - CI stability: least mu from 1 to 20 GHz 1.328 (ff_cold) to 1.755 (ss_cold), commit 713ec5e.
+   * - R22
+     - P1dB about -20 dBm at ss_hot (6 GHz, code 9); a -35 dBm tone at the other band takes 0.6 dB of G6 at
+       the slow corners.
+     - medium
+     - The follower clips first at 1.08 V (found by the compression bench); not yet given room.
+     - Still open.
+   * - R23
+     - A part trimmed at 27 C is used from -40 to 85 C: about +/-0.4 dB of G6 that no figure showed.
+     - medium
+     - The datasheet's drift table at the code trimmed at 27 C, reloaded through load/code_in.
+     - make drift (tt, extracted): G6 10.91 to 12.26 dB over nine points; stated in the datasheet, not mended.
+   * - R24
+     - The model was compared in small signal only; model_trim could read 1.5 dB where the transistors
+       read 1.69 dB.
+     - medium
+     - Own rows model_trim_tone (0.1 dB) and model_detector (1 mV) at the trim tone, code 14.
+     - CI model at every corner. Both rows unmet, on signoff/pending.
+   * - R25
+     - Q1's base and emitter wiring had no resistance in any row: 2 ohm unseen cost about 0.2 dB of nf_6g.
+     - medium
+     - b and e drawn wide and many-via; the resistances computed from the drawing and carried as resistors.
+     - tests/test_layout.py (CI pytest): known-answer straps and vias, the resistors equal to the drawing.
+   * - R26
+     - The trim budget left out the tester (vthr's two forced voltages, the tone's level at the pad).
+     - medium
+     - vthr as one floating source between vbd and vbr; the tone within 0.2 dB at the pad; the budget
+       carries the tester's term.
+     - The datasheet's procedure and budget. The budget's detector slope is R29, still open.
+
+Review of the drawn core, the model and the logic (R27 to R34)
+--------------------------------------------------------------
+
+Held on the landing of the drawn core, the model, the logic's bench and flow, by a clean-clone CI run,
+reading, and short runs of the landed netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R27
+     - vdd through one 0.5 nH bond wire with nothing on chip: G6 12.59 to 1.06 dB at ss_hot; least mu 0.45 at
+       ff_cold; a ground return could not be tested (a port named gnd is ngspice's ground).
+     - high
+     - 57.5 pF of MIM decoupling in the drawn core; the ground port named vss; every RF bench fed through the
+       package (benches/package.spice).
+     - CI of commit 713ec5e: every locked row met at the four corners on the package; core.toml SIGNOFF PASS.
+       Stability over the package's spread is R44, still open.
+   * - R28
+     - A part trimmed at 27 C on the slow process reads nf_6g 5.54 to 5.71 dB at 85 C (limit 5.5).
+     - high
+     - Not taken up yet.
+     - Still open.
+   * - R29
+     - The trim budget converts offsets at 17.7 mV/dB where det - rep moves 12.1 to 14.7 mV/dB: the sum is
+       1.41 to 1.51 dB against 1.5.
+     - medium
+     - Not taken up yet.
+     - Still open.
+   * - R30
+     - Drawing costs nf_6g 1.12 dB at tt and 0.83 dB at ss_hot against the plan's 0.2 and 0.3 dB.
+     - medium
+     - Not taken up yet.
+     - Still open.
+   * - R31
+     - The model's P1dB is 1 to 3 dB later than the transistors': the stretch rows read met in the model
+       while the transistors miss -20 dBm at 2.45 GHz at the slow corners.
+     - medium
+     - Not taken up yet.
+     - Still open.
+   * - R32
+     - The datasheet named plots that were not committed; the layout picture had overlapping labels.
+     - low
+     - jorna/plots.py draws every plot the datasheet names from a named run; layout/picture.py with a scale bar.
+     - tests/test_plots.py (CI pytest); the committed PNGs in this folder.
+   * - R33
+     - The sign-off took twice its aim of 30 minutes on 8 cores.
+     - low
+     - The trim transient profiled and cut, KLU, model_trim one code at a time; taken on by R46.
+     - See R46.
+   * - R34
+     - G6 falls 7.0 dB from code 30 to 31; the two-tone window started while the bias still drifted.
+     - low
+     - The sweep prints the travel over codes 0 to 30; the two tones in their own transient, window 20 to
+       40 ns.
+     - CI of commit 713ec5e: travel over codes 0 to 30 7.56 to 9.25 dB; the window against a later one within
+       0.002 dB.
+
+Review of the third band's plan (R35 to R43)
+--------------------------------------------
+
+Two reviewers read the plan of Jorna-3 with numpy on an ideal tank; nothing was simulated. Jorna-3 is not
+designed yet: its budget is to be closed on trial runs of the kit's devices first, so every row is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R35
+     - k12 = k13 = 0.6, k23 = 0: no capacitors put the poles at 2.45, 3.5 and 6 GHz (k13 at most 0.37).
+     - high
+     - The couplings and winding sense set from the pole equations with margin.
+     - Still open.
+   * - R36
+     - With a buildable k13 the weakest band reaches 5.7 to 8.2 dB at tt against 9 dB.
+     - high
+     - A budget that closes before design, likely with a second gain stage.
+     - Still open.
+   * - R37
+     - The code3 search runs the wrong way (a higher code raises G3.5): it ends at 31 or 0.
+     - high
+     - A polarity parameter on jorna_sar and a logic-bench case.
+     - Still open.
+   * - R38
+     - Alternating searches do not converge (the last code3 pass moves G6 by -1.04 of the code2 correction).
+     - high
+     - Nested or repeated searches, judged at ss_hot and ff_cold.
+     - Still open.
+   * - R39
+     - The variant's transistor trim (60 to 120 clocks) does not fit CI.
+     - medium
+     - The two-code search on the variant's model in CI; the transistor trim as a recorded make target.
+     - Still open.
+   * - R40
+     - With both coils dotted at the supply the tertiary cancels the primary at 6 GHz (a null in G6).
+     - high
+     - L33 wound the other way; a test of each band's transimpedance sign.
+     - Still open.
+   * - R41
+     - The second code2 pass is decided where it can't trigger at tt, but G6 moves 0.38 to 1.66 dB at ss_hot.
+     - medium
+     - Alternate until neither code moves by more than one step, at most three rounds.
+     - Still open.
+   * - R42
+     - The example output stage saturates at ss_cold (VBC 0.43 to 0.61 V at the tone's trough).
+     - high
+     - The collector fed through a choke; VBC with the trim swing printed at every corner.
+     - Still open.
+   * - R43
+     - The variant's transistor trim is about 44 min in one run, longer than CI allows.
+     - medium
+     - R39's fix.
+     - Still open.
+
+Review of the bond-wired landing (R44 to R48)
+---------------------------------------------
+
+One reviewer read the landed netlists and benches and ran its own decks; the package's spread, mu above
+20 GHz and CI on two cores were run on copies of the landed project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R44
+     - ff_cold, only the package changed: least mu from 1 to 20 GHz 0.73 and 0.41 with the down-bond at 0.15
+       and 0.2 nH; mu -0.11 at 0.563 GHz (decoupling against 1.2 nH of wire, Q about 30); S12 -19.6 dB at
+       6.7 GHz (the ground is a reverse path).
+     - high
+     - Not taken up yet.
+     - Still open.
+   * - R45
+     - ss_cold, no mismatch: the SAR ends at code 6, trim error 0.94 dB, about 1.7 dB with 3 sigma of the
+       offsets; the model's trim ends at code 7 (0.58 dB) and so reads below the transistors.
+     - high
+     - Not taken up yet.
+     - Still open.
+   * - R46
+     - `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5172459: 96.4 min, 80 % of CI's limit (the
+       system bench 34 min, model_trim's 48 runs 42 min).
+     - high
+     - Still open.
+     - Still open.
+   * - R47
+     - Test mode off, clk low: the operating point leaves the comparator's NOR latch at q = qb = 0.636 V,
+       cmp at mid-rail, about 24 uA above a resolved latch.
+     - medium
+     - Still open.
+     - Still open.
+   * - R48
+     - Above 20 GHz nothing was judged (the follower's negative conductance grows with frequency).
+     - low
+     - None needed: the review's run of the stability deck from 1 to 100 GHz at ff_cold on the stated package
+       gave a least mu of 1.34 at 6.3 GHz (code 0). Not a fault; the bench's range is kept.
+     - The review's run (stability deck to 100 GHz, ff_cold, extracted core of commit 5172459). To be run
+       again after the ground's change (R44).
