@@ -63,7 +63,7 @@ Xpad_rfin rfin vss jorna_pad
 Xpad_out out vss jorna_pad
 Xdac d0 d1 d2 d3 d4 vb2 iptat_dac vdd vss jorna_dac
 Xdetector out det rep vbd vbr ten det_rst iptat_det vdd vss jorna_detector
-Xcomparator det rep clk cmp vdd vss jorna_comparator
+Xcomparator det rep clk ten cmp vdd vss jorna_comparator
 Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 Xwiring b b_q1 e e_q1 jorna_wiring
 Rload out 0 500
@@ -169,7 +169,7 @@ Rrst det_rst 0 100
 Vclk clk 0 0
 Vout out 0 dc 0 ac 1 sin(0 0 6e9)
 X1 out det rep vbd vbr ten det_rst iptat_det vdd 0 jorna_detector
-X2 det rep clk cmp vdd 0 jorna_comparator
+X2 det rep clk ten cmp vdd 0 jorna_comparator
 Xload cmp_buf cmp vdd 0 sg13g2_buf_1
 
 .control

@@ -49,7 +49,7 @@ Cout sfo out 2p
 Rmix out 0 500
 Cmix out 0 100f
 X1 out det rep vbd vbr ten det_rst iptat_det vdd 0 jorna_detector
-X2 det rep clk cmp vdd 0 jorna_comparator
+X2 det rep clk ten cmp vdd 0 jorna_comparator
 Xload cmp_buf cmp vdd 0 sg13g2_buf_1
 
 .control

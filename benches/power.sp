@@ -31,6 +31,11 @@ Rvbr vbr_t vbr 10k
 .options klu
 
 .control
+* the operating point first: with test mode off every latch has a defined state there (R47), so the
+* supply current at the operating point and over the transient's last 100 ns agree
+op
+let p_op = -i(Vdd) * v(vdd) * 1e3
+echo "supply_op_mw = $&p_op"
 tran 0.1n 200n
 meas tran idd_avg avg i(Vdd) from=100n to=200n
 let p = -idd_avg * v(vdd)[0] * 1e3

@@ -31,7 +31,7 @@ Xpad_rfin rfin vss jorna_pad
 Xpad_out out vss jorna_pad
 Xdac d0 d1 d2 d3 d4 vb2 iptat_dac vdd vss jorna_dac
 Xdetector out det rep vbd vbr ten det_rst iptat_det vdd vss jorna_detector
-Xcomparator det rep clk cmp vdd vss jorna_comparator
+Xcomparator det rep clk ten cmp vdd vss jorna_comparator
 
 Xwiring b b_q1 e e_q1 jorna_wiring
 .ends

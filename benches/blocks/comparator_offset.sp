@@ -34,7 +34,7 @@ Rmix out 0 500
 Cmix out 0 100f
 
 X1 out det rep vbd vbr ten det_rst iptat_det vdd 0 jorna_detector
-X2 det rep clk cmp vdd_cmp 0 jorna_comparator
+X2 det rep clk ten cmp vdd_cmp 0 jorna_comparator
 
 * NEXT STAGE: BRIDGE INTO THE LOGIC
 .include sg13g2_stdcell.spice

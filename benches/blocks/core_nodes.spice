@@ -15,7 +15,7 @@ Xbuffer tank_p out vdd 0 iref_sf jorna_buffer
 Xcoils rfin lb b e tank_p tank_s vdd 0 jorna_coils
 Xdac d0 d1 d2 d3 d4 vb2 iptat_dac vdd 0 jorna_dac
 Xdetector out det rep vbd vbr ten det_rst iptat_det vdd 0 jorna_detector
-Xcomparator det rep clk cmp vdd 0 jorna_comparator
+Xcomparator det rep clk ten cmp vdd 0 jorna_comparator
 Xcmp_load cmp_buf cmp vdd 0 sg13g2_buf_1
 Rload out 0 500
 Cload out 0 100f

@@ -35,7 +35,7 @@ X1 out_det det rep vbd vbr ten det_rst iptat_det vdd 0 jorna_detector
 
 * NEXT STAGE: THE COMPARATOR, CLOCKED, INTO THE LOGIC
 Vcmp vdd_cmp 0 {vdd}
-X2 det rep clk cmp vdd_cmp 0 jorna_comparator
+X2 det rep clk ten cmp vdd_cmp 0 jorna_comparator
 .include sg13g2_stdcell.spice
 Xload cmp_buf cmp vdd_cmp 0 sg13g2_buf_1
 
