@@ -389,8 +389,14 @@ One reviewer read the landed netlists and benches and ran its own decks; the pac
      - Test mode off, clk low: the operating point leaves the comparator's NOR latch at q = qb = 0.636 V,
        cmp at mid-rail, about 24 uA above a resolved latch.
      - medium
-     - Still open.
-     - Still open.
+     - ten into the comparator (reviewed before design: C1 to C4 below): ten low holds the StrongARM in
+       reset through NOR2(clk, tenb) and an inverter, and a 1 um PMOS on qb sets the latch at cmp = 0. The
+       power row keeps its figure from the power bench's transient, which now starts from a defined state.
+     - power bench (extracted core, commit 1a70e08): the supply at the operating point equals the
+       transient's average, 11.133 mW at tt and 10.636 mW at ff_cold; the cell before (commit 5172459, same
+       deck) read 11.162 and 10.721 mW at the operating point against the same averages (its latch at
+       mid-rail, resolved by 199 ns). comparator_offset at tt: offset 0.063 mV, idle current 4.8 nA (clk
+       low) and 1.7 nA (clk high).
    * - R48
      - Above 20 GHz nothing was judged (the follower's negative conductance grows with frequency).
      - low
@@ -398,3 +404,56 @@ One reviewer read the landed netlists and benches and ran its own decks; the pac
        gave a least mu of 1.34 at 6.3 GHz (code 0). Not a fault; the bench's range is kept.
      - The review's run (stability deck to 100 GHz, ff_cold, extracted core of commit 5172459). To be run
        again after the ground's change (R44).
+
+Review of the comparator's idle state (C1 to C4)
+------------------------------------------------
+
+R47's fix adds a port (ten on jorna_comparator), so its plan was reviewed before design by one reviewer who
+read the requirements and the plan and ran a prototype of the changed cell (op and transient runs at the
+four corners, mismatch samples of the kit's MOS mismatch sections, seeds 2 to 13; the power and system
+benches at tt on a clone with the plan applied). The plan: the StrongARM's clock becomes clk or not ten
+(an inverter on clk and a NAND of clkb and ten), so that ten low holds it in reset; a PMOS with its gate on
+ten pulls qb to vdd, so that the NOR latch sits at cmp = 0; with ten high the cell is as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - C1
+     - The plan gave the qb pull-up no size and claimed no contention. ten falling on a held cmp = 1 (the
+       tester's last step, for about half of the parts) fights XL8: at 0.3 um the latch stays at cmp = vdd,
+       drawing 34 to 109 uA over the corners; at 0.5 um ss_cold sticks (54 uA) and 2 of 4 mismatch samples
+       there; at 0.15 um the operating point is not unique.
+     - medium
+     - The pull-up 1 um / 0.13 um (0.7 um is the edge at ss_cold).
+     - The reviewer's ten-fall transients at the four corners and 12 mismatch samples at ss_cold with 1 um:
+       all end at cmp = 0 with leakage only; from a q = 1 start the operating point returns to q = 0 in 12 of
+       12 samples at ff_cold and at ss_cold.
+   * - C2
+     - The NAND gate draws from vdd whenever clk runs with ten low (clk runs at power-up for load/code_in):
+       0.14 uA (tt), 0.17 uA (ff_cold), against leakage in today's cell.
+     - low
+     - clk_int as NOR2(clk, tenb) and an inverter: with ten low tenb holds the NOR's output.
+     - The reviewer's idle runs with clk running: 1.8 nA (tt), 4.0 nA (ff_cold).
+   * - C3
+     - The plan's "tens of ps" of clock delay is ten times too short: 0.15 to 0.29 ns, and cmp_delay_ns of the
+       comparator_offset bench rises by 0.13 to 0.3 ns.
+     - low
+     - None needed: cmp changes 5 to 30 ns after a falling edge, far inside a clock of the SAR's three a
+       bit; the delay is stated in the cell's comments.
+     - The reviewer's edge runs at the four corners; the comparator_offset bench before and after.
+   * - C4
+     - The plan defines the latch only while ten is low: a bench that starts with ten high still starts
+       with q = qb at mid-rail (24.5 uA at tt with clk high; with clk low the StrongARM sits balanced,
+       75 to 159 uA).
+     - low
+     - None in the cell: the first evaluation with det and rep apart sets the latch, and every test-mode
+       bench reads cmp only after an evaluation (the comparator_offset bench after one decision, model_trim's
+       ramp after 150 ns, the system bench at the SAR's strobes). In use the tester raises ten from the idle
+       state, which is now defined.
+     - The reviewer's op runs with ten high; the benches' reading windows as written.

@@ -31,7 +31,7 @@ buffer, the supply decoupling and the ground rail under it) is 404.09 by 234.61 
 | vdd | supply | in | 1.08 to 1.32 V | |
 | vss | supply | in | 0 V | ground and substrate; on the board through the package's down-bonds |
 | d0..d4 | digital | in | 0 / vdd | trim code from the SAR, d4 the MSB |
-| ten | digital | in | 0 / vdd | test mode: detector and its sinks on when high |
+| ten | digital | in | 0 / vdd | test mode: detector and its sinks on when high; low parks the comparator in reset with cmp = 0 (no static current at either clock level) |
 | det_rst | digital | in | 0 / vdd | from the SAR, one clock high before each trial |
 | vbd | analog | in | vdd - 0.1 V | detector base bias, forced by the tester through 10 kohm; tie to vdd outside test |
 | vbr | analog | in | vbd + vthr | replica base bias, forced by the tester through 10 kohm; tie to vdd outside test |
