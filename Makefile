@@ -5,10 +5,17 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 # two jobs: in `make test` the Touchstone bench and pytest run beside the sign-off (the Touchstone deck is one
 # ngspice run of about six minutes); each output line stays whole
 MAKEFLAGS += -j2 --output-sync=line
+# the system bench's time at tt on one core, for the main job's message (CI times, section System bench)
+SYSTEM_MINUTES := 8
 
 .PHONY: main rtl model layout extracted picture test pytest signoff tables sweeps flow touchstone drift plots clean
 main: rtl model extracted
+	@echo "main: the system bench at tt on the extracted core: the SAR's trim transient with the DAC, detector and"
+	@echo "main: comparator acting, then both tones, AC and .noise at the trimmed code; about $(SYSTEM_MINUTES) minutes on one core,"
+	@echo "main: and nothing is printed until it ends"
 	signoff sim signoff/jorna.toml system --corner tt
+	@echo "main: run folder build/signoff/jorna.sim.system/ (decks, logs, the trim's vectors); its table of rows:"
+	@echo "main: build/signoff/jorna.sim.system/spec/table.md, printed below"
 	@cat build/signoff/jorna.sim.system/spec/table.md
 
 rtl:
@@ -23,11 +30,13 @@ build/model/jorna_lna.osdi: model/jorna_lna.va
 
 # the drawn core (build/gds/jorna_core.gds and Q1's wiring figures); the GDS is never committed
 layout:
+	@echo "layout: drawing the core from the kit's PCells (about half a minute on one core)"
 	$(PYTHON) layout/core.py
 
 # the netlist that every row simulates: Magic's extraction of the drawn core, matched to the schematic by
 # signoff extract, with its parallel fingers merged
 extracted: layout
+	@echo "extracted: Magic's extraction of the drawn core, matched to the schematic (about a minute on one core)"
 	signoff extract layout/magic.toml jorna_core
 	cp build/extracted/jorna_core.spice build/extracted/jorna_core.magic.spice
 	$(PYTHON) layout/merge.py

@@ -395,8 +395,8 @@ One reviewer read the landed netlists and benches and ran its own decks; the pac
      - power bench (extracted core, commit 1a70e08): the supply at the operating point equals the
        transient's average, 11.133 mW at tt and 10.636 mW at ff_cold; the cell before (commit 5172459, same
        deck) read 11.162 and 10.721 mW at the operating point against the same averages (its latch at
-       mid-rail, resolved by 199 ns). comparator_offset at tt: offset 0.063 mV, idle current 4.8 nA (clk
-       low) and 1.7 nA (clk high).
+       mid-rail, resolved by 199 ns). comparator_offset at tt: offset 0.063 mV; the cell draws 4.8 nA (clk
+       low) and 1.7 nA (clk high) after a decision.
    * - R48
      - Above 20 GHz nothing was judged (the follower's negative conductance grows with frequency).
      - low

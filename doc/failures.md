@@ -190,6 +190,19 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   corners (4.30 to 4.78 before), as the narrower upper device holds the sink's drain less well at
   ff_cold; the trim takes up the spread.
 
+- 2026-12-25 · comparator, power bench at tt and ff_cold, test mode off · the operating point left the NOR
+  latch at q = qb = 0.636 V (tt), cmp at mid-rail, 24 uA (tt) and 64 uA (ff_cold) above a resolved latch; the
+  power bench's transient resolved it by 199 ns only because its time steps disturb it (a design review's
+  finding). Cause: with ten low the detector parks det and rep both at vdd, the input pair is off, and the
+  cross-coupled NOR latch with both inputs low has a symmetric solution. Fix: ten into the cell; ten low holds
+  the StrongARM in reset through NOR2(clk, tenb) and sets qb high with a 1 um PMOS: 11.133 mW at the
+  operating point and over the transient at tt.
+- 2026-12-25 · comparator idle pull-up, the plan's review · a qb pull-up of 0.3 um could not flip a latch
+  left at cmp = 1 when ten falls (34 to 109 uA over the corners), 0.5 um failed at ss_cold and in 2 of 4
+  mismatch samples there. Cause: it fights XL8, which holds qb low while q is high. Fix: 1 um (0.7 um is the
+  edge at ss_cold); 12 of 12 samples at ss_cold release. A NAND clock gate drew 0.14 uA with clk running;
+  a NOR of clk and tenb draws leakage only.
+
 ## Benches
 
 - 2026-12-23 · system bench, trim transient at tt · 60 ns of the 6 GHz trim took 6 minutes with gear
