@@ -191,9 +191,9 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   ff_cold; the trim takes up the spread.
 
 - 2026-12-25 · comparator, power bench at tt and ff_cold, test mode off · the operating point left the NOR
-  latch at q = qb = 0.636 V (tt), cmp at mid-rail, 24 uA (tt) and 64 uA (ff_cold) above a resolved latch; the
-  power bench's transient resolved it by 199 ns only because its time steps disturb it (a design review's
-  finding). Cause: with ten low the detector parks det and rep both at vdd, the input pair is off, and the
+  latch at q = qb = 0.636 V (tt), cmp at mid-rail, 24 uA (tt) and 64 uA (ff_cold) above a resolved latch; in
+  the power bench's transient it had resolved by 199 ns (a design review's finding; why it leaves the
+  balance there was not traced). Cause: with ten low the detector parks det and rep both at vdd, the input pair is off, and the
   cross-coupled NOR latch with both inputs low has a symmetric solution. Fix: ten into the cell; ten low holds
   the StrongARM in reset through NOR2(clk, tenb) and sets qb high with a 1 um PMOS: 11.133 mW at the
   operating point and over the transient at tt.
