@@ -2,7 +2,12 @@
 
 The SAR's decision at a code is static (det - rep of the model under the trim tone at that code), so the search
 runs as the SAR does, one code at a time: the fit takes the codes of its input network, then each code that the
-search tries, and the code it ends on, are fitted and simulated alone."""
+search tries, and the code it ends on, are fitted and simulated alone.
+
+The fit is the model bench's (benches/model.py, fit) but for the split: each code's split, tank-node loads,
+follower gain and input runs come from one S-parameter analysis with five ports (rfin, x, tank_p, tank_s, out)
+instead of four AC sweeps: a code costs one operating point, not three or four, and the sweep's points next to
+nothing; the post step turns the ports' S-parameters into the AC runs' currents and voltages."""
 
 import os
 import sys
@@ -14,9 +19,200 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from jorna import model, rf  # noqa: E402
-from model import (INPUT_CODES, OSDI, SETTLE_NS, code_card_name, fit, fit_codes, level, model_gains,  # noqa: E402
-                   model_instances, run)
+from model import (DETECTOR_DRIVE, FOLLOWER, FOLLOWER_DRIVE, INPUT_CODES, OSDI, SET_CODE, SETTLE_NS, SPLIT_OP,  # noqa: E402
+                   code_card_name, coil_values, detector_levels, fit_decks, level, model_gains, model_instances, run,
+                   values)
 from system import REFERENCE_CODE, STDCELLS, TARGET_DB, TRIM_DBM, vthr_at  # noqa: E402
+
+# THE SPLIT BY S-PARAMETERS
+# The AC deck of the model bench (benches/model.py, SPLIT) runs three or four sweeps a code, each with its own
+# operating point, which is nearly all of its time: at ss_hot an operating point took 0.5 to 1 s and a sweep's 16
+# points about 0.02 s. One .sp analysis a code takes all five ports from one operating point and one factorisation a
+# frequency. Port 1 is the source: its 50 ohm reference stands where the AC deck's Rs and Vs stand, in DC as well.
+# Ports 2 to 5 reach x, tank_p, tank_s and out through 1 uF, so that no port's 50 ohm loads the operating point;
+# tank_p and tank_s are held at vdd in DC through Vtp and Vts (Q1's collector current) and 1 mH. The post step
+# takes the coupling capacitors and the holding coils out again, exactly.
+FIT_SP = "sp lin 16 1.74e9 7.065e9"     # the points of the model bench's FIT_AC
+PORTS = ("rfin", "x", "tank_p", "tank_s", "out")
+COUPLING_C = 1e-6
+HOLDING_L = 1e-3
+
+SPLIT_SP = """Jorna model trim: input, split at x, tank node loads and follower, one S-parameter analysis a code
+{head}
+{fixture}
+* rshunt and KLU as in the model bench's split deck; where KLU's operating point fails, the deck runs again with
+* the default solver
+.options rshunt=1e12 klu
+Xcoils rfin lb b e tank_pc tank_sc vdd vss jorna_coils
+Vs rfin 0 dc 0 ac 1 portnum 1 z0 50
+Cpx x port_x {coupling}
+Vpx port_x 0 dc 0 ac 1 portnum 2 z0 50
+Vtp tank_p hold_p 0
+Ltp hold_p vdd {holding}
+Cpp tank_p port_p {coupling}
+Vpp port_p vdd dc 0 ac 1 portnum 3 z0 50
+Vts tank_s hold_s 0
+Lts hold_s vdd {holding}
+Cps tank_s port_s {coupling}
+Vps port_s vdd dc 0 ac 1 portnum 4 z0 50
+Cpo out port_o {coupling}
+Vpo port_o 0 dc 0 ac 1 portnum 5 z0 50
+
+.control
+set wr_singlescale
+save vtp#branch vts#branch vie#branch
+{operating_point}
+* the .sp analysis keeps only what is saved: its S-parameters are saved once the list is emptied
+delete all
+set vv = {vdd}
+foreach code {codes}
+{set_code}
+ {fit_sp}
+ wrdata fit_sp_{{$code}}.txt {s_vectors}
+ destroy all
+end
+.endc
+.end
+"""
+S_VECTORS = " ".join(f"S_{i}_{j}" for i in range(1, 6) for j in range(1, 6))
+
+def port_admittance(data):
+    """Y of the five ports from a wrdata file of S_1_1 to S_5_5 (50 ohm each), the coupling and holding parts
+    taken out: the frequencies and Y, one 5 x 5 matrix a frequency."""
+    freq = data[:, 0]
+    size = len(PORTS)
+    s = np.empty((len(freq), size, size), complex)
+    for row in range(size):
+        for column in range(size):
+            s[:, row, column] = rf.complex_columns(data, 1 + 2 * (size * row + column))
+    unit = np.eye(size)
+    z = 50.0 * np.linalg.solve(unit - s, unit + s)
+    w = 2 * np.pi * freq
+    for port in range(1, size):
+        z[:, port, port] -= 1 / (1j * w * COUPLING_C)
+    y = np.linalg.inv(z)
+    for port in (2, 3):
+        y[:, port, port] -= 1 / (1j * w * HOLDING_L)
+    return freq, y
+
+
+def ac_runs(y):
+    """The AC deck's runs from the ports' Y: rfin in 50 ohm, out open, x fed by a current (1 A or none), tank_p
+    and tank_s held (0 or 1 V), or the EMF of 1 V behind 50 ohm. Each run as the AC deck writes it: the branch
+    currents of Vtp and Vts, then v(x), v(out) and v(rfin)."""
+    free, held = [0, 1, 4], [2, 3]
+    a = y[:, free][:, :, free].copy()
+    a[:, 0, 0] += 1 / 50.0
+    runs = {}
+    for name, source, hold in (("split", (0, 1, 0), (0, 0)), ("primary", (0, 0, 0), (1, 0)),
+                               ("secondary", (0, 0, 0), (0, 1)), ("input", (1 / 50.0, 0, 0), (0, 0))):
+        hold = np.array(hold, complex)
+        rhs = np.array(source, complex)[None, :] - y[:, free][:, :, held] @ hold
+        v = np.linalg.solve(a, rhs[..., None])[..., 0]
+        current = np.einsum("fij,fj->fi", y[:, held][:, :, free], v) + y[:, held][:, :, held] @ hold
+        runs[name] = {"vtp": -current[:, 0], "vts": -current[:, 1], "x": v[:, 1], "out": v[:, 2], "rfin": v[:, 0]}
+    return runs
+
+
+def split_sp(folder, env, codes, input_codes, name, operating_point=True):
+    """The split deck by S-parameters at codes: as benches/model.py's split_runs, and with operating_point the op
+    at the reference code for Q1's collector and emitter currents (the codes added to a fit need none)."""
+    head, fixture = fit_decks(folder, env)
+    out = run(folder, name, SPLIT_SP.format(head=head, fixture=fixture, vdd=float(env["SIGNOFF_VDD"]),
+                                            coupling=COUPLING_C, holding=HOLDING_L, fit_sp=FIT_SP,
+                                            operating_point=SPLIT_OP if operating_point else "",
+                                            set_code=SET_CODE, codes=" ".join(str(c) for c in codes),
+                                            s_vectors=S_VECTORS), 20, "model_trim", klu_fallback=True)
+    currents = None
+    if operating_point:
+        op = values(out, "fit_i")
+        if set(op) != {"fit_ic", "fit_ie"}:
+            raise rf.MeasurementError("the fit run printed no collector or emitter current")
+        currents = (op["fit_ic"], op["fit_ie"])
+    per_code, runs = {}, []
+    for code in codes:
+        freq, y = port_admittance(rf.read_wrdata(folder / f"fit_sp_{code}.txt", 2 * len(PORTS) ** 2))
+        ac = ac_runs(y)
+        runs_of_code = [[-ac[part]["vtp"], -ac[part]["vts"], ac[part]["x"]] for part in ("split", "primary", "secondary")]
+        parameters = model.fit_cascode(freq, *runs_of_code)
+        per_code[code] = (parameters, ac["primary"]["out"])
+        if code in input_codes:
+            drawn = -np.column_stack([ac["input"]["vtp"], ac["input"]["vts"]])
+            vin = ac["input"]["rfin"]
+            runs.append((parameters, drawn, vin / ((1 - vin) / 50.0)))
+    return per_code, freq, runs, currents
+
+
+# The follower's drives as the model bench runs them: 6 ns, read over the last 2 ns
+FOLLOWER_STOP_NS = 6.0
+
+
+def fit(folder, env, codes):
+    """The model bench's fit (benches/model.py) at codes, with the split by S-parameters: shared parameters and
+    one set a code, and the fit's quality."""
+    head, fixture = fit_decks(folder, env)
+    coil = coil_values()
+
+    # SPLIT, TANK NODES AND FOLLOWER AT EVERY CODE, INPUT NETWORK FROM SOME
+    input_codes = [c for c in codes if c in INPUT_CODES] if len(codes) >= len(INPUT_CODES) else list(codes)
+    per_code, freq, runs, (ic, ie) = split_sp(folder, env, codes, input_codes, "fit_split")
+    beta = ic / (ie - ic)
+    start = {"cin": 0.8e-12, "cdc": 6e-12, "rb": 5.0, "re": 1.0, "cpi": 0.3e-12, "cbe": 1.0e-12, "cb": 50e-15,
+             "cmu": 50e-15, "nvt": 0.027}
+    # Q1's collector side is in the measured x load and in the model's input network: take it out of the
+    # former, and fit again
+    for _ in range(3):
+        shared, input_error = model.fit_input(freq, runs, ic, beta, coil, start)
+        collector = model.collector_side(freq, dict(shared, ic=ic, beta=beta), coil)
+        for parameters, _ in per_code.values():
+            model.without_collector(freq, parameters, collector)
+        start = shared
+    shared.update(coil, ic=ic, beta=beta)
+    for parameters, _ in per_code.values():
+        del parameters["x_load"]
+
+    # DETECTOR CONVERSION
+    levels, cdin = detector_levels(folder, env, (0.0,) + DETECTOR_DRIVE, "model_trim")
+    steps = np.array(levels[1:]) - levels[0]
+    detector, detector_error = model.fit_detector(np.array(DETECTOR_DRIVE), steps)
+    shared.update(detector, cdin=cdin, isk=model.DETECTOR_SINK, ch=model.HOLD_C)
+
+    # FOLLOWER: SMALL SIGNAL AT THE REFERENCE CODE, CLIPPING FROM ITS OWN DRIVE
+    reference = REFERENCE_CODE if REFERENCE_CODE in per_code else codes[0]
+    follower, follower_error = model.fit_follower(freq, per_code[reference][1], cdin)
+    drives = []
+    for number, amplitude in enumerate(FOLLOWER_DRIVE):
+        drives.append(f"alter @vtp[sin] = [ 0 {amplitude} 6e9 ]\n"
+                      f"tran 5p {FOLLOWER_STOP_NS}n 0 4p\n"
+                      f"wrdata fit_follower_{number}.txt v(out)")
+    run(folder, "fit_follower", FOLLOWER.format(head=head, fixture=fixture, runs="\n".join(drives)), 10,
+        "model_trim", klu_fallback=True)
+    amplitudes = []
+    for number in range(len(FOLLOWER_DRIVE)):
+        data = rf.read_wrdata(folder / f"fit_follower_{number}.txt", 1)
+        amplitudes.append(rf.tone_amplitude(data[:, 0], data[:, 1], 6e9, (FOLLOWER_STOP_NS - 2) * 1e-9,
+                                            FOLLOWER_STOP_NS * 1e-9))
+    follower["idf"] = model.fit_clipping(follower, cdin, np.array(FOLLOWER_DRIVE), np.array(amplitudes))
+    shared.update(follower)
+
+    cards = {code: dict(shared, **per_code[code][0]) for code in codes}
+    quality = {"input": input_error, "follower": follower_error, "detector_mv": detector_error,
+               "detector_offset": levels[0]}
+    return cards, quality
+
+
+def fit_codes(folder, env, cards, codes, name):
+    """Add codes to a fit: the split deck at those codes, with no operating point at the reference code, each x
+    load less what the model's own Q1 and input network put there. The shared values do not change."""
+    per_code, freq, _, _ = split_sp(folder, env, codes, [], name, operating_point=False)
+    card = next(iter(cards.values()))
+    collector = model.collector_side(freq, card, coil_values())
+    for code, (parameters, _) in per_code.items():
+        model.without_collector(freq, parameters, collector)
+        del parameters["x_load"]
+        cards[code] = dict(card, **parameters)
+    return cards
+
 
 # Slow ramp of det - rep through the comparator's trip point, 0.25 mV a clock at 25 MHz
 COMPARATOR = """Jorna model trim: comparator offset at the detector's levels
@@ -100,7 +296,7 @@ def main():
     if not OSDI.is_file():
         raise rf.MeasurementError(f"{OSDI} is missing: run make model")
     # the codes of the input network's fit, and 16, where every search starts
-    cards, quality = fit(folder, os.environ, sorted(set(INPUT_CODES) | {16}), "model_trim")
+    cards, quality = fit(folder, os.environ, sorted(set(INPUT_CODES) | {16}))
 
     # OFFSETS OF THIS SAMPLE: replica against detector (from the fit's detector run), comparator on its ramp
     run(folder, "comparator", COMPARATOR.format(header=os.environ["SIGNOFF_HEADER"],
@@ -115,7 +311,7 @@ def main():
 
     def decide(code):
         if code not in cards:
-            fit_codes(folder, os.environ, cards, [code], f"fit_split_{code}", "model_trim")
+            fit_codes(folder, os.environ, cards, [code], f"fit_split_{code}")
         name = f"model_trim_{code}"
         run(folder, name, TRIM.format(card=model.card(code_card_name(code), dict(cards[code], vthr=vthr, voff=voff)),
                                       instances=model_instances([("t", code_card_name(code),
@@ -126,7 +322,7 @@ def main():
 
     code, range_err = search(decide)
     if code not in cards:
-        fit_codes(folder, os.environ, cards, [code], f"fit_split_{code}", "model_trim")
+        fit_codes(folder, os.environ, cards, [code], f"fit_split_{code}")
     gains = model_gains(folder, cards, sorted({code, REFERENCE_CODE}), "model_trim")
     g6 = gains[code][1]
 
