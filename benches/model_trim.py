@@ -232,7 +232,7 @@ XPo iptat_det pgate vbias vbias sg13_lv_pmos w=4u l=2u ng=2 as=0.68p ad=0.68p ps
 Vbr vbr_force 0 {{vdd-0.1}}
 Rbr vbr_force vbr 10k
 Vbd vbd_mid 0 {{vdd-0.1}}
-Vramp vbd_force vbd_mid pwl(0 -8m 100n -8m 2660n 8m)
+Vramp vbd_force vbd_mid pwl(0 -{ramp}m {begin}n -{ramp}m {end}n {ramp}m)
 Rbd vbd_force vbd 10k
 
 Vten ten_drive 0 {{vdd}}
@@ -251,14 +251,24 @@ Xload cmp_buf cmp vdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 save v(det) v(rep) v(cmp)
-tran 20p 2700n 0 1n
-wrdata comparator.txt v(det) v(rep) v(cmp)
+tran 20p {stop}n 0 1n
+wrdata {name}.txt v(det) v(rep) v(cmp)
 .endc
 .end
 """
 
 CLOCK_FALL_NS = 20.15   # the comparator decides on clk falling (its evaluate phase)
 CLOCK_NS = 40.0
+# The ramp starts at 100 ns and climbs 0.25 mV a clock. It spans +-4 mV (1420 ns), and where the trip lies outside
+# that, +-8 mV (2700 ns): the clocks sample det - rep at the same values on both ramps (each is the other shifted by
+# whole clocks), so both read the same offset, and the short ramp takes half the time.
+RAMP_BEGIN_NS = 100.0
+RAMP_STEP_MV = 0.25
+RAMPS_MV = (4.0, 8.0)
+
+
+class NoDecision(rf.MeasurementError):
+    pass
 
 
 def comparator_offset(data, vdd):
@@ -267,13 +277,30 @@ def comparator_offset(data, vdd):
     high = np.nonzero(cmp > vdd / 2)[0]
     rising = [row for row in high if row > 0 and cmp[row - 1] <= vdd / 2 and time[row] > 150e-9]
     if not rising:
-        raise rf.MeasurementError("the comparator never decided det > rep on the ramp")
+        raise NoDecision("the comparator never decided det > rep on the ramp")
     when = time[rising[0]]
     edge = CLOCK_FALL_NS * 1e-9 + np.floor((when - CLOCK_FALL_NS * 1e-9) / (CLOCK_NS * 1e-9)) * CLOCK_NS * 1e-9
     sample = edge - 0.5e-9
     if when - edge > 10e-9:
         raise rf.MeasurementError(f"cmp rose {1e9 * (when - edge):.1f} ns after its clock edge")
     return float(np.interp(sample, time, det) - np.interp(sample, time, rep))
+
+
+def comparator_ramp(folder, env, vdd):
+    """The comparator's offset on the short ramp, or on the long one where the short ramp does not cross it."""
+    for ramp in RAMPS_MV:
+        name = "comparator" if ramp == RAMPS_MV[0] else f"comparator_{ramp:g}mv"
+        end = RAMP_BEGIN_NS + 2 * ramp / RAMP_STEP_MV * CLOCK_NS
+        run(folder, name, COMPARATOR.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                                            stdcells=STDCELLS, ramp=ramp, begin=RAMP_BEGIN_NS, end=end,
+                                            stop=end + CLOCK_NS, name=name), 10, "model_trim")
+        data = rf.read_wrdata(folder / f"{name}.txt", 3)
+        try:
+            return comparator_offset(data, vdd)
+        except NoDecision:
+            if ramp == RAMPS_MV[-1]:
+                raise
+            print(f"{name}: no decision on the +-{ramp:g} mV ramp; the longer ramp runs", file=sys.stderr)
 
 
 def search(decide):
@@ -299,10 +326,7 @@ def main():
     cards, quality = fit(folder, os.environ, sorted(set(INPUT_CODES) | {16}))
 
     # OFFSETS OF THIS SAMPLE: replica against detector (from the fit's detector run), comparator on its ramp
-    run(folder, "comparator", COMPARATOR.format(header=os.environ["SIGNOFF_HEADER"],
-                                                netlist=os.environ["SIGNOFF_NETLIST"], stdcells=STDCELLS),
-        10, "model_trim")
-    cmp_offset = comparator_offset(rf.read_wrdata(folder / "comparator.txt", 3), vdd)
+    cmp_offset = comparator_ramp(folder, os.environ, vdd)
     detector_offset = quality["detector_offset"]
     voff = cmp_offset - detector_offset
 
