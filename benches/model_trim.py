@@ -4,10 +4,11 @@ The SAR's decision at a code is static (det - rep of the model under the trim to
 runs as the SAR does, one code at a time: the fit takes the codes of its input network, then each code that the
 search tries, and the code it ends on, are fitted and simulated alone.
 
-The fit is the model bench's (benches/model.py, fit) but for the split: each code's split, tank-node loads,
+The fit is the model bench's (benches/model.py, fit) but for two things. Each code's split, tank-node loads,
 follower gain and input runs come from one S-parameter analysis with five ports (rfin, x, tank_p, tank_s, out)
 instead of four AC sweeps: a code costs one operating point, not three or four, and the sweep's points next to
-nothing; the post step turns the ports' S-parameters into the AC runs' currents and voltages."""
+nothing; the post step turns the ports' S-parameters into the AC runs' currents and voltages. The follower's two
+transients run 4 ns and are read from 2 to 4 ns (the model bench: 6 ns, 4 to 6 ns)."""
 
 import os
 import sys
@@ -143,13 +144,14 @@ def split_sp(folder, env, codes, input_codes, name, operating_point=True):
     return per_code, freq, runs, currents
 
 
-# The follower's drives as the model bench runs them: 6 ns, read over the last 2 ns
-FOLLOWER_STOP_NS = 6.0
+# The follower's drives run 4 ns and are read over the last 2 ns: the clipping fit reads their ratio, which is
+# within 0.002 dB of the 6 ns runs read from 4 to 6 ns (benches/model.py).
+FOLLOWER_STOP_NS = 4.0
 
 
 def fit(folder, env, codes):
-    """The model bench's fit (benches/model.py) at codes, with the split by S-parameters: shared parameters and
-    one set a code, and the fit's quality."""
+    """The model bench's fit (benches/model.py) at codes, with the split by S-parameters and the follower's
+    shorter drives: shared parameters and one set a code, and the fit's quality."""
     head, fixture = fit_decks(folder, env)
     coil = coil_values()
 
