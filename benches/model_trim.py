@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from jorna import model, rf  # noqa: E402
-from model import (DETECTOR_DRIVE, FOLLOWER, FOLLOWER_DRIVE, INPUT_CODES, OSDI, SET_CODE, SETTLE_NS, SPLIT_OP,  # noqa: E402
+from model import (DETECTOR_DRIVE, FOLLOWER, FOLLOWER_DRIVE, INPUT_CODES, OSDI, SET_CODE, SETTLE_NS,  # noqa: E402
                    code_card_name, coil_values, detector_levels, fit_decks, level, model_gains, model_instances, run,
                    values)
 from system import REFERENCE_CODE, STDCELLS, TARGET_DB, TRIM_DBM, vthr_at  # noqa: E402
@@ -61,10 +61,6 @@ Vpo port_o 0 dc 0 ac 1 portnum 5 z0 50
 
 .control
 set wr_singlescale
-save vtp#branch vts#branch vie#branch
-{operating_point}
-* the .sp analysis keeps only what is saved: its S-parameters are saved once the list is emptied
-delete all
 set vv = {vdd}
 foreach code {codes}
 {set_code}
@@ -115,21 +111,15 @@ def ac_runs(y):
     return runs
 
 
-def split_sp(folder, env, codes, input_codes, name, operating_point=True):
-    """The split deck by S-parameters at codes: as benches/model.py's split_runs, and with operating_point the op
-    at the reference code for Q1's collector and emitter currents (the codes added to a fit need none)."""
+def split_sp(folder, env, codes, input_codes, name):
+    """The split deck by S-parameters at codes: as benches/model.py's split_runs but for Q1's currents, which the
+    fit takes from the follower deck. Returns each code's (steering pair and tank loads, follower gain), the
+    frequencies and the EMF runs of input_codes (split, drawn, input impedance) in code order."""
     head, fixture = fit_decks(folder, env)
-    out = run(folder, name, SPLIT_SP.format(head=head, fixture=fixture, vdd=float(env["SIGNOFF_VDD"]),
+    run(folder, name, SPLIT_SP.format(head=head, fixture=fixture, vdd=float(env["SIGNOFF_VDD"]),
                                             coupling=COUPLING_C, holding=HOLDING_L, fit_sp=FIT_SP,
-                                            operating_point=SPLIT_OP if operating_point else "",
                                             set_code=SET_CODE, codes=" ".join(str(c) for c in codes),
                                             s_vectors=S_VECTORS), 20, "model_trim", klu_fallback=True)
-    currents = None
-    if operating_point:
-        op = values(out, "fit_i")
-        if set(op) != {"fit_ic", "fit_ie"}:
-            raise rf.MeasurementError("the fit run printed no collector or emitter current")
-        currents = (op["fit_ic"], op["fit_ie"])
     per_code, runs = {}, []
     for code in codes:
         freq, y = port_admittance(rf.read_wrdata(folder / f"fit_sp_{code}.txt", 2 * len(PORTS) ** 2))
@@ -141,7 +131,7 @@ def split_sp(folder, env, codes, input_codes, name, operating_point=True):
             drawn = -np.column_stack([ac["input"]["vtp"], ac["input"]["vts"]])
             vin = ac["input"]["rfin"]
             runs.append((parameters, drawn, vin / ((1 - vin) / 50.0)))
-    return per_code, freq, runs, currents
+    return per_code, freq, runs
 
 
 # The follower's drives run 4 ns and are read over the last 2 ns: the clipping fit reads their ratio, which is
@@ -155,9 +145,34 @@ def fit(folder, env, codes):
     head, fixture = fit_decks(folder, env)
     coil = coil_values()
 
+    # FOLLOWER DRIVES, AND Q1'S CURRENTS: the follower deck's DC circuit is the split deck's (rfin to ground
+    # through 50 ohm, the tank nodes held at vdd, x open, the reference code), and a transient's first point is
+    # its operating point, so the split deck needs no operating point of its own
+    drives = ["save vtp#branch vts#branch vie#branch"]
+    for number, amplitude in enumerate(FOLLOWER_DRIVE):
+        drives.append(f"alter @vtp[sin] = [ 0 {amplitude} 6e9 ]\n"
+                      f"tran 5p {FOLLOWER_STOP_NS}n 0 4p\n"
+                      f"wrdata fit_follower_{number}.txt v(out)")
+        if number == 0:
+            drives.append("let collector = -vtp#branch[0] - vts#branch[0]\n"
+                          "let emitter = vie#branch[0]\n"
+                          "echo \"fit_ic = $&collector\"\n"
+                          "echo \"fit_ie = $&emitter\"")
+    out = run(folder, "fit_follower", FOLLOWER.format(head=head, fixture=fixture, runs="\n".join(drives)), 10,
+              "model_trim", klu_fallback=True)
+    op = values(out, "fit_i")
+    if set(op) != {"fit_ic", "fit_ie"}:
+        raise rf.MeasurementError("the follower run printed no collector or emitter current")
+    ic, ie = op["fit_ic"], op["fit_ie"]
+    amplitudes = []
+    for number in range(len(FOLLOWER_DRIVE)):
+        data = rf.read_wrdata(folder / f"fit_follower_{number}.txt", 1)
+        amplitudes.append(rf.tone_amplitude(data[:, 0], data[:, 1], 6e9, (FOLLOWER_STOP_NS - 2) * 1e-9,
+                                            FOLLOWER_STOP_NS * 1e-9))
+
     # SPLIT, TANK NODES AND FOLLOWER AT EVERY CODE, INPUT NETWORK FROM SOME
     input_codes = [c for c in codes if c in INPUT_CODES] if len(codes) >= len(INPUT_CODES) else list(codes)
-    per_code, freq, runs, (ic, ie) = split_sp(folder, env, codes, input_codes, "fit_split")
+    per_code, freq, runs = split_sp(folder, env, codes, input_codes, "fit_split")
     beta = ic / (ie - ic)
     start = {"cin": 0.8e-12, "cdc": 6e-12, "rb": 5.0, "re": 1.0, "cpi": 0.3e-12, "cbe": 1.0e-12, "cb": 50e-15,
              "cmu": 50e-15, "nvt": 0.027}
@@ -182,18 +197,6 @@ def fit(folder, env, codes):
     # FOLLOWER: SMALL SIGNAL AT THE REFERENCE CODE, CLIPPING FROM ITS OWN DRIVE
     reference = REFERENCE_CODE if REFERENCE_CODE in per_code else codes[0]
     follower, follower_error = model.fit_follower(freq, per_code[reference][1], cdin)
-    drives = []
-    for number, amplitude in enumerate(FOLLOWER_DRIVE):
-        drives.append(f"alter @vtp[sin] = [ 0 {amplitude} 6e9 ]\n"
-                      f"tran 5p {FOLLOWER_STOP_NS}n 0 4p\n"
-                      f"wrdata fit_follower_{number}.txt v(out)")
-    run(folder, "fit_follower", FOLLOWER.format(head=head, fixture=fixture, runs="\n".join(drives)), 10,
-        "model_trim", klu_fallback=True)
-    amplitudes = []
-    for number in range(len(FOLLOWER_DRIVE)):
-        data = rf.read_wrdata(folder / f"fit_follower_{number}.txt", 1)
-        amplitudes.append(rf.tone_amplitude(data[:, 0], data[:, 1], 6e9, (FOLLOWER_STOP_NS - 2) * 1e-9,
-                                            FOLLOWER_STOP_NS * 1e-9))
     follower["idf"] = model.fit_clipping(follower, cdin, np.array(FOLLOWER_DRIVE), np.array(amplitudes))
     shared.update(follower)
 
@@ -204,9 +207,8 @@ def fit(folder, env, codes):
 
 
 def fit_codes(folder, env, cards, codes, name):
-    """Add codes to a fit: the split deck at those codes, with no operating point at the reference code, each x
-    load less what the model's own Q1 and input network put there. The shared values do not change."""
-    per_code, freq, _, _ = split_sp(folder, env, codes, [], name, operating_point=False)
+    """Add codes to a fit: the split deck at those codes, each x load less what the model's own Q1 and input network put there. The shared values do not change."""
+    per_code, freq, _ = split_sp(folder, env, codes, [], name)
     card = next(iter(cards.values()))
     collector = model.collector_side(freq, card, coil_values())
     for code, (parameters, _) in per_code.items():
