@@ -7,7 +7,7 @@ search tries, and the code it ends on, are fitted and simulated alone.
 The fit is the model bench's (benches/model.py, fit) but for two things. Each code's split, tank-node loads,
 follower gain and input runs come from one S-parameter analysis with five ports (rfin, x, tank_p, tank_s, out)
 instead of four AC sweeps: a code costs one operating point, not three or four, and the sweep's points next to
-nothing; the post step turns the ports' S-parameters into the AC runs' currents and voltages. The follower's two
+nothing; the post step turns the ports' admittances into the AC runs' currents and voltages. The follower's two
 transients run 4 ns and are read from 2 to 4 ns (the model bench: 6 ns, 4 to 6 ns)."""
 
 import os
@@ -29,14 +29,15 @@ from system import REFERENCE_CODE, STDCELLS, TARGET_DB, TRIM_DBM, vthr_at  # noq
 # The AC deck of the model bench (benches/model.py, SPLIT) runs three or four sweeps a code, each with its own
 # operating point, which is nearly all of its time: at ss_hot an operating point took 0.5 to 1 s and a sweep's 16
 # points about 0.02 s. One .sp analysis a code takes all five ports from one operating point and one factorisation a
-# frequency. Port 1 is the source: its 50 ohm reference stands where the AC deck's Rs and Vs stand, in DC as well.
-# Ports 2 to 5 reach x, tank_p, tank_s and out through 1 uF, so that no port's 50 ohm loads the operating point;
-# tank_p and tank_s are held at vdd in DC through Vtp and Vts (Q1's collector current) and 1 mH. The post step
-# takes the coupling capacitors and the holding coils out again, exactly.
+# frequency, and ngspice gives their Y. Port 1 is the source: its 50 ohm reference stands where the AC deck's Rs and
+# Vs stand, in DC as well. Ports 3 and 4 hold tank_p and tank_s at vdd as Vtp and Vts do, through 1 mohm (3 uV at the
+# tank currents). Ports 2 and 5 reach x and out through 1 uF, so that their 50 ohm loads no operating point; the
+# post step takes the capacitors out again. With a coil and a capacitor holding the tank nodes instead, KLU's
+# operating point failed at every code of some samples.
 FIT_SP = "sp lin 16 1.74e9 7.065e9"     # the points of the model bench's FIT_AC
 PORTS = ("rfin", "x", "tank_p", "tank_s", "out")
 COUPLING_C = 1e-6
-HOLDING_L = 1e-3
+TANK_Z0 = 1e-3
 
 SPLIT_SP = """Jorna model trim: input, split at x, tank node loads and follower, one S-parameter analysis a code
 {head}
@@ -48,14 +49,8 @@ Xcoils rfin lb b e tank_pc tank_sc vdd vss jorna_coils
 Vs rfin 0 dc 0 ac 1 portnum 1 z0 50
 Cpx x port_x {coupling}
 Vpx port_x 0 dc 0 ac 1 portnum 2 z0 50
-Vtp tank_p hold_p 0
-Ltp hold_p vdd {holding}
-Cpp tank_p port_p {coupling}
-Vpp port_p vdd dc 0 ac 1 portnum 3 z0 50
-Vts tank_s hold_s 0
-Lts hold_s vdd {holding}
-Cps tank_s port_s {coupling}
-Vps port_s vdd dc 0 ac 1 portnum 4 z0 50
+Vtp tank_p vdd dc 0 ac 1 portnum 3 z0 {tank_z0}
+Vts tank_s vdd dc 0 ac 1 portnum 4 z0 {tank_z0}
 Cpo out port_o {coupling}
 Vpo port_o 0 dc 0 ac 1 portnum 5 z0 50
 
@@ -65,32 +60,27 @@ set vv = {vdd}
 foreach code {codes}
 {set_code}
  {fit_sp}
- wrdata fit_sp_{{$code}}.txt {s_vectors}
+ wrdata fit_sp_{{$code}}.txt {y_vectors}
  destroy all
 end
 .endc
 .end
 """
-S_VECTORS = " ".join(f"S_{i}_{j}" for i in range(1, 6) for j in range(1, 6))
+Y_VECTORS = " ".join(f"Y_{i}_{j}" for i in range(1, 6) for j in range(1, 6))
 
 def port_admittance(data):
-    """Y of the five ports from a wrdata file of S_1_1 to S_5_5 (50 ohm each), the coupling and holding parts
-    taken out: the frequencies and Y, one 5 x 5 matrix a frequency."""
+    """Y of the five ports from a wrdata file of Y_1_1 to Y_5_5, the coupling capacitors of x and out taken out:
+    the frequencies and Y, one 5 x 5 matrix a frequency."""
     freq = data[:, 0]
     size = len(PORTS)
-    s = np.empty((len(freq), size, size), complex)
+    y = np.empty((len(freq), size, size), complex)
     for row in range(size):
         for column in range(size):
-            s[:, row, column] = rf.complex_columns(data, 1 + 2 * (size * row + column))
-    unit = np.eye(size)
-    z = 50.0 * np.linalg.solve(unit - s, unit + s)
-    w = 2 * np.pi * freq
-    for port in range(1, size):
-        z[:, port, port] -= 1 / (1j * w * COUPLING_C)
-    y = np.linalg.inv(z)
-    for port in (2, 3):
-        y[:, port, port] -= 1 / (1j * w * HOLDING_L)
-    return freq, y
+            y[:, row, column] = rf.complex_columns(data, 1 + 2 * (size * row + column))
+    z = np.linalg.inv(y)
+    for port in (PORTS.index("x"), PORTS.index("out")):
+        z[:, port, port] -= 1 / (2j * np.pi * freq * COUPLING_C)
+    return freq, np.linalg.inv(z)
 
 
 def ac_runs(y):
@@ -117,9 +107,9 @@ def split_sp(folder, env, codes, input_codes, name):
     frequencies and the EMF runs of input_codes (split, drawn, input impedance) in code order."""
     head, fixture = fit_decks(folder, env)
     run(folder, name, SPLIT_SP.format(head=head, fixture=fixture, vdd=float(env["SIGNOFF_VDD"]),
-                                            coupling=COUPLING_C, holding=HOLDING_L, fit_sp=FIT_SP,
+                                            coupling=COUPLING_C, tank_z0=TANK_Z0, fit_sp=FIT_SP,
                                             set_code=SET_CODE, codes=" ".join(str(c) for c in codes),
-                                            s_vectors=S_VECTORS), 20, "model_trim", klu_fallback=True)
+                                            y_vectors=Y_VECTORS), 20, "model_trim", klu_fallback=True)
     per_code, runs = {}, []
     for code in codes:
         freq, y = port_admittance(rf.read_wrdata(folder / f"fit_sp_{code}.txt", 2 * len(PORTS) ** 2))
