@@ -253,12 +253,13 @@ wrdata {name}.txt v(det) v(rep) v(cmp)
 
 CLOCK_FALL_NS = 20.15   # the comparator decides on clk falling (its evaluate phase)
 CLOCK_NS = 40.0
-# The ramp starts at 100 ns and climbs 0.25 mV a clock. It spans +-4 mV (1420 ns), and where the trip lies outside
+# The ramp starts at 100 ns and climbs 0.25 mV a clock. It spans +-3 mV (1100 ns), and where the trip lies outside
 # that, +-8 mV (2700 ns): the clocks sample det - rep at the same values on both ramps (each is the other shifted by
-# whole clocks), so both read the same offset, and the short ramp takes half the time.
+# whole clocks), so both read the same offset, and the short ramp takes 40 % of the time. The trips of the samples
+# run lay between -0.73 and +1.78 mV of the ramp (samples 1 to 3 at tt, 1 and 2 at the other corners).
 RAMP_BEGIN_NS = 100.0
 RAMP_STEP_MV = 0.25
-RAMPS_MV = (4.0, 8.0)
+RAMPS_MV = (3.0, 8.0)
 
 
 class NoDecision(rf.MeasurementError):
