@@ -317,8 +317,10 @@ def main():
     vthr = vthr_at(float(os.environ["SIGNOFF_TEMP"]))
     if not OSDI.is_file():
         raise rf.MeasurementError(f"{OSDI} is missing: run make model")
-    # the codes of the input network's fit, and 16, where every search starts
-    cards, quality = fit(folder, os.environ, sorted(set(INPUT_CODES) | {16}))
+    # the codes of the input network's fit, 16, where every search starts, and 8, which it tries next unless G6 is
+    # over the target at 16 (at every corner G6 at 16 lies well under it: det - rep -9 to -32 mV in the samples
+    # run); a code in the fit's deck costs its operating point, a deck of its own the netlist's parse as well
+    cards, quality = fit(folder, os.environ, sorted(set(INPUT_CODES) | {8, 16}))
 
     # OFFSETS OF THIS SAMPLE: replica against detector (from the fit's detector run), comparator on its ramp
     cmp_offset = comparator_ramp(folder, os.environ, vdd)
