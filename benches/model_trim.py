@@ -30,14 +30,15 @@ from system import REFERENCE_CODE, STDCELLS, TARGET_DB, TRIM_DBM, vthr_at  # noq
 # operating point, which is nearly all of its time: at ss_hot an operating point took 0.5 to 1 s and a sweep's 16
 # points about 0.02 s. One .sp analysis a code takes all five ports from one operating point and one factorisation a
 # frequency, and ngspice gives their Y. Port 1 is the source: its 50 ohm reference stands where the AC deck's Rs and
-# Vs stand, in DC as well. Ports 3 and 4 hold tank_p and tank_s at vdd as Vtp and Vts do, through 1 mohm (3 uV at the
-# tank currents). Ports 2 and 5 reach x and out through 1 uF, so that their 50 ohm loads no operating point; the
-# post step takes the capacitors out again. With a coil and a capacitor holding the tank nodes instead, KLU's
-# operating point failed at every code of some samples.
+# Vs stand, in DC as well. Ports 3 and 4 hold tank_p and tank_s at vdd as Vtp and Vts do: each port's 1 ohm reference
+# is cancelled by a -1 ohm CCVS in series (Htp, Hts), so the tank nodes sit at vdd to 1e-12 V. Ports 2 and 5 reach x
+# and out through 1 uF, so that their 50 ohm loads no operating point. The post step takes the capacitors and the
+# CCVS out again. KLU's operating point failed at every code of some samples with the tank nodes held through a coil
+# and a capacitor, and at some codes with ports of 1 or 10 mohm and no CCVS; with 1 ohm and the CCVS it converged.
 FIT_SP = "sp lin 16 1.74e9 7.065e9"     # the points of the model bench's FIT_AC
 PORTS = ("rfin", "x", "tank_p", "tank_s", "out")
 COUPLING_C = 1e-6
-TANK_Z0 = 1e-3
+TANK_Z0 = 1.0
 
 SPLIT_SP = """Jorna model trim: input, split at x, tank node loads and follower, one S-parameter analysis a code
 {head}
@@ -49,8 +50,10 @@ Xcoils rfin lb b e tank_pc tank_sc vdd vss jorna_coils
 Vs rfin 0 dc 0 ac 1 portnum 1 z0 50
 Cpx x port_x {coupling}
 Vpx port_x 0 dc 0 ac 1 portnum 2 z0 50
-Vtp tank_p vdd dc 0 ac 1 portnum 3 z0 {tank_z0}
-Vts tank_s vdd dc 0 ac 1 portnum 4 z0 {tank_z0}
+Htp tank_p port_p Vtp -{tank_z0}
+Vtp port_p vdd dc 0 ac 1 portnum 3 z0 {tank_z0}
+Hts tank_s port_s Vts -{tank_z0}
+Vts port_s vdd dc 0 ac 1 portnum 4 z0 {tank_z0}
 Cpo out port_o {coupling}
 Vpo port_o 0 dc 0 ac 1 portnum 5 z0 50
 
@@ -69,8 +72,8 @@ end
 Y_VECTORS = " ".join(f"Y_{i}_{j}" for i in range(1, 6) for j in range(1, 6))
 
 def port_admittance(data):
-    """Y of the five ports from a wrdata file of Y_1_1 to Y_5_5, the coupling capacitors of x and out taken out:
-    the frequencies and Y, one 5 x 5 matrix a frequency."""
+    """Y of the five ports from a wrdata file of Y_1_1 to Y_5_5, the coupling capacitors of x and out and the
+    CCVS of tank_p and tank_s taken out: the frequencies and Y, one 5 x 5 matrix a frequency."""
     freq = data[:, 0]
     size = len(PORTS)
     y = np.empty((len(freq), size, size), complex)
@@ -80,6 +83,8 @@ def port_admittance(data):
     z = np.linalg.inv(y)
     for port in (PORTS.index("x"), PORTS.index("out")):
         z[:, port, port] -= 1 / (2j * np.pi * freq * COUPLING_C)
+    for port in (PORTS.index("tank_p"), PORTS.index("tank_s")):
+        z[:, port, port] += TANK_Z0
     return freq, np.linalg.inv(z)
 
 

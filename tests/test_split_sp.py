@@ -31,10 +31,13 @@ def network():
 
 
 def measured(y):
-    """The wrdata columns of Y_1_1 to Y_5_5 that the ports see through the coupling capacitors of x and out."""
+    """The wrdata columns of Y_1_1 to Y_5_5 that the ports see through the coupling capacitors of x and out and
+    the CCVS of tank_p and tank_s."""
     z = np.linalg.inv(y)
     for port in (1, 4):
         z[:, port, port] += 1 / (2j * np.pi * FREQ * model_trim.COUPLING_C)
+    for port in (2, 3):
+        z[:, port, port] -= model_trim.TANK_Z0
     seen = np.linalg.inv(z)
     columns = [FREQ]
     for row in range(5):
