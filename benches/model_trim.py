@@ -117,8 +117,11 @@ def split_sp(folder, env, codes, input_codes, name):
                                             y_vectors=Y_VECTORS), 20, "model_trim", klu_fallback=True)
     per_code, runs = {}, []
     for code in codes:
-        freq, y = port_admittance(rf.read_wrdata(folder / f"fit_sp_{code}.txt", 2 * len(PORTS) ** 2))
-        ac = ac_runs(y)
+        try:
+            freq, y = port_admittance(rf.read_wrdata(folder / f"fit_sp_{code}.txt", 2 * len(PORTS) ** 2))
+            ac = ac_runs(y)
+        except np.linalg.LinAlgError as error:
+            raise rf.MeasurementError(f"{name}: the ports' admittances at code {code} are singular ({error})")
         runs_of_code = [[-ac[part]["vtp"], -ac[part]["vts"], ac[part]["x"]] for part in ("split", "primary", "secondary")]
         parameters = model.fit_cascode(freq, *runs_of_code)
         per_code[code] = (parameters, ac["primary"]["out"])
@@ -156,7 +159,7 @@ def fit(folder, env, codes):
     out = run(folder, "fit_follower", FOLLOWER.format(head=head, fixture=fixture, runs="\n".join(drives)), 10,
               "model_trim", klu_fallback=True)
     op = values(out, "fit_i")
-    if set(op) != {"fit_ic", "fit_ie"}:
+    if set(op) != {"fit_ic", "fit_ie"} or not all(np.isfinite(list(op.values()))):
         raise rf.MeasurementError("the follower run printed no collector or emitter current")
     ic, ie = op["fit_ic"], op["fit_ie"]
     amplitudes = []
