@@ -71,6 +71,7 @@ end
 """
 Y_VECTORS = " ".join(f"Y_{i}_{j}" for i in range(1, 6) for j in range(1, 6))
 
+
 def port_admittance(data):
     """Y of the five ports from a wrdata file of Y_1_1 to Y_5_5, the coupling capacitors of x and out and the
     CCVS of tank_p and tank_s taken out: the frequencies and Y, one 5 x 5 matrix a frequency."""
@@ -112,9 +113,9 @@ def split_sp(folder, env, codes, input_codes, name):
     frequencies and the EMF runs of input_codes (split, drawn, input impedance) in code order."""
     head, fixture = fit_decks(folder, env)
     run(folder, name, SPLIT_SP.format(head=head, fixture=fixture, vdd=float(env["SIGNOFF_VDD"]),
-                                            coupling=COUPLING_C, tank_z0=TANK_Z0, fit_sp=FIT_SP,
-                                            set_code=SET_CODE, codes=" ".join(str(c) for c in codes),
-                                            y_vectors=Y_VECTORS), 20, "model_trim", klu_fallback=True)
+                                      coupling=COUPLING_C, tank_z0=TANK_Z0, fit_sp=FIT_SP, set_code=SET_CODE,
+                                      codes=" ".join(str(c) for c in codes), y_vectors=Y_VECTORS),
+        20, "model_trim", klu_fallback=True)
     per_code, runs = {}, []
     for code in codes:
         try:
@@ -122,7 +123,8 @@ def split_sp(folder, env, codes, input_codes, name):
             ac = ac_runs(y)
         except np.linalg.LinAlgError as error:
             raise rf.MeasurementError(f"{name}: the ports' admittances at code {code} are singular ({error})")
-        runs_of_code = [[-ac[part]["vtp"], -ac[part]["vts"], ac[part]["x"]] for part in ("split", "primary", "secondary")]
+        runs_of_code = [[-ac[part]["vtp"], -ac[part]["vts"], ac[part]["x"]]
+                        for part in ("split", "primary", "secondary")]
         parameters = model.fit_cascode(freq, *runs_of_code)
         per_code[code] = (parameters, ac["primary"]["out"])
         if code in input_codes:
@@ -205,7 +207,8 @@ def fit(folder, env, codes):
 
 
 def fit_codes(folder, env, cards, codes, name):
-    """Add codes to a fit: the split deck at those codes, each x load less what the model's own Q1 and input network put there. The shared values do not change."""
+    """Add codes to a fit: the split deck at those codes, each x load less what the model's own Q1 and input
+    network put there. The shared values do not change."""
     per_code, freq, _ = split_sp(folder, env, codes, [], name)
     card = next(iter(cards.values()))
     collector = model.collector_side(freq, card, coil_values())
