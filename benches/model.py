@@ -166,7 +166,9 @@ XPo iptat_det pgate vbias vbias sg13_lv_pmos w=4u l=2u ng=2 as=0.68p ad=0.68p ps
 Vten ten_drive 0 {{vdd}}
 Rten ten_drive ten 100
 Rrst det_rst 0 100
-Vclk clk 0 0
+* clk high holds the comparator in reset: from clk low its first decision at about 13 ns kicked det and rep
+* through the input pair, still 0.1 mV from settled in the 30 to 40 ns window
+Vclk clk 0 {{vdd}}
 Vout out 0 dc 0 ac 1 sin(0 0 6e9)
 X1 out det rep vbd vbr ten det_rst iptat_det vdd 0 jorna_detector
 X2 det rep clk ten cmp vdd 0 jorna_comparator
