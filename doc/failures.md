@@ -150,6 +150,25 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   low at 2.45 GHz by 0.6 to 0.9 dB at every code and corner; the input fit ends on the bounds of rb, re,
   cpi and cdc, so a part of the input loop is still missing from it.
 
+- 2026-12-25 · model_trim at ss_cold (sample 2) and ss_hot (sample 1), the split by S-parameters · KLU's
+  operating point failed at every code (a singular matrix at Q1's inner base and the DAC's noise nodes), and
+  the deck ran again with the default solver: 27.0 s against 24.4 s before the change. Cause: tank_p and
+  tank_s held at vdd through a 1 mH coil, the ports coupled through 1 uF. Fix: the ports straight on the tank
+  nodes.
+- 2026-12-25 · model_trim at ss_hot (sample 1, code 8 alone) · with tank ports of 1 mohm (and 10 mohm by
+  hand) KLU's operating point failed again: 6.4 s lost, then 3.3 s on the default solver. Cause: the ports'
+  large conductance at the tank nodes. Fix: 1 ohm ports with a -1 ohm current-controlled source in series;
+  KLU converges in 1.6 s and the tank nodes sit at vdd within 1e-12 V.
+- 2026-12-25 · model_trim's S-parameter deck at ss_hot (sample 1, hand run) · "no such vector S_1_1".
+  Cause: the deck's save list also limits what `.sp` keeps. Fix: no save list in that deck.
+- 2026-12-25 · the detector deck of the model benches (fit_detector, tt sample 1, no signal) · det - rep held
+  at -0.927 mV until 12 ns, swung to -17.2 mV at 12.8 ns and was still 0.1 mV from settled in the 30 to 40 ns
+  window, which read -0.888 mV as the sample's detector offset. Cause: with clk held low the comparator
+  started in evaluation with its pair balanced (R47's start, which ten low does not reach while the deck's ten
+  is high) and its first decision kicked det and rep through the input pair. Fix: the deck holds clk high, the
+  comparator in reset; the nominal replica then reads det - rep flat at 1e-8 mV from 0 to 40 ns (replica
+  bench, ss_hot).
+
 ## Blocks
 
 - 2026-12-23 · detector, ss_hot · iptat_det read 10.4 uA instead of 11.9 uA. Cause: an NMOS-only enable
