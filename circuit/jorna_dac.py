@@ -4,30 +4,35 @@
 from pathlib import Path
 
 # K TABLE: vdd - vb2 = K[code] * UT * ln 8, codes 0..31 (0 is the off tap, 31 is vdd itself)
+# Centred on the drops of the string of 536 w=3u units (4 in parallel a step, 3 steps an LSB) that this one
+# replaces: its k at tt, so that the trim finds the same codes. Each code picks the nearest whole unit; codes
+# 1-11 lie a third of an LSB deeper than there, where that string had one short LSB (codes 11-12).
 K = [
-    11.0,                                               # 0 off
-    6.75, 6.60, 6.45, 6.30, 6.15, 6.00, 5.85, 5.70,  # 1-8
-    5.55, 5.40, 5.25, 5.10, 4.95, 4.80, 4.65, 4.50,  # 9-16
-    4.35, 4.20, 4.05, 3.90, 3.75, 3.60, 3.45, 3.30,  # 17-24
-    3.15, 3.00, 2.85, 2.70, 2.55, 2.40,  # 25-30
-    0.0,                                                # 31 vdd
+    11.003,                                                 # 0 off
+    6.732, 6.582, 6.431, 6.280, 6.130, 5.979, 5.828, 5.677,  # 1-8
+    5.527, 5.376, 5.225, 5.125, 4.974, 4.823, 4.673, 4.522,  # 9-16
+    4.371, 4.220, 4.070, 3.919, 3.768, 3.617, 3.467, 3.316,  # 17-24
+    3.165, 3.015, 2.864, 2.713, 2.562, 2.412,                # 25-30
+    0.0,                                                    # 31 vdd
 ]
 
 # STRING UNIT
-# The unit is the rppd of the reference resistor in jorna_bias (same width and length). A string
-# step is PARALLEL units side by side, so
-# k per step = (string current / reference branch current) * n_ref / (PARALLEL * units in the reference).
-UNIT_W = 3.0             # um
-UNIT_L = 0.5             # um
+# One rppd a step and one step an LSB, so the string is 45 instances, not 536 (R46). The unit has the length
+# of the reference's unit in jorna_bias (the heads' share of an rppd's resistance depends on its length
+# alone, so k tracks over rppd corners and temperature) and a width that gives it one LSB:
+# k per step = (string current / reference branch current) * n_ref * R(unit) / (units in the reference * R(ref unit)).
+UNIT_W = 4.0             # um: 0.7505 of the 3u unit at res_typ/wcs/bcs, -40..85 C (op run), today's 3/4 unit LSB
+UNIT_L = 0.5             # um: the reference's length
+REF_W = 3.0              # um: the reference's unit in jorna_bias (95 in series, l=0.5u), drawn in the core
 REF_UNITS = 95           # units in series in jorna_bias
-PARALLEL = 4
 SINK_COPIES = 8          # 20 uA iptat_dac -> 160 uA string: half the tap resistance of 80 uA, for settling
 CURRENT_RATIO = 16.36    # string over reference branch: 16 by sizes, 16.36 at tt
 N_REF = 1.167            # V(R)/(UT ln 8) of the reference at tt (bias_op n_ref)
-K_UNIT = CURRENT_RATIO * N_REF / (PARALLEL * REF_UNITS)
 
-# Off segment: no ratio needed, only >= 0.4 V below vdd at -40 C, so a few long pieces.
+# Off segment: no ratio needed, only >= 0.4 V below vdd at -40 C, so a few long pieces, the 3u width of the
+# pieces before, so that the heads' share and the off tap's drop stay as they were.
 OFF_PIECES = 6
+OFF_W = 3.0              # um
 
 # SWITCHES AND INVERTERS
 TG_N = (4.0, 0.13, 2)    # w um, l um, ng: the tree, not the string, sets the settling into the 1.3 pF load
@@ -38,7 +43,7 @@ SINK = (3.0, 2.0, 1)     # lower device of the iptat_dac diode; the sink is SINK
 SINK_TOP = (8.0, 0.5, 2)  # its upper device, gate shared: a self-cascode. 8 um, not 32: the gate node
                           # recovers from the string's kicks through Cgd in 1/4 the time (settling at ss_hot)
 
-RSH = 260.0              # rppd sheet, ohm/sq (typical), for the off pieces only
+RSH = 260.0              # rppd sheet, ohm/sq (typical)
 R_END = 35.0             # rppd head, ohm um (typical)
 
 OUT = Path(__file__).with_name("jorna_dac.spice")
@@ -63,12 +68,16 @@ def mos(name, kind, d, g, s, size):
             f"as={a:.4g}p ad={b:.4g}p ps={c:.4g}u pd={e:.4g}u")
 
 
-def unit_ohms(length):
-    return RSH * length / (UNIT_W + 0.006) + 2 * R_END / UNIT_W
+def rppd_ohms(w, length):
+    """Typical resistance of an rppd by the kit's formula: the body over w + 6 nm, a head at each end."""
+    return RSH * length / (w + 0.006) + 2 * R_END / w
+
+
+K_UNIT = CURRENT_RATIO * N_REF * rppd_ohms(UNIT_W, UNIT_L) / (REF_UNITS * rppd_ohms(REF_W, UNIT_L))
 
 
 def taps():
-    """Steps below vdd for each code 1..30, and the steps' worth of the off tap."""
+    """Units below vdd for each code 1..30, and the units' worth of the off tap (not whole)."""
     if len(K) != 32:
         raise SystemExit("the table needs 32 values")
     units = {code: round(K[code] / K_UNIT) for code in range(1, 31)}
@@ -76,7 +85,9 @@ def taps():
         raise SystemExit("tap 31 must be vdd (k = 0)")
     if min(units.values()) < 1:
         raise SystemExit("a tap below one unit would short to vdd")
-    return units, round(K[0] / K_UNIT)
+    if any(units[code] - units[code + 1] != 1 for code in range(1, 30)):
+        raise SystemExit("taps 1 to 30 must lie one unit apart: one rppd a step, one step an LSB")
+    return units, K[0] / K_UNIT
 
 
 def netlist():
@@ -90,12 +101,12 @@ def netlist():
         "* Drives: the gate of Mc2 and the vb2 bypass in jorna_cascode.",
         "* Generated by circuit/jorna_dac.py: edit the table there and rerun it, not this file.",
         "*",
-        f"* one step = {PARALLEL} rppd w={UNIT_W:g}u l={UNIT_L:g}u in parallel, k per step {K_UNIT:.5f}",
-        "* code  steps  k",
-        f"*  0  {off_units:4d}  {off_units * K_UNIT:.3f}  off",
+        f"* one step = one rppd w={UNIT_W:g}u l={UNIT_L:g}u, k per step {K_UNIT:.5f}; {deepest + OFF_PIECES} rppd in the string",
+        "* code  units  k",
+        f"*  0  {off_units:6.2f}  {off_units * K_UNIT:.3f}  off",
     ]
-    lines += [f"* {code:2d}  {units[code]:4d}  {units[code] * K_UNIT:.3f}" for code in range(1, 31)]
-    lines += ["* 31     0  0.000  vdd", ""]
+    lines += [f"* {code:2d}  {units[code]:6d}  {units[code] * K_UNIT:.3f}" for code in range(1, 31)]
+    lines += ["* 31       0  0.000  vdd", ""]
     lines.append(".subckt jorna_dac d0 d1 d2 d3 d4 vb2 iptat_dac vdd vss")
 
     lines += ["", "* PTAT SINK",
@@ -112,16 +123,19 @@ def netlist():
 
     lines += ["", "* STRING"]
     nodes = ["vdd"] + [f"s{i}" for i in range(1, deepest + 1)]
+    top = units[30]
     for i in range(deepest):
-        for side in "abcdefgh"[:PARALLEL]:
-            lines.append(f"XR{i + 1}{side} {nodes[i]} {nodes[i + 1]} vss rppd w={UNIT_W:g}u l={UNIT_L:g}u"
-                         + ("   ; the reference's unit, so k tracks it; 4 in parallel halve the tap resistance"
-                            if i == 0 and side == "a" else ""))
-    piece = (off_units - deepest) * unit_ohms(UNIT_L) / PARALLEL / OFF_PIECES
-    length = (piece - 2 * R_END / UNIT_W) * (UNIT_W + 0.006) / RSH
+        note = ""
+        if i == 0:
+            note = (f"   ; top segment to tap 30: {top} of the string's unit, not a long piece, so that k tracks")
+        elif i == top:
+            note = ("   ; w=4u: one LSB, 0.7505 of the reference's 3u unit; l=0.5u, the reference's, so k tracks")
+        lines.append(f"XR{i + 1} {nodes[i]} {nodes[i + 1]} vss rppd w={UNIT_W:g}u l={UNIT_L:g}u" + note)
+    piece = (off_units - deepest) * rppd_ohms(UNIT_W, UNIT_L) / OFF_PIECES
+    length = round((piece - 2 * R_END / OFF_W) * (OFF_W + 0.006) / RSH / 0.005) * 0.005   # 5 nm grid
     chain = [nodes[-1]] + [f"o{i}" for i in range(1, OFF_PIECES)] + ["off"]
     for i in range(OFF_PIECES):
-        lines.append(f"XRO{i + 1} {chain[i]} {chain[i + 1]} vss rppd w={UNIT_W:g}u l={length:.2f}u"
+        lines.append(f"XRO{i + 1} {chain[i]} {chain[i + 1]} vss rppd w={OFF_W:g}u l={length:.3f}u"
                      + ("   ; off segment: >= 0.4 V below vdd at -40 C, long pieces, no ratio needed" if i == 0 else ""))
 
     lines += ["", "* BIT COMPLEMENTS",
@@ -153,8 +167,15 @@ def netlist():
     for bit in range(1, 5):
         for pair in range(2 ** (5 - bit)):
             lines.append(f"Cw_m{bit}_{pair} m{bit}_{pair} vss 3f")
-    for node in sorted({units[code] for code in units}):
-        lines.append(f"Cw_s{node} s{node} vss 1f")
+    # A tap: the metal strap across the 4 um heads of two units, its via, and ~10 um of metal2 to its leaf of
+    # the tree (45 units at ~4.5 um pitch stand beside the 32 leaves, so the runs are short): ~1.5 fF.
+    taps_at = sorted({units[code] for code in units})
+    for node in taps_at:
+        lines.append(f"Cw_s{node} s{node} vss 1.5f" + ("   ; strap, via and ~10 um to the tree" if node == taps_at[0] else ""))
+    # A node inside the top or off segment: the strap alone, ~0.5 fF.
+    for node in [n for n in range(1, deepest) if n not in taps_at] + [f"o{i}" for i in range(1, OFF_PIECES)]:
+        node = f"s{node}" if isinstance(node, int) else node
+        lines.append(f"Cw_{node} {node} vss 0.5f" + ("   ; the strap between two heads alone" if node == "s1" else ""))
     lines.append("Cw_off off vss 5f")
     lines.append("Cw_ka ka vss 2f")
     lines.append("Cw_kb kb vss 2f")
