@@ -21,7 +21,8 @@ K = [
 # of the reference's unit in jorna_bias (the heads' share of an rppd's resistance depends on its length
 # alone, so k tracks over rppd corners and temperature) and a width that gives it one LSB:
 # k per step = (string current / reference branch current) * n_ref * R(unit) / (units in the reference * R(ref unit)).
-UNIT_W = 4.0             # um: 0.7505 of the 3u unit at res_typ/wcs/bcs, -40..85 C (op run), today's 3/4 unit LSB
+UNIT_W = 4.0             # um: one LSB, 3/4 of a 3u unit; an op run of the two units alone (40 and 160 uA,
+                         # 2026-12-25) gave 0.75046 to 0.75051 of the 3u unit at res_typ/wcs/bcs, -40 to 85 C
 UNIT_L = 0.5             # um: the reference's length
 REF_W = 3.0              # um: the reference's unit in jorna_bias (95 in series, l=0.5u), drawn in the core
 REF_UNITS = 95           # units in series in jorna_bias
