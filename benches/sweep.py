@@ -1,13 +1,38 @@
-"""Post step of the sweep deck: S11 windows, and the travel and reversals of G6 - G2.45 over the 32 codes."""
+"""Sweep bench: runs benches/sweep.sp on this run's netlists, then reads S11's windows and the travel and
+reversals of G6 - G2.45 over the 32 codes.
+
+The deck is run from here, not as a plain deck bench, so that it gets the model benches' fallback: where
+KLU's operating point fails (a singular matrix at an rppd's internal node of the DAC in some mismatch
+samples), the same deck runs once more with the default solver."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from jorna import rf  # noqa: E402
+from system import KIT, SPICEINIT, STDCELLS, fail, run  # noqa: E402
 
 CODES = 32
+DECK = ROOT / "benches/sweep.sp"
+# the deck's own includes, which a plain run from the project's root reads
+INCLUDES = ".include circuit/jorna.spice\n.include benches/package.spice\n"
+
+
+def simulate(folder):
+    """The sweep deck with this run's corner header, cells and the kit's standard cells."""
+    text = DECK.read_text()
+    if INCLUDES not in text:
+        fail("benches/sweep.sp no longer starts with the includes that this bench replaces", "sweep")
+    head = (f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            f".include {ROOT}/circuit/jorna.spice\n.include {ROOT}/benches/package.spice\n.include {STDCELLS}\n")
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT / "libs.tech/ngspice/osdi"))
+    out = run(folder, "sweep", text.replace(INCLUDES, head), 30, "sweep", klu_fallback=True)
+    if not re.search(r"sweep_last_code = 31\b", out):
+        fail("the sweep deck did not reach code 31", "sweep")
 
 
 def main(folder):
@@ -41,4 +66,6 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    main(os.environ.get("SIGNOFF_DIR", "."))
+    here = Path(os.environ["SIGNOFF_DIR"])
+    simulate(here)
+    main(here)

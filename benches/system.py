@@ -244,12 +244,15 @@ def main():
                            stdcells=STDCELLS, vthr=vthr_at(float(os.environ["SIGNOFF_TEMP"])))
 
     # TRIM
+    # klu_fallback on the trim and the tones, as on the model benches: KLU's operating point of the trim deck
+    # has stopped at a singular matrix at an rppd's internal node of the DAC (ss_cold, a mismatch sample of the
+    # former string, and the nominal part on a first cut of the present one) where the default solver's goes on.
     a6 = rf.dbm_to_peak_emf(TRIM_DBM)
     aw = rf.dbm_to_peak_emf(WINDOW_DBM)
     run(folder, "trim", TRIM.format(common=common, folder=folder, a6=a6, period=CLOCK_NS, high=CLOCK_NS / 2 - 0.3,
                                     start=START_NS, start1=START_NS + 0.5, stop=START_NS + CLOCK_NS,
                                     stop1=START_NS + CLOCK_NS + 0.5, stopall=STOP_NS,
-                                    maxstep=MAX_STEP_PS), minutes=80)
+                                    maxstep=MAX_STEP_PS), minutes=80, klu_fallback=True)
     logic = rf.read_wrdata(folder / "trim_logic.txt", 10)
     row = np.searchsorted(logic[:, 0], READ_NS * 1e-9)
     bits = [logic[row, 1 + bit] > vdd / 2 for bit in range(5)]
@@ -261,7 +264,8 @@ def main():
 
     # BOTH TONES AT THE TRIMMED CODE
     run(folder, "tones", TONES.format(common=common, aw=aw, codes=code_sources(code, vdd),
-                                      stop=TONES_WINDOW_NS[1] + 0.5, maxstep=TONES_STEP_PS), minutes=20)
+                                      stop=TONES_WINDOW_NS[1] + 0.5, maxstep=TONES_STEP_PS), minutes=20,
+        klu_fallback=True)
     out = rf.read_wrdata(folder / "tones_out.txt", 1)
     start, stop = (x * 1e-9 for x in TONES_WINDOW_NS)
     tone = {f: rf.tone_amplitude(out[:, 0], out[:, 1], f, start, stop, cubic=True) for f in (2.45e9, 6e9)}

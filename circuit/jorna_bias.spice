@@ -1,6 +1,7 @@
 * jorna_bias: self-biased PTAT reference, weak-inversion NMOS pair 1:8 with cascodes 1:8, no op-amp.
 * I(branch) = n UT ln 8 / R, n ~ 1.15 (bulk at vss); 10 uA a branch at tt, a 5 uA finger for every output.
-* R is 95 rppd units, the unit of the jorna_dac string, so the DAC's k is set by counts and mirror ratios.
+* R is 95 rppd units of l = 0.5 um; the jorna_dac string's unit has the same length (the heads' share of an
+* rppd's resistance depends on its length alone), so the DAC's k is set by counts, widths and mirror ratios.
 * Drives (sourced into the ports): ibias 600 uA (npn13G2 diode), iptat_dac 20 uA, iptat_det 10 uA,
 * iref_sf 100 uA (diode NMOS), all at tt and PTAT.
 .subckt jorna_bias vdd vss ibias iptat_dac iptat_det iref_sf
@@ -34,7 +35,7 @@ XMN2_7 d2 vn vr vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=
 XMN2_8 d2 vn vr vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 
 * REFERENCE RESISTOR
-XR1 vr r1 vss rppd w=3u l=0.5u   ; 95 units, the DAC string's unit
+XR1 vr r1 vss rppd w=3u l=0.5u   ; 95 units, of the DAC string unit's length
 XR2 r1 r2 vss rppd w=3u l=0.5u
 XR3 r2 r3 vss rppd w=3u l=0.5u
 XR4 r3 r4 vss rppd w=3u l=0.5u
