@@ -1,14 +1,116 @@
 # CI times
 
 A record of the CI runs and of the hand runs that cut the sign-off's time, not a timed test: nothing in CI gates
-on these times. The aims (design review, R33 and R20): the whole of .ci/run within 30 minutes on a clean clone
-with 8 cores and nothing else on the machine; the sign-off's runs within 180 core-minutes in all, so that a
-machine with 2 cores stays inside CI's 120 minutes; the system bench within 12 minutes a corner.
+on these times. The aims (design review, R46, which took over R20 and R33): the whole of .ci/run on a clean
+clone with an empty HOME within 80 minutes pinned to two cores (`taskset -c 0,1 bash .ci/run`; signoff takes
+its core count from the process's CPU affinity, so it runs two runs at once, as a 2-core machine would), and
+within 30 minutes in the landing's own CI on its eight cores; CI's own limit is 120 minutes a run.
 
-Sections: the last CI run; where the time goes (profile); each cut and its check against a finer run; the
-system bench; the model benches; earlier CI runs.
+Sections: the 2-core sign-off (the DAC's string, model_trim's decks, the 2-core CI run); the earlier CI runs
+on eight cores; where the time goes (profile); each cut and its check against a finer run; the system bench;
+the model benches; earlier CI runs.
 
-## The last CI runs: commits 713ec5e and f219be3
+## The 2-core sign-off
+
+A review's run of commit 5172459 (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME) passed
+in 96.4 minutes, 186.5 CPU-minutes: the system bench 34 minutes of wall time for its four corners, model_trim's
+48 runs 42 minutes, the other benches 16, the faults 2. Two cuts were made, each shown against the former
+bench with the figures compared, and one bench change that costs time only where it is needed.
+
+### The DAC's string: one rppd a step
+
+The string had 536 units of w = 3 um, l = 0.5 um (four in parallel a step, three steps an LSB) and 6 off
+pieces; each is the kit's r3_cmc subcircuit with its own internal and thermal nodes, 43 % of the trim
+transient's device evaluation (profile below). It is now one rppd of w = 4 um, l = 0.5 um a step (0.75046 to
+0.75051 of the w = 3 um unit from -40 to 85 C at res_typ, res_wcs and res_bcs, an op run of single units), 16
+from vdd to tap 30 and 29 steps to tap 1, with the former string's one short step (two thirds of an LSB,
+between codes 11 and 12) kept as one w = 6 um unit of the same length, and the 6 off pieces: 51 rppd in
+circuit/jorna_dac.spice in place of 542. Every unit shares the reference's length, so k tracks. Runs:
+`signoff sim signoff/jorna.toml BENCH --corner C` on the extracted core with the schematic DAC, before
+(commit 5172459) and after (commit b956c1e, the string alone), on this machine shared with other runs.
+
+| figure (bench) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| k at code 1, before / after (dac_settling) | 6.742 / 6.746 | 6.530 / 6.535 | 6.306 / 6.311 | 7.288 / 7.293 |
+| k at code 16 | 4.528 / 4.531 | 4.386 / 4.389 | 4.235 / 4.238 | 4.895 / 4.898 |
+| k at code 30 | 2.415 / 2.417 | 2.339 / 2.341 | 2.259 / 2.261 | 2.611 / 2.612 |
+| largest change of a tap's drop, codes 0 to 29 | 0.24 mV | 0.19 mV | 0.29 mV | 0.19 mV |
+| dac_settle, ns (row, at most 80) | 53.31 / 52.31 | 60.53 / 59.29 | 66.54 / 65.79 | 46.41 / 45.43 |
+| balance_range, dB, nominal (sweep) | 16.365 / 16.369 | 14.619 / 14.618 | 14.398 / 14.397 | 17.165 / 17.171 |
+| system: trim code, G6 dB, trim_error dB | 13, 12.322, 0.322 / 13, 12.329, 0.329 | 6, 12.942, 0.942 / 6, 12.948, 0.948 | 3, 12.704, 0.704 / 3, 12.708, 0.708 | not run before |
+| system: CPU s (trim + tones + AC and noise) | 674.6 / 471.5 (551.2 + 118.2 + 5.2 / 391.5 + 75.9 + 4.1) | 698.5 / 535.3 | 683.5 / 477.5 | |
+
+Every code's k moves by at most 0.005; bias_op's n_ref and string current are the same to their last digit
+(1.1665, 1.1371, 1.1450, 1.1966). The settling's gain is about 1 ns: a first cut with whole units only (commit
+fb0d763) read 62.3 ns at ss_hot because the row's 1 % is of the smallest code step, which the short step had
+set; judged against the former step it read 65.79 ns. The unit's mismatch: 1.02 % a w = 4 um unit and 1.22 %
+a w = 3 um unit (150 draws each, res_typ, a hand deck), 0.01 LSB a step at one sigma, so monotonicity is not
+at risk; the sweep with 10 mismatch samples at tt reads 16.172 to 16.614 dB and 0 reversals before and after.
+The system bench's CPU falls by about 30 % (the machine's load moves it by about 15 % run to run).
+
+### model_trim: fewer operating points a sample
+
+Each code's split now comes from one S-parameter analysis with five ports (rfin, x, tank_p, tank_s, out): one
+operating point a code in place of three AC sweeps, each with its own. The tank ports' 1 ohm reference is
+cancelled by a -1 ohm current-controlled source in series, so the tank nodes sit at vdd; x and out are
+coupled through 1 uF, which the post step removes; the AC deck's currents and voltages are rebuilt from the
+port admittances, within 4e-8 of the AC deck's files (ss_hot sample 1, code 8, a hand run; tests/test_split_sp.py
+holds the rebuild to nodal analysis of a made-up network). Q1's collector and emitter currents come from the
+first point of the follower's transient, which has the split deck's DC circuit, so the split deck runs no
+operating point of its own. Code 8, which every search tries after 16 unless G6 at 16 is above the target (in
+no sample run), is fitted in the first deck. The comparator's ramp runs over +-3 mV in 1100 ns (the clocks sample
+the same 0.25 mV grid as the +-8 mV ramp, which still runs where the short one does not cross). The follower's
+two drives are 4 ns long, read from 2 to 4 ns (the model bench keeps 6 ns, read 4 to 6). Whole-IP operating
+points a sample (tt sample 1): 46 before, 13 after. What a code costs, measured: a netlist parse 0.55 to 0.8 s,
+an operating point 0.5 to 0.95 s, a sweep point 1 to 3 ms: the operating points are the cost.
+
+The check: `signoff sim signoff/jorna.toml model_trim --corner C --samples N -j 1`, a copy of commit 5172459
+against one of commit 01e9b7a (the same decks as the merged bench but for error paths), side by side from
+09:06 to 09:19 UTC on the shared machine; extracted core, schematic DAC, detector and comparator. Every printed
+figure (code, range_err, detector and comparator offsets, G6, trim_error, G6 untrimmed) is identical to its
+last digit in all nine samples:
+
+| corner, sample | code | trim_error dB | CPU s before / after | less |
+|---|---|---|---|---|
+| tt 1 | 11 | 0.438 | 50.6 / 34.5 | 32 % |
+| tt 2 | 13 | 0.305 | 50.4 / 29.2 | 42 % |
+| tt 3 | 12 | 0.302 | 40.8 / 29.2 | 28 % |
+| ss_cold 1 | 5 | 0.696 | 76.7 / 40.4 | 47 % |
+| ss_cold 2 | 8 | 0.440 | 86.2 / 37.0 | 57 % |
+| ss_hot 1 | 1 | 0.581 | 92.2 / 42.8 | 54 % |
+| ss_hot 2 | 5 | 0.263 | 82.8 / 39.0 | 53 % |
+| ff_cold 1 | 10 | 0.277 | 70.3 / 38.1 | 46 % |
+| ff_cold 2 | 11 | 0.169 | 60.2 / 41.8 | 31 % |
+
+Mean a sample: tt 47.3 to 31.0 s, ss_cold 81.4 to 38.7 s, ss_hot 87.5 to 40.9 s, ff_cold 65.2 to 40.0 s. What is
+left is the follower's and the detector's transient time points. The follower's 4 ns window against a longer
+run (8 ns drives read 6 to 8 ns): det - rep at every tried code moves by +0.004 to +0.037 mV (about 0.002 dB),
+the closest decision (ss_cold sample 1, code 6: -0.104 mV before, -0.080 after, -0.112 with 8 ns) stays on its
+side, and every printed figure is the same; the follower's compression at tt sample 1 reads -0.2497 dB (6 ns),
+-0.2479 (4 ns) and -0.2484 dB (a 2 ps step).
+
+Tried and not kept: the follower at an 8 ps step (compression -0.169 against -0.250 dB); the follower 3 ns long,
+read 1 to 3 ns (-0.2455 dB, twice the decisions' shift of the 4 ns window); the detector's offset from the
+operating point instead of the no-signal transient (-0.927 against -0.888 mV); all 32 codes in one loop of
+S-parameter analyses (15.7 s against 11.1 s for the search's codes, tt sample 1); the detector, replica and
+comparator in one transient (not built: their cost is time points, which a merged transient runs all the same).
+
+After these checks two changes moved the model benches' figures on purpose: the detector deck holds clk high,
+so that no first decision of the comparator kicks det and rep in its reading window (Design failures, section
+Model), and the comparator has its idle state (R47). model_trim at tt, samples 1 to 3, after both (commit
+6c5e5f9, still with the former string): codes 11, 13 and 12 and trim errors 0.438, 0.305 and 0.302 dB, as before.
+
+### The sweep's fallback from KLU
+
+With the new string, KLU's operating point failed at some codes of one mismatch sample of the sweep at tt (a
+singular matrix at an rppd's internal node of the DAC; with the former string it failed in 4 of 10 samples at
+ss_hot and 1 of 10 at ss_cold, which CI does not run). The sweep's deck is now run by benches/sweep.py with the
+model benches' fallback: where KLU's operating point fails, the same deck runs once more with the default
+solver. At tt with 10 samples (`signoff sim signoff/jorna.toml sweep --corner tt --samples 10 -j 6`): sample 4
+fell back (62.7 s with KLU, then 53.9 s), the others took 10 to 21 s; every figure as before (16.172 to
+16.614 dB, 0 reversals).
+
+## The earlier CI runs on eight cores: commits 713ec5e, f219be3 and 75dd87d
 
 Run: `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 713ec5e, with ../shared beside it, on
 this machine (8 cores, nothing else running), 2026-12-25 from 01:59 UTC. .ci/run exit 0 after 2014 s (33.6
@@ -94,9 +196,10 @@ limit, KLU; hand runs on this machine, nothing else running):
 
 The DAC's string of 536 rppd units and its 6 off pieces (the kit's r3_cmc, each with its own internal and
 thermal nodes) cost 43 % of the device evaluation, more than the whole extracted core; the logic in d_cosim
-costs about 14 % more a Newton iteration and the clock's edges add time points. The string cannot be written
-with fewer instances: one instance with m = 4 a step (the same circuit) ran the same piece in 18.8 s, but the
-sweep's operating points then stopped converging in some corners and draws (Design failures, section Benches).
+costs about 14 % more a Newton iteration and the clock's edges add time points. One instance with m = 4 a
+step (the same circuit) ran the same piece in 18.8 s, but the sweep's operating points then stopped converging
+in some corners and draws (Design failures, section Benches). The string is now one wider unit a step (section
+The 2-core sign-off); this profile is of the former string.
 
 Per deck, on a quiet machine (hand runs at tt): the trim transient about 480 s, the two-tone transient
 84 s, the AC and noise deck 4.5 s (system); fit_split 7 to 10 s, fit_detector 9 s, fit_follower 19 to 21
