@@ -222,6 +222,18 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   edge at ss_cold); 12 of 12 samples at ss_cold release. A NAND clock gate drew 0.14 uA with clk running;
   a NOR of clk and tenb draws leakage only.
 
+- 2026-12-25 · DAC of one rppd a step (first cut, whole w = 4 um units), system at ss_cold and ss_hot ·
+  trim_error rose from 0.942 to 1.012 dB (code 6) and from 0.704 to 0.756 dB (code 3). Cause: the former
+  string's step between codes 11 and 12 was two thirds of an LSB (a rounding of its table), so with whole
+  units codes 1 to 11 sat a third of an LSB deeper (3.3 mV at ss_hot). Fix: that step is one w = 6 um,
+  l = 0.5 um unit (the same length, so it tracks): 0.948 and 0.708 dB, every tap within 0.29 mV of before.
+- 2026-12-25 · DAC of one rppd a step (first cut), system at ss_cold · the trim deck's operating point failed
+  under KLU (a singular matrix at tap 25 and at an rppd's internal node; gmin and source stepping and the
+  transient operating point all failed), so no code. Cause: KLU's stepping, which is sensitive to the node
+  order: the default solver converges on the same deck, and so does KLU with the string's instances in reverse
+  order. Fix: the final string converges under KLU at the four corners; the trim and tones decks fall back to
+  the default solver where KLU's operating point fails, as the model benches do.
+
 ## Benches
 
 - 2026-12-23 · system bench, trim transient at tt · 60 ns of the 6 GHz trim took 6 minutes with gear
@@ -331,3 +343,9 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   `make touchstone`, the files compared point by point). Cause: not traced; the operating point that KLU's
   stepping reaches is likely not quite the default solver's. Not used: the bench keeps the default solver and
   runs beside the sign-off in `make test`.
+- 2026-12-25 · sweep with 10 mismatch samples (tt with the new DAC string; ss_hot and ss_cold with the former
+  one, outside CI) · samples gave no value: KLU's operating point failed at some codes (a NaN in a resistor's
+  temperature limiter, then a singular matrix at an rppd's internal node of the DAC): tt sample 1 of one run,
+  4 of 10 samples at ss_hot and 1 of 10 at ss_cold with the former string. Cause: KLU's operating-point
+  search; the default solver converges at every code of the same decks (tt sample 1: 16.501 dB, 0 reversals).
+  Fix: benches/sweep.py runs the deck with the model benches' fallback to the default solver.
