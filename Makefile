@@ -14,7 +14,7 @@ main: rtl model extracted
 	@echo "main: comparator acting, then both tones, AC and .noise at the trimmed code; about $(SYSTEM_MINUTES) minutes on one core,"
 	@echo "main: and nothing is printed until it ends"
 	signoff sim signoff/jorna.toml system --corner tt
-	@echo "main: run folder build/signoff/jorna.sim.system/ (decks, logs, the trim's vectors); its table of rows:"
+	@echo "main: run folder build/signoff/jorna.sim.system/spec/system/tt/ (decks, logs, vectors); the table of rows:"
 	@echo "main: build/signoff/jorna.sim.system/spec/table.md, printed below"
 	@cat build/signoff/jorna.sim.system/spec/table.md
 

@@ -95,7 +95,7 @@ flow scripts (ORFS) under FLOW_HOME, KLayout, the IHP SG13G2 kit under PDK_ROOT 
 
 | command | what it does |
 |---|---|
-| `make` | the main job: builds the SAR for ngspice's d_cosim, the model (OpenVAF) and the drawn core, runs the system bench at tt on the extracted core (trim with the SAR acting, then both tones at the trimmed code, AC and .noise there) and prints its table |
+| `make` | the main job: builds the SAR for ngspice's d_cosim, the model (OpenVAF) and the drawn core, runs the system bench at tt on the extracted core (trim with the SAR acting, then both tones at the trimmed code, AC and .noise there; about 8 minutes on one core, said before it starts) and prints its table and where its run folder is |
 | `make test` | the tests: builds the drawn core, then two jobs side by side: the Touchstone files and pytest, and `signoff run` whole on each configuration in signoff/ (signoff/core.toml: the drawn core alone; signoff/jorna.toml: the whole circuit on the extracted core, the model, the logic and its flow), which then prints signoff/pending |
 
 Python needs numpy, scipy, scikit-rf, matplotlib, pytest and gdstk (`python3 -m pip install numpy scipy
