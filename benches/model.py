@@ -380,11 +380,37 @@ def coil_values():
 def fit(folder, env, codes, bench="model"):
     """Run the block fixtures at this corner and fit the model: shared parameters and one set a code."""
     head, fixture = fit_decks(folder, env)
-    coil = coil_values()
 
     # SPLIT, TANK NODES AND FOLLOWER AT EVERY CODE, INPUT NETWORK FROM SOME
     input_codes = [c for c in codes if c in INPUT_CODES] if len(codes) >= len(INPUT_CODES) else list(codes)
-    per_code, freq, runs, (ic, ie) = split_runs(folder, env, codes, input_codes, "fit_split", bench)
+    per_code, freq, runs, currents = split_runs(folder, env, codes, input_codes, "fit_split", bench)
+
+    # FOLLOWER'S CLIPPING FROM ITS OWN DRIVE ON TANK_P
+    drives = []
+    for number, amplitude in enumerate(FOLLOWER_DRIVE):
+        drives.append(f"alter @vtp[sin] = [ 0 {amplitude} 6e9 ]\n"
+                      f"tran 5p 6n 0 4p\n"
+                      f"wrdata fit_follower_{number}.txt v(out)")
+    run(folder, "fit_follower", FOLLOWER.format(head=head, fixture=fixture, runs="\n".join(drives)), 10, bench,
+        klu_fallback=True)
+    amplitudes = []
+    for number in range(len(FOLLOWER_DRIVE)):
+        data = rf.read_wrdata(folder / f"fit_follower_{number}.txt", 1)
+        amplitudes.append(rf.tone_amplitude(data[:, 0], data[:, 1], 6e9, 4e-9, 6e-9))
+
+    cards, quality = fit_cards(folder, env, codes, per_code, freq, runs, currents, amplitudes, bench)
+    quality["follower_compression_db"] = 20 * np.log10(amplitudes[-1] / FOLLOWER_DRIVE[-1]
+                                                       / (amplitudes[0] / FOLLOWER_DRIVE[0]))
+    return cards, quality
+
+
+def fit_cards(folder, env, codes, per_code, freq, runs, currents, amplitudes, bench):
+    """The model's cards from the fit's transistor runs: the split and tank loads a code (per_code, freq), the
+    EMF runs of the input network (runs), Q1's collector and emitter currents, and the follower's output
+    amplitudes at FOLLOWER_DRIVE; the detector's conversion is run here. Returns the cards a code and the
+    fit's quality."""
+    coil = coil_values()
+    ic, ie = currents
     beta = ic / (ie - ic)
     start = {"cin": 0.8e-12, "cdc": 6e-12, "rb": 5.0, "re": 1.0, "cpi": 0.3e-12, "cbe": 1.0e-12, "cb": 50e-15, "cmu": 50e-15,
              "nvt": 0.027}
@@ -409,25 +435,12 @@ def fit(folder, env, codes, bench="model"):
     # FOLLOWER: SMALL SIGNAL AT THE REFERENCE CODE, CLIPPING FROM ITS OWN DRIVE
     reference = REFERENCE_CODE if REFERENCE_CODE in per_code else codes[0]
     follower, follower_error = model.fit_follower(freq, per_code[reference][1], cdin)
-    runs = []
-    for number, amplitude in enumerate(FOLLOWER_DRIVE):
-        runs.append(f"alter @vtp[sin] = [ 0 {amplitude} 6e9 ]\n"
-                    f"tran 5p 6n 0 4p\n"
-                    f"wrdata fit_follower_{number}.txt v(out)")
-    run(folder, "fit_follower", FOLLOWER.format(head=head, fixture=fixture, runs="\n".join(runs)), 10, bench,
-        klu_fallback=True)
-    amplitudes = []
-    for number in range(len(FOLLOWER_DRIVE)):
-        data = rf.read_wrdata(folder / f"fit_follower_{number}.txt", 1)
-        amplitudes.append(rf.tone_amplitude(data[:, 0], data[:, 1], 6e9, 4e-9, 6e-9))
     follower["idf"] = model.fit_clipping(follower, cdin, np.array(FOLLOWER_DRIVE), np.array(amplitudes))
     shared.update(follower)
 
     cards = {code: dict(shared, **per_code[code][0]) for code in codes}
     quality = {"input": input_error, "follower": follower_error, "detector_mv": detector_error,
-               "detector_offset": levels[0],
-               "follower_compression_db": 20 * np.log10(amplitudes[-1] / FOLLOWER_DRIVE[-1]
-                                                        / (amplitudes[0] / FOLLOWER_DRIVE[0]))}
+               "detector_offset": levels[0]}
     return cards, quality
 
 

@@ -20,8 +20,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from jorna import model, rf  # noqa: E402
-from model import (DETECTOR_DRIVE, FOLLOWER, FOLLOWER_DRIVE, INPUT_CODES, OSDI, SET_CODE, SETTLE_NS,  # noqa: E402
-                   code_card_name, coil_values, detector_levels, fit_decks, level, model_gains, model_instances, run,
+from model import (FOLLOWER, FOLLOWER_DRIVE, INPUT_CODES, OSDI, SET_CODE, SETTLE_NS,  # noqa: E402
+                   code_card_name, coil_values, fit_cards, fit_decks, level, model_gains, model_instances, run,
                    values)
 from system import REFERENCE_CODE, STDCELLS, TARGET_DB, TRIM_DBM, vthr_at  # noqa: E402
 
@@ -143,7 +143,6 @@ def fit(folder, env, codes):
     """The model bench's fit (benches/model.py) at codes, with the split by S-parameters and the follower's
     shorter drives: shared parameters and one set a code, and the fit's quality."""
     head, fixture = fit_decks(folder, env)
-    coil = coil_values()
 
     # FOLLOWER DRIVES, AND Q1'S CURRENTS: the follower deck's DC circuit is the split deck's (rfin to ground
     # through 50 ohm, the tank nodes held at vdd, x open, the reference code), and a transient's first point is
@@ -173,37 +172,7 @@ def fit(folder, env, codes):
     # SPLIT, TANK NODES AND FOLLOWER AT EVERY CODE, INPUT NETWORK FROM SOME
     input_codes = [c for c in codes if c in INPUT_CODES] if len(codes) >= len(INPUT_CODES) else list(codes)
     per_code, freq, runs = split_sp(folder, env, codes, input_codes, "fit_split")
-    beta = ic / (ie - ic)
-    start = {"cin": 0.8e-12, "cdc": 6e-12, "rb": 5.0, "re": 1.0, "cpi": 0.3e-12, "cbe": 1.0e-12, "cb": 50e-15,
-             "cmu": 50e-15, "nvt": 0.027}
-    # Q1's collector side is in the measured x load and in the model's input network: take it out of the
-    # former, and fit again
-    for _ in range(3):
-        shared, input_error = model.fit_input(freq, runs, ic, beta, coil, start)
-        collector = model.collector_side(freq, dict(shared, ic=ic, beta=beta), coil)
-        for parameters, _ in per_code.values():
-            model.without_collector(freq, parameters, collector)
-        start = shared
-    shared.update(coil, ic=ic, beta=beta)
-    for parameters, _ in per_code.values():
-        del parameters["x_load"]
-
-    # DETECTOR CONVERSION
-    levels, cdin = detector_levels(folder, env, (0.0,) + DETECTOR_DRIVE, "model_trim")
-    steps = np.array(levels[1:]) - levels[0]
-    detector, detector_error = model.fit_detector(np.array(DETECTOR_DRIVE), steps)
-    shared.update(detector, cdin=cdin, isk=model.DETECTOR_SINK, ch=model.HOLD_C)
-
-    # FOLLOWER: SMALL SIGNAL AT THE REFERENCE CODE, CLIPPING FROM ITS OWN DRIVE
-    reference = REFERENCE_CODE if REFERENCE_CODE in per_code else codes[0]
-    follower, follower_error = model.fit_follower(freq, per_code[reference][1], cdin)
-    follower["idf"] = model.fit_clipping(follower, cdin, np.array(FOLLOWER_DRIVE), np.array(amplitudes))
-    shared.update(follower)
-
-    cards = {code: dict(shared, **per_code[code][0]) for code in codes}
-    quality = {"input": input_error, "follower": follower_error, "detector_mv": detector_error,
-               "detector_offset": levels[0]}
-    return cards, quality
+    return fit_cards(folder, env, codes, per_code, freq, runs, (ic, ie), amplitudes, "model_trim")
 
 
 def fit_codes(folder, env, cards, codes, name):
