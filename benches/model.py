@@ -444,19 +444,6 @@ def fit_cards(folder, env, codes, per_code, freq, runs, currents, amplitudes, be
     return cards, quality
 
 
-def fit_codes(folder, env, cards, codes, name, bench="model"):
-    """Add codes to a fit: the split deck at those codes, each x load less what the model's own Q1 and input
-    network put there. The shared values come from the fit's own codes and do not change."""
-    per_code, freq, _, _ = split_runs(folder, env, codes, [], name, bench)
-    card = next(iter(cards.values()))
-    collector = model.collector_side(freq, card, coil_values())
-    for code, (parameters, _) in per_code.items():
-        model.without_collector(freq, parameters, collector)
-        del parameters["x_load"]
-        cards[code] = dict(card, **parameters)
-    return cards
-
-
 def model_instances(entries):
     """Instances of the model, each behind its own 50 ohm source and mixer load.
 
