@@ -383,8 +383,16 @@ One reviewer read the landed netlists and benches and ran its own decks; the pac
      - `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5172459: 96.4 min, 80 % of CI's limit (the
        system bench 34 min, model_trim's 48 runs 42 min).
      - high
-     - Still open.
-     - Still open.
+     - The DAC's string of one rppd a step (51 instances in place of 542, every unit of the reference's
+       length); model_trim's split by one S-parameter analysis a code, its currents from the follower's
+       transient, code 8 in the first deck and shorter ramps and drives (46 whole-IP operating points a
+       sample down to 13); each shown against the former bench (CI times, section The 2-core sign-off). CI
+       measured pinned to two cores as the gate.
+     - CI of commit 90e4958 on a clean clone with an empty HOME, `taskset -c 0,1 bash .ci/run`: exit 0 after
+       53.4 min (the system bench's four corners 18.5 min of wall time, model_trim's 48 runs 18.4 min), every
+       row judged as before; the DAC's rows at every corner (dac_settle 45.4 to 65.8 ns, balance_range and its
+       10 mismatch samples, trim codes 13, 6, 3 and 13 as before). The landing's own 8-core time is recorded
+       in CI times once it shows.
    * - R47
      - Test mode off, clk low: the operating point leaves the comparator's NOR latch at q = qb = 0.636 V,
        cmp at mid-rail, about 24 uA above a resolved latch.

@@ -32,38 +32,38 @@ are not drawn yet (signoff's table therefore writes "met on the schematic" for e
 feeds the IP through the package (benches/package.spice): vdd through a 1 nH, 0.1 ohm bond wire, vss to the
 board through 0.1 nH and 0.05 ohm; the core carries 57.5 pF of decoupling.
 
-Figures: the CI run on a clean clone of commit 713ec5e (`signoff run signoff/jorna.toml`; its times are in
-CI times). Gains are from the source's EMF to `out` loaded by 500 ohm || 100 fF, at the code that the on-chip
+Figures: the CI run on a clean clone of commit 90e4958 pinned to two cores (`taskset -c 0,1 bash .ci/run`,
+53.4 minutes; `signoff run signoff/jorna.toml`; its times are in CI times). Gains are from the source's EMF to `out` loaded by 500 ohm || 100 fF, at the code that the on-chip
 trim found.
 
 | row (bench) | limit | netlist | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| main: two-tone gain after the trim, lesser band (system) | >= 9 dB | extracted | 12.27 | 12.76 | 12.53 | 12.02 |
-| gain_2g45 at the trimmed code (system) | >= 9 dB | extracted | 17.14 | 16.82 | 16.46 | 15.75 |
-| gain_6g at the trimmed code (system) | >= 9 dB | extracted | 12.32 | 12.94 | 12.70 | 12.05 |
+| main: two-tone gain after the trim, lesser band (system) | >= 9 dB | extracted | 12.27 | 12.77 | 12.53 | 12.03 |
+| gain_2g45 at the trimmed code (system) | >= 9 dB | extracted | 17.13 | 16.82 | 16.46 | 15.75 |
+| gain_6g at the trimmed code (system) | >= 9 dB | extracted | 12.33 | 12.95 | 12.71 | 12.06 |
 | trim code found by the SAR (system) | | extracted | 13 | 6 | 3 | 13 |
-| trim: distance of G6 from 12 dB (system) | <= 1.5 dB | extracted | 0.32 | 0.94 | 0.70 | 0.05 |
-| s11_2g45, worst over 2.35-2.55 GHz and 32 codes (sweep) | <= -8 dB | extracted | -15.78 | -12.24 | -12.26 | -16.11 |
-| s11_6g, worst over 5.9-6.1 GHz and 32 codes (sweep) | <= -8 dB | extracted | -13.90 | -12.94 | -12.71 | -16.60 |
+| trim: distance of G6 from 12 dB (system) | <= 1.5 dB | extracted | 0.33 | 0.95 | 0.71 | 0.06 |
+| s11_2g45, worst over 2.35-2.55 GHz and 32 codes (sweep) | <= -8 dB | extracted | -15.78 | -12.23 | -12.25 | -16.10 |
+| s11_6g, worst over 5.9-6.1 GHz and 32 codes (sweep) | <= -8 dB | extracted | -13.91 | -12.95 | -12.72 | -16.59 |
 | nf_2g45 (system, .noise) | <= 4.5 dB | extracted | 1.73 | 1.55 | 2.25 | 1.32 |
 | nf_6g (system, .noise) | <= 5.5 dB | extracted | 4.12 | 3.79 | 4.91 | 2.96 |
 | balance_range: travel of G6 - G2.45 over 32 codes (sweep) | >= 6 dB | extracted | 16.37 | 14.62 | 14.40 | 17.17 |
-| the same over codes 0 to 30 (sweep, printed) | | extracted | 8.82 | 7.63 | 7.56 | 9.25 |
+| the same over codes 0 to 30 (sweep, printed) | | extracted | 8.82 | 7.63 | 7.56 | 9.26 |
 | balance_monotonic: reversals (sweep) | 0 | extracted | 0 | 0 | 0 | 0 |
 | balance range and reversals, 10 mismatch samples at tt (sweep) | >= 6 dB, 0 | extracted | 16.17 to 16.61, 0 | | | |
 | stability: least mu, 0.1-20 GHz, 32 codes (stability) | >= 1 | extracted | 1.0121 | 1.0158 | 1.0144 | 1.0103 |
-| least mu from 1 to 20 GHz, printed (stability) | | extracted | 1.600 | 1.755 | 1.723 | 1.328 |
+| least mu from 1 to 20 GHz, printed (stability) | | extracted | 1.600 | 1.755 | 1.723 | 1.333 |
 | startup: reference after 10 ns and 10 us ramps (startup) | 0.95 to 1.05 | schematic bias | 1.000 | 1.000 | 1.000 | 1.000 |
-| power, test mode off (power, transient) | <= 15 mW | extracted | 11.13 | | | |
+| power, test mode off (power, transient; the same at the operating point) | <= 15 mW | extracted | 11.13 | | | |
 | spread_before_trim: G6 at the reset code 14 (system, printed) | none | extracted | 12.02 | 11.07 | 10.22 | 11.76 |
-| dac_settle (dac_settling, own row) | <= 80 ns | schematic DAC | 53.3 | 60.5 | 66.5 | 46.4 |
-| detector_settle (detector_step, own row) | <= 40 ns | schematic detector | 13.1 | 15.8 | 6.8 | 18.3 |
+| dac_settle (dac_settling, own row) | <= 80 ns | schematic DAC | 52.3 | 59.3 | 65.8 | 45.4 |
+| detector_settle (detector_step, own row) | <= 40 ns | schematic detector | 13.3 | 15.9 | 7.3 | 18.3 |
 | model_agreement: worst model - transistors over both bands and 32 codes (model) | <= 1 dB | model, extracted | 0.80 | 0.67 | 0.77 | 1.04, unmet |
-| model_trim: trim error in the model, worst of 12 mismatch samples (model_trim) | <= 1.5 dB | model | 0.64 | 0.82 | 0.76 | 0.68 |
-| spread_before_trim_mismatch: G6 at code 14 over the samples (model_trim, printed) | none | model | 11.66 to 12.17 | 10.63 to 11.35 | 9.88 to 10.32 | 11.23 to 11.67 |
-| model_trim_tone: output under the -25 dBm 6 GHz tone, model against transistors, code 14 (model, own row) | <= 0.1 dB | model, extracted | 0.057 | 0.373 | 0.274 | 0.575 |
-| model_detector: det - rep under that tone, model against transistors (model, own row) | <= 1 mV | model, extracted | 3.13 | 1.72 | 0.56 | 9.71 |
-| model_replica: det - rep with no signal, detector block (replica, own row) | <= 5 mV | schematic detector | 0.004 | 0.010 | 0.046 | 0.001 |
+| model_trim: trim error in the model, worst of 12 mismatch samples (model_trim) | <= 1.5 dB | model | 0.62 | 0.80 | 0.76 | 0.66 |
+| spread_before_trim_mismatch: G6 at code 14 over the samples (model_trim, printed) | none | model | 11.66 to 12.15 | 10.61 to 11.33 | 9.86 to 10.31 | 11.23 to 11.65 |
+| model_trim_tone: output under the -25 dBm 6 GHz tone, model against transistors, code 14 (model, own row) | <= 0.1 dB | model, extracted | 0.056 | 0.373 | 0.275 | 0.575 |
+| model_detector: det - rep under that tone, model against transistors (model, own row) | <= 1 mV | model, extracted | 3.27 | 1.61 | 0.53 | 9.89 |
+| model_replica: det - rep with no signal, detector block (replica, own row) | <= 5 mV | schematic detector | 0.000 | 0.000 | 0.000 | 0.000 |
 | p1db_2g45 / p1db_6g of the model (model, stretch) | >= -20 dBm | model | -15.6 / -17.7 | -18.8 / -19.5 | -16.9 / -17.4 | -14.7 / -17.2 |
 | logic_bench: failed checks of the SAR's bench, of 3687 (logic) | 0 | RTL | 0 | | | |
 | logic_reset: outputs unknown after reset (logic) | 0 | RTL | 0 | | | |
@@ -75,7 +75,7 @@ planted layout fault iref_via_missing, caught by LVS) ends in SIGNOFF PASS in th
 circuit fault c1_behind_lb (C1 behind Lb, in the drawing and the schematic alike) is caught by s11_6g:
 -3.53 to -2.73 dB over the corners. The second circuit fault, replica_sink_doubled (the replica's sink drawn
 at twice the detector's), moves the model's detector offset and is caught by model_replica on the replica
-bench (14.1 to 22.8 mV, seconds a corner); the logic fault sar_keeps_bit_on_low (the SAR keeps a bit on
+bench (14.1 to 22.7 mV, seconds a corner); the logic fault sar_keeps_bit_on_low (the SAR keeps a bit on
 cmp = 0) is caught by logic_bench (938 failed checks). Every locked row is built and run in CI. Three rows are
 unmet and on the pending list, so signoff/jorna.toml ends in SIGNOFF OPEN: model_agreement at ff_cold (1.04
 dB against 1 dB; the model reads 2.45 GHz 0.6 to 0.9 dB low on the package) and the project's own two

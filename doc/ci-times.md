@@ -110,6 +110,52 @@ solver. At tt with 10 samples (`signoff sim signoff/jorna.toml sweep --corner tt
 fell back (62.7 s with KLU, then 53.9 s), the others took 10 to 21 s; every figure as before (16.172 to
 16.614 dB, 0 reversals).
 
+### The 2-core CI run: commit 90e4958
+
+Run: `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 90e4958 with ../shared
+beside it, on this machine, 2026-12-25 from 09:52 UTC. Nothing else ran on cores 0 and 1; on the other six,
+two check runs of the model benches (09:53 to 10:01 UTC) and editing. .ci/run exit 0 after 3201 s (53.4
+minutes; `ci seconds = 3200` as .ci/run prints it), against 96.4 minutes in the review's run of commit 5172459
+and the aim of 80. signoff/core.toml SIGNOFF PASS; signoff/jorna.toml SIGNOFF OPEN: 25 of 28 spec items
+passed, and the three that failed (model_agreement, model_trim_tone, model_detector) are on signoff/pending;
+the faults group passed 3 of 3. Every row is judged as before, at the same corners and samples.
+
+| part | seconds from the start |
+|---|---|
+| pip install, the SAR, the model, the drawing, the extraction and the merge | 0 to 88 |
+| the Touchstone bench, then pytest (103 passed), beside the sign-off | 92 to about 600 |
+| `signoff run signoff/core.toml` | 88 to 118 |
+| `signoff run signoff/jorna.toml`, spec group (3006 s as signoff prints it) | 118 to about 3124 |
+| the same, faults group (77 s) | about 3124 to 3201 |
+
+The runs of signoff/jorna.toml: core-minutes are each run folder's first to last file time, added up; CPU
+minutes are the ngspice CPU that the command benches write into cpu_seconds.txt (the deck benches do not
+write it); wall is the bench's first to last file time over all its runs.
+
+| bench | runs | core-minutes | CPU minutes | wall minutes |
+|---|---|---|---|---|
+| model_trim | 48 | 35.9 | 29.5 | 18.4 |
+| system | 4 | 33.4 | 28.9 | 18.5 |
+| model | 4 | 15.4 | 14.7 | 7.9 |
+| sweep | 14 | 4.7 | 4.5 | 4.3 |
+| detector_step | 4 | 3.1 | not written | 1.8 |
+| stability | 4 | 2.2 | not written | 1.4 |
+| dac_settling | 4 | 1.6 | not written | 1.6 |
+| startup | 4 | 1.6 | not written | 1.0 |
+| flow | 1 | 1.6 | not written | 1.6 |
+| replica | 4 | 0.2 | 0.1 | 0.2 |
+| power | 1 | 0.1 | not written | 0.1 |
+| logic | 1 | under 0.1 | not written | under 0.1 |
+| faults (c1_behind_lb, replica_sink_doubled, sar_keeps_bit_on_low) | 3 | 1.4 | not written | 1.4 |
+| all | 96 | 101.2 | 77.8 of the benches that write it | |
+
+With two runs at once the spec group's 99.8 core-minutes fill its 50 minutes on two cores. Against the
+review's run: the system bench's four corners 18.5 minutes of wall time (34 before), model_trim's 48 runs 18.4
+(42 before; 45 s a run, 35.9 core-minutes, against 65 to 110 s). Two of the cuts' parts: the system bench's
+CPU a corner 6.8 to 8.0 minutes (tt 6.8), and model_trim's 37 s of CPU a sample on average.
+
+The landing's own CI on its eight cores: its time is recorded here once `issues` shows it.
+
 ## The earlier CI runs on eight cores: commits 713ec5e, f219be3 and 75dd87d
 
 Run: `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 713ec5e, with ../shared beside it, on

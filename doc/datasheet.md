@@ -46,7 +46,7 @@ The SAR (rtl/jorna_sar.sv) sits beside the IP:
 | start | in | starts a search when idle |
 | cmp | in | from the comparator |
 | load, code_in[4:0] | in | loads a stored code when idle (power-up) |
-| code[4:0] | out | to d0..d4; 14 after reset (the trim finds 13 at tt, system bench, CI run of commit 713ec5e) |
+| code[4:0] | out | to d0..d4; 14 after reset (the trim finds 13 at tt, system bench, the 2-core CI run of commit 90e4958) |
 | done | out | high when a search has ended, until the next start or load |
 | range_err | out | the search ended at 0 or 31 against its last decision: the part is outside the trim range |
 | det_rst | out | to the detector |
@@ -69,11 +69,12 @@ and the noise count the down-bonds. The drawn core carries its own decoupling, 5
 tank_s, over the follower's drain, and over the input. No capacitor is needed on the board at the vdd pin.
 The load's current returns through the down-bonds, whose drop the input loop sees, so the follower drives
 `out` through 25 ohm (Rout) in series with Cout; with it the least mu from 1 to 20 GHz over the 32 codes is
-1.33 (ff_cold) to 1.76 (ss_cold) (stability bench, CI run of commit 713ec5e).
+1.33 (ff_cold) to 1.75 (ss_cold) (stability bench, the 2-core CI run of commit 90e4958).
 
 ## Specification
 
-From the CI run on a clean clone of commit 713ec5e (`signoff run signoff/jorna.toml`, CI times), every bench
+From the CI run on a clean clone of commit 90e4958 pinned to two cores (`signoff run signoff/jorna.toml`, CI
+times), every bench
 on the package of section Supply, ground and package.
 Netlist **extracted**: circuit/jorna.spice with the drawn core as extracted (capacitance, Q1's drawn base and
 emitter wiring as resistors), lumped coils, the pad loads, and the schematic DAC, detector and comparator,
@@ -83,10 +84,10 @@ that the on-chip trim found.
 
 | parameter (bench) | netlist | min | typ | max | limit | unit |
 |---|---|---|---|---|---|---|
-| gain at 2.45 GHz, trimmed code (system) | extracted | 15.75 (ff_cold) | 17.14 | 17.14 | >= 9 | dB |
-| gain at 6 GHz, trimmed code (system) | extracted | 12.05 (ff_cold) | 12.32 | 12.94 (ss_cold) | >= 9 | dB |
-| lesser band of a two-tone transient after the trim, -35 dBm each (system) | extracted | 12.02 (ff_cold) | 12.27 | 12.76 (ss_cold) | >= 9 | dB |
-| S11, worst over 2.35 to 2.55 GHz and 32 codes (sweep) | extracted | | -15.78 | -12.24 (ss_cold) | <= -8 | dB |
+| gain at 2.45 GHz, trimmed code (system) | extracted | 15.75 (ff_cold) | 17.13 | 17.13 | >= 9 | dB |
+| gain at 6 GHz, trimmed code (system) | extracted | 12.06 (ff_cold) | 12.33 | 12.95 (ss_cold) | >= 9 | dB |
+| lesser band of a two-tone transient after the trim, -35 dBm each (system) | extracted | 12.03 (ff_cold) | 12.27 | 12.77 (ss_cold) | >= 9 | dB |
+| S11, worst over 2.35 to 2.55 GHz and 32 codes (sweep) | extracted | | -15.78 | -12.23 (ss_cold) | <= -8 | dB |
 | S11, worst over 5.9 to 6.1 GHz and 32 codes (sweep) | extracted | | -13.90 | -12.71 (ss_hot) | <= -8 | dB |
 | noise figure at 2.45 GHz, trimmed code (system) | extracted | 1.32 (ff_cold) | 1.73 | 2.25 (ss_hot) | <= 4.5 | dB |
 | noise figure at 6 GHz, trimmed code (system) | extracted | 2.96 (ff_cold) | 4.12 | 4.91 (ss_hot) | <= 5.5 | dB |
@@ -94,21 +95,21 @@ that the on-chip trim found.
 | the same over codes 0 to 30 (sweep, printed) | extracted | 7.56 (ss_hot) | 8.82 | 9.25 (ff_cold) | printed | dB |
 | travel over the 32 codes, 10 mismatch samples at tt (sweep) | extracted | 16.17 | | 16.61 | >= 6 | dB |
 | steps of G6 - G2.45 against its direction (sweep) | extracted | | 0 | 0 | 0 | |
-| G6 after the trim, distance from 12 dB (system) | extracted | 0.05 (ff_cold) | 0.32 | 0.94 (ss_cold) | <= 1.5 | dB |
-| the same in the model, 12 mismatch samples a corner (model_trim) | model | | 0.64 (tt, worst sample) | 0.82 (ss_cold) | <= 1.5 | dB |
+| G6 after the trim, distance from 12 dB (system) | extracted | 0.06 (ff_cold) | 0.33 | 0.95 (ss_cold) | <= 1.5 | dB |
+| the same in the model, 12 mismatch samples a corner (model_trim) | model | | 0.62 (tt, worst sample) | 0.80 (ss_cold) | <= 1.5 | dB |
 | G6 at the reset code 14, before trim (system) | extracted | 10.22 (ss_hot) | 12.02 | 12.02 | printed | dB |
-| the same over mismatch (model_trim) | model | 9.88 (ss_hot) | 11.66 to 12.17 | 12.17 (tt) | printed | dB |
+| the same over mismatch (model_trim) | model | 9.86 (ss_hot) | 11.66 to 12.15 | 12.15 (tt) | printed | dB |
 | least Edwards-Sinsky mu, 0.1 to 20 GHz, 32 codes (stability) | extracted | 1.0103 (ff_cold) | 1.0121 | 1.0158 (ss_cold) | >= 1 | |
 | least mu from 1 to 20 GHz, 32 codes (stability, printed) | extracted | 1.328 (ff_cold) | 1.600 | 1.755 (ss_cold) | printed | |
 | supply power, test mode off (power) | extracted | | 11.13 | | <= 15 | mW |
 | bias reference after 10 ns and 10 us supply ramps (startup) | schematic bias | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | |
-| vb2 settled after the worst code change (dac_settling) | schematic DAC | 46.4 | 53.3 | 66.5 | <= 80 | ns |
-| detector settled after det_rst (detector_step) | schematic detector | 6.8 | 13.1 | 18.3 | <= 40 | ns |
+| vb2 settled after the worst code change (dac_settling) | schematic DAC | 45.4 | 52.3 | 65.8 | <= 80 | ns |
+| detector settled after det_rst (detector_step) | schematic detector | 7.3 | 13.3 | 18.3 | <= 40 | ns |
 | model against transistors, worst over both bands and 32 codes (model) | model | 0.67 (ss_cold) | 0.80 | 1.04 (ff_cold) | <= 1, unmet | dB |
-| model against transistors, output under the trim tone, code 14 (model) | model | 0.057 (tt) | 0.057 | 0.575 (ff_cold) | <= 0.1, unmet | dB |
-| model against transistors, det - rep under the trim tone (model) | model | 0.56 (ss_hot) | 3.13 | 9.71 (ff_cold) | <= 1, unmet | mV |
-| input P1dB at 2.45 GHz (model) | model | -18.79 (ss_cold) | -15.63 | -14.72 (ff_cold) | >= -20, stretch | dBm |
-| input P1dB at 6 GHz (model) | model | -19.51 (ss_cold) | -17.65 | -17.17 (ff_cold) | >= -20, stretch | dBm |
+| model against transistors, output under the trim tone, code 14 (model) | model | 0.056 (tt) | 0.056 | 0.575 (ff_cold) | <= 0.1, unmet | dB |
+| model against transistors, det - rep under the trim tone (model) | model | 0.53 (ss_hot) | 3.27 | 9.89 (ff_cold) | <= 1, unmet | mV |
+| input P1dB at 2.45 GHz (model) | model | -18.79 (ss_cold) | -15.64 | -14.71 (ff_cold) | >= -20, stretch | dBm |
+| input P1dB at 6 GHz (model) | model | -19.51 (ss_cold) | -17.67 | -17.16 (ff_cold) | >= -20, stretch | dBm |
 | SAR self-checking bench: failed checks of 3687 (logic) | RTL, Icarus | | 0 | | 0 | |
 | SAR outputs unknown after reset (logic) | RTL, Icarus | | 0 | | 0 | |
 | SAR routed at 25 MHz, worst setup slack, slow and fast, 5 % derate (flow) | ORFS, ihp-sg13g2 | | 30.77 | | >= 0 | ns |
@@ -151,14 +152,14 @@ The trim row holds G6 within 1.5 dB of 12 dB. Its parts, worst case with signs c
 
 | part | worst | from |
 |---|---|---|
-| systematic: the one-sided search, the detector's law against the tester's vthr, compression at -25 dBm | 0.94 dB | system, ss_cold (the trim row) |
-| detector, replica and comparator offsets, 3 sigma | 0.39 dB | model_trim: sigma 1.59 mV (detector against replica) and 1.67 mV (comparator) over its 48 samples, 17.7 mV a dB |
+| systematic: the one-sided search, the detector's law against the tester's vthr, compression at -25 dBm | 0.95 dB | system, ss_cold (the trim row) |
+| detector, replica and comparator offsets, 3 sigma | 0.39 dB | model_trim: sigma 1.60 mV (detector against replica) and 1.69 mV (comparator) over its 48 samples, 17.7 mV a dB |
 | tester: tone level at the pad, 0.2 dB; vthr, 0.5 mV | 0.23 dB | this procedure |
-| sum | 1.56 dB | against 1.5 dB: over |
+| sum | 1.57 dB | against 1.5 dB: over |
 
-On the package the systematic part grew from 0.70 to 0.94 dB at ss_cold, and the worst-case sum now exceeds
-the trim row's 1.5 dB by 0.06 dB; the trim row itself is met at every corner (0.94 dB at worst) and in the
-model's 12 mismatch samples a corner (0.82 dB at worst, ss_cold). The budget's 17.7 mV a dB is also larger
+On the package the systematic part grew from 0.70 to 0.95 dB at ss_cold, and the worst-case sum now exceeds
+the trim row's 1.5 dB by 0.07 dB; the trim row itself is met at every corner (0.95 dB at worst) and in the
+model's 12 mismatch samples a corner (0.80 dB at worst, ss_cold). The budget's 17.7 mV a dB is also larger
 than the detector's measured slope (design review R29), which would raise the offsets' part; both are taken
 up with the tester's offset step of the architecture's trim procedure, not yet built.
 
@@ -212,14 +213,14 @@ ac lin 3 2.45e9 6e9
 
 The cards of a run are in the model bench's deck model_ac.sp of its run folder.
 
-Model bench figures per corner (CI run of commit 713ec5e):
+Model bench figures per corner (the 2-core CI run of commit 90e4958):
 
 | corner | worst gain error, 32 codes (dB) | output under the trim tone, model / transistors (mV) | det - rep, model / transistors (mV) | P1dB 2.45 / 6 GHz (dBm) |
 |---|---|---|---|---|
-| tt | 0.80 | 139.4 / 140.4 | -3.4 / -0.3 | -15.63 / -17.65 |
-| ss_cold | 0.67 | 122.4 / 117.3 | -17.2 / -18.9 | -18.79 / -19.51 |
-| ss_hot | 0.77 | 111.8 / 108.3 | -24.2 / -24.8 | -16.89 / -17.37 |
-| ff_cold | 1.04 | 132.1 / 141.1 | -9.7 / 0.0 | -14.72 / -17.17 |
+| tt | 0.80 | 139.6 / 140.5 | -3.5 / -0.2 | -15.64 / -17.67 |
+| ss_cold | 0.67 | 122.5 / 117.3 | -17.2 / -18.8 | -18.79 / -19.51 |
+| ss_hot | 0.77 | 111.9 / 108.4 | -24.2 / -24.8 | -16.89 / -17.38 |
+| ff_cold | 1.04 | 132.1 / 141.2 | -9.8 / 0.1 | -14.71 / -17.16 |
 
 ## Touchstone files
 
@@ -230,7 +231,7 @@ tests/test_touchstone.py reads them back with scikit-rf.
 ## Plots
 
 `make plots` redraws these from the whole sign-off run (build/signoff/jorna); the committed ones are drawn
-from the CI run of commit 713ec5e.
+from the 2-core CI run of commit 90e4958.
 
 | plot | what |
 |---|---|

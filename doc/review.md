@@ -1,5 +1,9 @@
 # Review findings and how they are handled
 
+The longer evidence of the reviews' findings R1 to R34. Every review's table, with each finding's severity and
+the run that covers it, is the design review (design_review.rst in this folder); the findings R35 to R48 stand
+there, with the longer evidence of R46 in CI times (section The 2-core sign-off).
+
 The plan's design review found R1 to R14; the review of the first cut on transistors found R15 to R26:
 R15 to R22 and R25 are in the second table, and R18, R23, R24 and R26 of the model and the trim in the third.
 The review of the drawn core, the model and the logic found R27 to R34; R27, R32, R33 and R34 are in the
