@@ -391,8 +391,8 @@ One reviewer read the landed netlists and benches and ran its own decks; the pac
      - CI of commit 90e4958 on a clean clone with an empty HOME, `taskset -c 0,1 bash .ci/run`: exit 0 after
        53.4 min (the system bench's four corners 18.5 min of wall time, model_trim's 48 runs 18.4 min), every
        row judged as before; the DAC's rows at every corner (dac_settle 45.4 to 65.8 ns, balance_range and its
-       10 mismatch samples, trim codes 13, 6, 3 and 13 as before). The landing's own 8-core time is recorded
-       in CI times once it shows.
+       10 mismatch samples, trim codes 13, 6, 3 and 13 as before); the same on commit 5662397 in 55.1 min
+       with the same values. The landing's own 8-core time is recorded in CI times once it shows.
    * - R47
      - Test mode off, clk low: the operating point leaves the comparator's NOR latch at q = qb = 0.636 V,
        cmp at mid-rail, about 24 uA above a resolved latch.

@@ -154,6 +154,14 @@ review's run: the system bench's four corners 18.5 minutes of wall time (34 befo
 (42 before; 45 s a run, 35.9 core-minutes, against 65 to 110 s). Two of the cuts' parts: the system bench's
 CPU a corner 6.8 to 8.0 minutes (tt 6.8), and model_trim's 37 s of CPU a sample on average.
 
+The run again on a clean clone of commit 5662397 (the model benches' fit shared in one function and a function
+that only model_trim had called removed, both checked before against runs of the former code with values.csv
+the same; docs), from 10:47 UTC in the same way, with nothing else running: .ci/run exit 0 after 3308 s (55.1
+minutes; `ci seconds = 3306`), the same verdicts, and values.csv the same as the run of commit 90e4958, row for
+row; spec group 3107 s and faults 81 s as signoff prints them; its runs 104.6 core-minutes (model_trim 37.5,
+system 34.9, model 15.4, sweep 4.8), the system bench's four corners 19.0 minutes and model_trim's 48 runs
+19.2 minutes of wall time.
+
 The landing's own CI on its eight cores: its time is recorded here once `issues` shows it.
 
 ## The earlier CI runs on eight cores: commits 713ec5e, f219be3 and 75dd87d
