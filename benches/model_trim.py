@@ -134,8 +134,9 @@ def split_sp(folder, env, codes, input_codes, name):
     return per_code, freq, runs
 
 
-# The follower's drives run 4 ns and are read over the last 2 ns: the clipping fit reads their ratio, which is
-# within 0.002 dB of the 6 ns runs read from 4 to 6 ns (benches/model.py).
+# The follower's drives run 4 ns and are read over the last 2 ns: the clipping fit reads their ratio, -0.2479 dB
+# against -0.2497 dB for the 6 ns runs read from 4 to 6 ns (benches/model.py) at tt sample 1; against 8 ns runs
+# every printed figure of this bench stayed the same (CI times, section The 2-core sign-off).
 FOLLOWER_STOP_NS = 4.0
 
 

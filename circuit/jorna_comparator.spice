@@ -45,12 +45,18 @@ XO2 cmp qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u p
 * TEST-MODE CLOCK GATE, clk_int = clk or not ten, as NOR2(clk, tenb) and an inverter
 * With ten low the NOR's output is held by tenb, so nothing fed from vdd switches with clk (a NAND of clkb
 * and ten drew 0.14 uA with clk running). The two gates delay clk_int by 0.15 to 0.3 ns, far inside a clock.
+* Minimum inverter for tenb: ten is static during a trim, so its edges do not matter.
 XTi1 tenb ten vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XTi2 tenb ten vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* The NOR's two PMOS in series at 2 um each, four times its parallel NMOS: two in series and the holes' lower
+* mobility need the width to pull clkn up about as strongly as one NMOS pulls it down; it drives only the
+* output inverter.
 XNp1 nor1 tenb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XNp2 clkn clk nor1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XNn1 clkn clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
 XNn2 clkn tenb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+* The output inverter drives the tail's gate and the four reset gates, the load that clk drove before:
+* 2 / 1 um keeps its edges well under a nanosecond at ss_cold (the plan's review: 0.15 to 0.3 ns of delay).
 XDi1 clk_int clkn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XDi2 clk_int clkn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
