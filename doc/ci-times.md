@@ -162,7 +162,9 @@ row; spec group 3107 s and faults 81 s as signoff prints them; its runs 104.6 co
 system 34.9, model 15.4, sweep 4.8), the system bench's four corners 19.0 minutes and model_trim's 48 runs
 19.2 minutes of wall time.
 
-The landing's own CI on its eight cores: its time is recorded here once `issues` shows it.
+The last commit of that step, a3b59b9 (comments only after 5662397), ran the same way once more: .ci/run
+exit 0 after 52.2 minutes, the same verdicts and values.csv. The landing's own CI on its eight cores, as
+`issues` shows it for that landing: passed in 1090 s (18.2 minutes), against the 30 minutes allowed there.
 
 ## The earlier CI runs on eight cores: commits 713ec5e, f219be3 and 75dd87d
 
