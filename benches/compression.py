@@ -74,9 +74,9 @@ Rs src rfin 50
 
 .control
 set wr_singlescale
-save v(out) {probes}
+save v(out) v(vss) {probes}
 tran {maxstep}p {stop}n 0 {maxstep}p
-wrdata {name}.txt v(out) {probes}
+wrdata {name}.txt v(out,vss) {probes}
 .endc
 .end
 """

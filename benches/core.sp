@@ -8,14 +8,13 @@ Vdd vdd_board 0 {vdd}
 Xpackage vdd_board vdd vss jorna_package
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
-Rload out 0 500
-Cload out 0 100f
+Rload out vss 500
+Cload out vss 100f
 
-* THE CORE, ITS COILS, PADS AND WIRING
+* THE CORE, ITS COILS, THE INPUT PAD AND WIRING
 Xcore rfin lb b_q1 e_q1 tank_p tank_s out vb2 iptat_dac iptat_det vdd vss jorna_core
 Xcoils rfin lb b e tank_p tank_s vdd vss jorna_coils
 Xpad_rfin rfin vss jorna_pad
-Xpad_out out vss jorna_pad
 Xwiring b b_q1 e e_q1 jorna_wiring
 * iptat_det feeds the detector, which draws nothing with its test mode off: left open, as in use
 
@@ -34,8 +33,10 @@ Vd4 d4 vss {vdd * floor(code / 16)}
 .control
 op
 ac lin 141 1e9 8e9
-meas ac g2 find vdb(out) at=2.45e9
-meas ac g6 find vdb(out) at=6e9
+* the mixer's input sees out against vss, its own return on the die
+let vmix = v(out) - v(vss)
+meas ac g2 find vdb(vmix) at=2.45e9
+meas ac g6 find vdb(vmix) at=6e9
 let gmin = min(g2, g6)
 echo "gain_2g45_db = $&g2"
 echo "gain_6g_db = $&g6"

@@ -77,7 +77,7 @@ op
 let vb2_static = v(xjorna.vb2)
 echo "vb2_static = $&vb2_static"
 ac lin 21 5.9e9 6.1e9
-wrdata ac_{tag}.txt v(out)
+wrdata ac_{tag}.txt v(out,vss)
 .endc
 .end
 """

@@ -7,8 +7,8 @@ Xpackage vdd_board vdd vss jorna_package
 Vs src 0 dc 0
 Rs src rfin 50
 Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
-Rload out 0 500
-Cload out 0 100f
+Rload out vss 500
+Cload out vss 100f
 Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 
 * NOMINAL CODE 18 FROM THE LOGIC, TESTER LINES IDLE

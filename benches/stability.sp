@@ -2,12 +2,13 @@ Jorna stability: two-port S-parameters from rfin to out at every DAC code
 .include circuit/jorna.spice
 .include benches/package.spice
 
-* SUPPLY AND PORTS (50 ohm each; mu above 1 holds for every passive load, the mixer's included)
+* SUPPLY AND PORTS (50 ohm each; mu above 1 holds for every passive load, the mixer's included). Port 1 is the
+* antenna's side, on the board; port 2 is the mixer's input, on the die, so its return is vss.
 Vdd vdd_board 0 {vdd}
 Xpackage vdd_board vdd vss jorna_package
 V1 p1 0 dc 0 ac 1
 R1 p1 rfin 50
-V2 p2 0 dc 0 ac 0
+V2 p2 vss dc 0 ac 0
 R2 p2 out 50
 Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
 Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
@@ -53,11 +54,11 @@ foreach b4 0 1
      alter V1 ac = 1
      alter V2 ac = 0
      ac dec 40 1e8 2e10
-     wrdata stab_code{$cc}_port1.txt v(rfin) v(out)
+     wrdata stab_code{$cc}_port1.txt v(rfin) v(out,vss)
      alter V1 ac = 0
      alter V2 ac = 1
      ac dec 40 1e8 2e10
-     wrdata stab_code{$cc}_port2.txt v(rfin) v(out)
+     wrdata stab_code{$cc}_port2.txt v(rfin) v(out,vss)
     end
    end
   end

@@ -10,8 +10,8 @@ Rs src rfin 50
 
 * IP, TEST MODE OFF
 Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
-Rload out 0 500
-Cload out 0 100f
+Rload out vss 500
+Cload out vss 100f
 Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 
 * STATIC LOGIC AND TESTER LINES
@@ -56,7 +56,7 @@ foreach b4 0 1
      ac lin 141 1e9 8e9
      let code = 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
      set cc = "$&code"
-     wrdata sweep_code{$cc}.txt v(out) v(rfin)
+     wrdata sweep_code{$cc}.txt v(out,vss) v(rfin)
     end
    end
   end

@@ -71,12 +71,12 @@ COMMON = """.include {header}
 .include {root}/benches/package.spice
 .include {stdcells}
 
-* SUPPLY THROUGH THE PACKAGE, LOAD ON THE BOARD
+* SUPPLY THROUGH THE PACKAGE; THE MIXER'S LOAD ON vss, ITS RETURN ON THE DIE
 Vdd vdd_board 0 {{vdd}}
 Xpackage vdd_board vdd vss jorna_package
 Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
-Rload out 0 500
-Cload out 0 100f
+Rload out vss 500
+Cload out vss 100f
 
 * TESTER LINES
 Vvbd vbd_t 0 {{vdd-0.1}}
@@ -146,10 +146,10 @@ TONES = """Jorna system: both tones at the trimmed code, test mode off
 Vsrc src 0 sin(0 {aw} 6e9)
 Vsrc2 src2 src sin(0 {aw} 2.45e9)
 Rs src2 rfin 50
-""" + HELD + """save v(out)
+""" + HELD + """save v(out) v(vss)
 tran 10p {stop}n 0 {maxstep}p
 rusage all
-wrdata tones_out.txt v(out)
+wrdata tones_out.txt v(out,vss)
 .endc
 .end
 """
@@ -160,13 +160,13 @@ Vs src 0 dc 0 ac 1
 Rs src rfin 50 noisy=0
 """ + HELD + """op
 ac lin 281 1e9 8e9
-wrdata ac_trim.txt v(out)
-noise v(out) Vs lin 2 2.45e9 6e9
+wrdata ac_trim.txt v(out,vss)
+noise v(out,vss) Vs lin 2 2.45e9 6e9
 setplot noise1
 wrdata noise_trim.txt inoise_spectrum
 {alter}
 ac lin 281 1e9 8e9
-wrdata ac_reference.txt v(out)
+wrdata ac_reference.txt v(out,vss)
 .endc
 .end
 """

@@ -27,12 +27,12 @@ DECK = """Jorna touchstone: two-port S-parameters from rfin to out at every DAC 
 .include {root}/benches/package.spice
 .include {stdcells}
 
-* SUPPLY THROUGH THE PACKAGE, PORTS ON THE BOARD
+* SUPPLY THROUGH THE PACKAGE; PORT 1 ON THE BOARD, PORT 2 ON vss (THE MIXER'S RETURN ON THE DIE)
 Vdd vdd_board 0 {{vdd}}
 Xpackage vdd_board vdd vss jorna_package
 V1 p1 0 dc 0 ac 1
 R1 p1 rfin 50
-V2 p2 0 dc 0 ac 0
+V2 p2 vss dc 0 ac 0
 R2 p2 out 50
 Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
 Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
@@ -59,11 +59,11 @@ RUN = """{alters}
 alter V1 ac = 1
 alter V2 ac = 0
 ac lin {points} {start} {stop}
-wrdata ts_code{code}_port1.txt v(rfin) v(out)
+wrdata ts_code{code}_port1.txt v(rfin) v(out,vss)
 alter V1 ac = 0
 alter V2 ac = 1
 ac lin {points} {start} {stop}
-wrdata ts_code{code}_port2.txt v(rfin) v(out)"""
+wrdata ts_code{code}_port2.txt v(rfin) v(out,vss)"""
 
 
 def netlist_kind(path):

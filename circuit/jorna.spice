@@ -1,4 +1,7 @@
-* jorna: the whole amplifier as a user sees it. Core, coils, pads, trim DAC, test-mode detector and comparator.
+* jorna: the whole amplifier as a user sees it. Core, coils, the input pad, trim DAC, test-mode detector and
+* comparator. out is an on-die net into the mixer, with no pad: the mixer's input returns to vss, so the load's
+* current closes on the die. A pad on out, bonded or probed against the board, would send that current back
+* through the down-bonds that also close Q1's input loop (least mu 0.39 at 6.7 GHz, ff_cold, 0.2 nH).
 * Decks include this file; it is never listed as a cell. The trim logic (jorna_sar.spice) sits outside it.
 .include coils.spice
 
@@ -28,7 +31,6 @@ Rwire_e e e_q1 0.174
 Xcore rfin lb b_q1 e_q1 tank_p tank_s out vb2 iptat_dac iptat_det vdd vss jorna_core
 Xcoils rfin lb b e tank_p tank_s vdd vss jorna_coils
 Xpad_rfin rfin vss jorna_pad
-Xpad_out out vss jorna_pad
 Xdac d0 d1 d2 d3 d4 vb2 iptat_dac vdd vss jorna_dac
 Xdetector out det rep vbd vbr ten det_rst iptat_det vdd vss jorna_detector
 Xcomparator det rep clk ten cmp vdd vss jorna_comparator

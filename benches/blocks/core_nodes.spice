@@ -9,7 +9,7 @@ Xinput rfin lb b e x 0 ibias jorna_input
 Xcascode x tank_pd tank_sd vb2 vdd 0 jorna_cascode
 Vip tank_pd tank_p 0
 Vis tank_sd tank_s 0
-Xtank tank_p tank_s 0 jorna_tank
+Xtank tank_p tank_s vdd 0 jorna_tank
 Xbias vdd 0 ibias iptat_dac iptat_det iref_sf jorna_bias
 Xbuffer tank_p out vdd 0 iref_sf jorna_buffer
 Xcoils rfin lb b e tank_p tank_s vdd 0 jorna_coils

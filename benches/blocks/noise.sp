@@ -9,8 +9,8 @@ Xpackage vdd_board vdd vss jorna_package
 Vs src 0 dc 0 ac 1
 Rs src rfin 50 noisy=0
 Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
-Rload out 0 500
-Cload out 0 100f
+Rload out vss 500
+Cload out vss 100f
 Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 
 * CODE FROM THE PARAMETER, TEST MODE OFF
@@ -36,8 +36,8 @@ Rvbr vbr_t vbr 10k
 set wr_singlescale
 op
 ac lin 72 2.45e9 6e9
-wrdata noise_ac.txt v(out)
-noise v(out) Vs lin 2 2.45e9 6e9 1
+wrdata noise_ac.txt v(out,vss)
+noise v(out,vss) Vs lin 2 2.45e9 6e9 1
 setplot noise1
 wrdata noise_spectra.txt inoise_spectrum onoise_spectrum
 set filetype=ascii
