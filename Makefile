@@ -8,7 +8,7 @@ MAKEFLAGS += -j2 --output-sync=line
 # the system bench's time at tt on one core, for the main job's message (CI times, section System bench)
 SYSTEM_MINUTES := 8
 
-.PHONY: main rtl model layout extracted picture test pytest signoff tables sweeps flow touchstone drift plots clean
+.PHONY: main rtl model layout extracted picture test pytest signoff tables sweeps flow touchstone drift package plots clean
 main: rtl model extracted
 	@echo "main: the system bench at tt on the extracted core: the SAR's trim transient with the DAC, detector and"
 	@echo "main: comparator acting, then both tones, AC and .noise at the trimmed code; about $(SYSTEM_MINUTES) minutes on one core,"
@@ -69,6 +69,11 @@ touchstone: rtl extracted
 # G6 over -40 to 85 C and 1.08 to 1.32 V at the code trimmed at 27 C, reloaded through load/code_in; outside CI
 drift: rtl extracted
 	signoff sim benches/datasheet.toml drift --corner tt
+
+# the package's checks at ff_cold, outside CI: a current step into vdd (input open, shorted, 50 ohm; codes 0 and
+# 28) and mu to 100 GHz on the stated package
+package: rtl extracted
+	signoff sim benches/datasheet.toml kick stability_100g --corner ff_cold
 
 # the datasheet's plots (doc/*.png) from the whole sign-off run
 plots:

@@ -39,7 +39,7 @@ def into_mixer(freq, s):
     return 20 * np.log10(np.abs(s11_in)), 20 * np.log10(np.abs(gain))
 
 
-def main(folder, expected):
+def main(folder, expected, top_ghz=20):
     codes = codes_run(folder)
     if len(codes) != expected:
         raise rf.MeasurementError(f"{len(codes)} codes written, {expected} expected")
@@ -68,7 +68,7 @@ def main(folder, expected):
             least = rf.worst(mu[inside], "min")
             if worst[key] is None or least < worst[key][0]:
                 worst[key] = (least, code, freq[i], s12[i])
-    for key, name in (("all", "mu_min"), ("band", "mu_min_1to20ghz")):
+    for key, name in (("all", "mu_min"), ("band", f"mu_min_1to{top_ghz}ghz")):
         least, code, freq, s12 = worst[key]
         print(f"{name} = {least:.4f}")
         print(f"{name}_code = {code}")
@@ -84,4 +84,6 @@ def main(folder, expected):
 
 
 if __name__ == "__main__":
-    main(os.environ.get("SIGNOFF_DIR", "."), int(sys.argv[1]) if len(sys.argv) > 1 else 32)
+    # arguments: the number of codes that the deck runs (32), and its top frequency in GHz for the figures' names
+    main(os.environ.get("SIGNOFF_DIR", "."), int(sys.argv[1]) if len(sys.argv) > 1 else 32,
+         int(sys.argv[2]) if len(sys.argv) > 2 else 20)
