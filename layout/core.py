@@ -8,6 +8,9 @@ Floorplan (um, origin at the bottom left):
   top     the decoupling (layout/decap.py): a band of MIM plates over the input and the buffer, the tank
           columns through it, the vdd pin between them where the coils' common end lands; one more array
           over the cascode's vdd tab, between the tank and the vdd lane.
+Supply returns: the tank capacitors' bottom plates are vdd, fed from the coils' tap down the channel between the
+tank columns; the tap's and the cascode's arrays reach vss over a Metal4 plane under the tank, and the left and
+right arrays' sheets (dec_l, dec_r) each through its damping resistor, drawn at the sheet's vss edge.
 Each block draws its own devices, substrate ties and wells; this script only places them and draws straps.
 Block labels are dropped, so that the top cell's labels name the core's ports alone.
 """
@@ -42,7 +45,10 @@ BAND_X = 3.8       # tank_p column to the right array's plates
 TM1_SPACE = 1.64   # TM1.b
 TM2_SPACE = 2.0    # TM2.b; the vdd pin runs beside the tank columns for less than 50 um (TM2.bR)
 TAP = 14.0         # the tap's bridge across the tank columns, at the top edge
-STRAP_W = 28.4     # vss straps on Metal4-5: under 30 um, the widest that needs no slit (Slt.c)
+STRAP_W = 28.4     # straps on Metal4-5: under 30 um, the widest that needs no slit (Slt.c)
+DAMP_W = 24.0      # the left array's vss strap beside the input, up to its damping resistor
+DAMP_X = 1.0       # the right array's damping resistor to the tank_p stack on its right
+CASD_VIAS = 8.0    # the Metal4 plane under the tank into the cascode array's sheet, with Via4 there
 END = 3.0          # Via4 rows at each end of a Metal4-5 strap
 
 
@@ -109,7 +115,7 @@ def draw():
     width = max(moved((*box[b][0], *box[b][1]), *at[b])[2] for b in blocks)
     height = max(moved((*box[b][0], *box[b][1]), *at[b])[3] for b in blocks)
     # the decoupling band along the top: its plates start above the buffer's vdd landing
-    arrays = decap.draw()
+    arrays, dampers = decap.draw()
     blocks_top = height
     yb = kit.snap(blocks_top + BAND_GAP)
     yt = yb + arrays["right"][1]["mim"][3]
@@ -125,7 +131,7 @@ def draw():
     tank_g = p["tank"]["vss"][1]
     kit.rect(top, "Metal5", g0, -RAIL, g1, tank_g[3])
     kit.via_array(top, "Via4", g0, -RAIL, g1, 0.0)
-    kit.rect(top, "Metal5", g0, tank_g[1], tank_g[0] + 1.0, tank_g[3])  # to the tank's bottom plates
+    kit.rect(top, "Metal5", g0, tank_g[1], tank_g[0] + 1.0, tank_g[3])  # to the tank's substrate tie row
     cas_g = p["cascode"]["vss"][1]
     kit.rect(top, "Metal3", g0, cas_g[1], cas_g[0] + 1.0, cas_g[3])
     kit.via_stack(top, "Metal3", "Metal5", g0, cas_g[1], g1, cas_g[3])
@@ -203,11 +209,11 @@ def draw():
         kit.rect(top, "Metal4", b[2] - 1.0, b[1], width, b[3])
 
     # DECOUPLING: THE ARRAYS
-    # top plates on vdd (TopMetal1), bottom plates on vss (Metal5); positions are MIM corners
+    # top plates on vdd (TopMetal1), bottom plates on their sheet's net (Metal5); positions are MIM corners
     def put(name, x, y):
         cell, b = arrays[name]
         kit.place(top, cell, x, y)
-        return {key: moved(value, x, y) for key, value in b.items() if key != "plates"}
+        return {key: moved(value, x, y) for key, value in b.items() if key not in ("plates", "net")}
 
     tank_y = at["tank"][1]                   # top of the tank's Metal5 plates
     in_top_metal5 = box["input"][1][1]       # the input's Cdc plate (lb) along its top
@@ -231,33 +237,55 @@ def draw():
         if space < need - 1e-6:
             raise ValueError(f"decoupling: {what} {space:.2f} um, needs {need:.2f}")
 
-    # B: THE COILS' TAP. A bridge across the tank columns at the top edge, TopMetal1 over Metal5, the tap's
-    # plate up into it, the vdd pin on TopMetal2 over the bridge between the columns
+    # B: THE COILS' TAP. A TopMetal1 bridge across the tank columns at the top edge, the tap's plate up into it,
+    # the vdd pin on TopMetal2 over the bridge between the columns. No Metal5 across: each sheet keeps its net
     bridge = (left["bottom"][2], kit.snap(yt - TAP), right["bottom"][0], height)
-    kit.rect(top, "Metal5", bridge[0], tap["bottom"][3], bridge[2], bridge[3])
     tm1_top = min(left["top"][3], right["top"][3])
     kit.rect(top, "TopMetal1", left["top"][2] - 1.0, bridge[1], right["top"][0] + 1.0, tm1_top)
     kit.rect(top, "TopMetal1", tap["top"][0], tap["top"][1], tap["top"][2], bridge[1] + 1.0)
     pin = (kit.snap(ts[2] + TM2_SPACE), bridge[1], kit.snap(tp[0] - TM2_SPACE), height)
     kit.rect(top, "TopMetal2", *pin)
     kit.via_array(top, "TopVia2", pin[0], pin[1], pin[2], tm1_top)
-    # vss: the tap's Metal5 down the channel to the tank's plates, Metal4 beside it
-    kit.rect(top, "Metal5", tap["bottom"][0], tank_y - 0.3, tap["bottom"][2], tank_y + 3.6)
-    strap = (kit.snap(cx - STRAP_W / 2), tank_y + 3.6, kit.snap(cx + STRAP_W / 2), tap["bottom"][1])
+    # vdd to the tank's plates: the tap's TopMetal1 down the channel over a Metal5 strap, TopVia1 along it, the
+    # strap into the plates' join (the tanks' circulating current closes here, beside the coils' tap)
+    tank_v = p["tank"]["vdd"][1]
+    foot = (tap["bottom"][0], tank_y - 0.3, tap["bottom"][2], tank_y + 3.6)
+    if not (foot[0] < tank_v[0] and tank_v[2] < foot[2] and foot[1] < tank_v[3]):
+        raise ValueError("the channel's vdd strap misses the tank plates' join")
+    kit.rect(top, "Metal5", *foot)
+    strap = (kit.snap(cx - STRAP_W / 2), foot[3], kit.snap(cx + STRAP_W / 2), tap["bottom"][1] - WIDE)
     kit.rect(top, "Metal5", *strap)
-    kit.rect(top, "Metal4", *strap)
-    kit.via_array(top, "Via4", strap[0], strap[1], strap[2], strap[1] + END)
-    kit.via_array(top, "Via4", strap[0], strap[3] - END, strap[2], strap[3])
+    kit.rect(top, "TopMetal1", tap["top"][0], strap[1], tap["top"][2], tap["top"][1] + 1.0)
+    kit.via_array(top, "TopVia1", tap["top"][0], strap[1], tap["top"][2], strap[3])
+    # vss: the tap's sheet down the channel on Metal4, under the vdd strap, to the plane under the tank
+    tap_g = (tap["bottom"][0], tank_y - 1.0, tap["bottom"][2], tap["bottom"][1] + END)
+    kit.rect(top, "Metal4", *tap_g)
+    kit.via_array(top, "Via4", tap_g[0], tap["bottom"][1], tap_g[2], tap_g[3])
 
-    # D: OVER THE INPUT. vss: a Metal4-5 strap beside the input from the tank's ground strap up to the plates
-    ls = (g0, tank_g[1], g0 + 24.0, left["bottom"][1])
+    # VSS UNDER THE TANK: a Metal4 plane from the input's ground strap under the tank's plates (vdd, no via
+    # there) and its tie row to the cascode array's sheet
+    plane = (g0, tank_g[1], kit.snap(casd["bottom"][0] + CASD_VIAS), tank_y)
+    kit.rect(top, "Metal4", *plane)
+    kit.via_array(top, "Via4", casd["bottom"][0], plane[1], plane[2], plane[3])
+
+    # D: OVER THE INPUT. dec_l: the damping resistor upright under the sheet's lower edge beside the input, its
+    # upper landing into the sheet; vss: a Metal4-5 strap from the plane under the tank up to its lower landing
+    def damp(name, x, y):
+        cell, b = dampers[name]
+        kit.place(top, cell, x, y)
+        return {key: moved(value, x, y) for key, value in b.items()}
+
+    dl_w = dampers["left"][1]["sheet"][2]
+    dl = damp("left", kit.snap(g0 + (DAMP_W - dl_w) / 2),
+              left["bottom"][1] + decap.RING - dampers["left"][1]["sheet"][3])
+    ls = (g0, tank_g[1], g0 + DAMP_W, dl["vss"][3])
     kit.rect(top, "Metal5", *ls)
     kit.rect(top, "Metal4", *ls)
     kit.via_array(top, "Via4", ls[0], ls[1], ls[2], ls[1] + END)
-    kit.via_array(top, "Via4", ls[0], ls[3] - END, ls[2], ls[3])
+    kit.via_array(top, "Via4", ls[0], dl["vss"][1] - 0.3 - END, ls[2], dl["vss"][1] - 0.3)
 
     # A: THE CASCODE. vdd: a Metal5 landing on the cascode's vdd tab and bypass plate, TopMetal1 down into it
-    # from the top plate, and a TopMetal1 tab over the vdd lane; vss: Metal5 into the tank's plates
+    # from the top plate, and a TopMetal1 tab over the vdd lane; vss: the plane under the tank (above)
     land = (cas_v[0], cas_v[3] - 0.1, cas_v[2], cas_box[3] + LANDING)
     kit.rect(top, "Metal5", *land)
     tm1_low = kit.snap(cas_vb2_top + TM1_SPACE + 0.05)   # above the bypass plate's top plate (vb2)
@@ -265,20 +293,28 @@ def draw():
     kit.via_array(top, "TopVia1", land[0], tm1_low, land[2], land[3])
     kit.rect(top, "TopMetal1", casd["top"][2] - 1.0, casd["top"][1], v1, casd["top"][3])
     kit.via_array(top, "TopVia1", v0, casd["top"][1], v1, casd["top"][3])
-    kit.rect(top, "Metal5", tank_box[2] - 0.2, tank_g[1], casd["bottom"][0] + 0.2, tank_y)
 
     # C: THE FOLLOWER'S DRAIN. vdd: TopMetal1 down from the plates to a Metal4-5 landing on the buffer's vdd
-    # bus; vss: a Metal4-5 strap down to the buffer's substrate ties
+    # bus; dec_r: the damping resistor upright under the sheet's lower edge left of the buffer, clear of the
+    # tank_p stack and WIDE above the vdd line; vss: Metal5 from its lower landing into the buffer's ground
     bl = (buf_v[0], buf_v[1], buf_v[2], right["bottom"][1] - WIDE)
     kit.rect(top, "Metal4", *bl)
     kit.rect(top, "Metal5", *bl)
     kit.via_array(top, "Via4", *bl)
     kit.via_array(top, "TopVia1", *bl)
     kit.rect(top, "TopMetal1", bl[0], bl[1], bl[2], right["top"][1] + 1.0)
-    bs = (bl[2] + WIDE, buf_g[3] - 0.2, buf_g[2] - 0.4, right["bottom"][1])
-    kit.rect(top, "Metal5", *bs)
-    kit.rect(top, "Metal4", *bs)
-    kit.via_array(top, "Via4", bs[0], bs[3] - END, bs[2], bs[3])
+    dr_w = dampers["right"][1]["sheet"][2]
+    dr = damp("right", kit.snap(s0 - DAMP_X - dr_w), buf_v[3] + WIDE - dampers["right"][1]["sheet"][1])
+    kit.rect(top, "Metal5", dr["vss"][0], kit.snap(buf_g[3] - 8.0), buf_g[0] + 1.0, dr["vss"][3])
+    reach = [
+        ("left resistor into its sheet", dl["sheet"][3] - left["bottom"][1], decap.RING),
+        ("right resistor into its sheet", dr["sheet"][3] - right["bottom"][1], 1.0),
+        ("right resistor's ground above the buffer's", dr["vss"][3] - buf_g[3], 1.0),
+        ("right resistor under the sheet", dr["sheet"][0] - right["bottom"][0], 0.0),
+    ]
+    for what, space, need in reach:
+        if space < need - 1e-6:
+            raise ValueError(f"damping: {what} {space:.2f} um, needs {need:.2f}")
 
     # PORTS, IN THE ORDER OF THE SUBCIRCUIT
     edge = 0.4
