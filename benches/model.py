@@ -54,20 +54,19 @@ HEAD = """.include {header}
 .include {stdcells}
 """
 
-# The IP around the probed core, as circuit/jorna.spice wires it, with the supply and mixer load
+# The IP around the probed core, as circuit/jorna.spice wires it, with the supply and the mixer's load on vss
 FIXTURE = """Vdd vdd_board 0 {{vdd}}
 Xpackage vdd_board vdd vss jorna_package
 Xcore rfin lb b_q1 e_core tank_p tank_s out vb2 iptat_dac iptat_det vdd vss x jorna_core_probe
 Vie e_core e_q1 0
 Xpad_rfin rfin vss jorna_pad
-Xpad_out out vss jorna_pad
 Xdac d0 d1 d2 d3 d4 vb2 iptat_dac vdd vss jorna_dac
 Xdetector out det rep vbd vbr ten det_rst iptat_det vdd vss jorna_detector
 Xcomparator det rep clk ten cmp vdd vss jorna_comparator
 Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 Xwiring b b_q1 e e_q1 jorna_wiring
-Rload out 0 500
-Cload out 0 100f
+Rload out vss 500
+Cload out vss 100f
 {codes}
 {tester_idle}
 """
@@ -84,26 +83,28 @@ Rs src rfin 50
 Xcoils rfin lb b e tank_pc tank_sc vdd vss jorna_coils
 Vtp tank_p vdd 0 ac 0
 Vts tank_s vdd 0 ac 0
-Ix 0 x dc 0 ac 0
+* x is read and fed against vdd, where the cascodes' gates and the held tank nodes sit: against the board's
+* ground, the supply's own swing through the package would stand in the cascodes' drive
+Ix vdd x dc 0 ac 0
 
 .control
 set wr_singlescale
-save vtp#branch vts#branch vie#branch v(x) v(out) v(rfin)
+save vtp#branch vts#branch vie#branch v(x) v(vdd) v(out) v(vss) v(rfin)
 {operating_point}
 set vv = {vdd}
 foreach code {codes}
 {set_code}
  alter ix acmag = 1
  {fit_ac}
- wrdata fit_split_{{$code}}.txt vtp#branch vts#branch v(x)
+ wrdata fit_split_{{$code}}.txt vtp#branch vts#branch v(x,vdd)
  alter ix acmag = 0
  alter vtp acmag = 1
  {fit_ac}
- wrdata fit_primary_{{$code}}.txt vtp#branch vts#branch v(x) v(out)
+ wrdata fit_primary_{{$code}}.txt vtp#branch vts#branch v(x,vdd) v(out,vss)
  alter vtp acmag = 0
  alter vts acmag = 1
  {fit_ac}
- wrdata fit_secondary_{{$code}}.txt vtp#branch vts#branch v(x)
+ wrdata fit_secondary_{{$code}}.txt vtp#branch vts#branch v(x,vdd)
  alter vts acmag = 0
  destroy all
 end
@@ -141,7 +142,7 @@ Vts tank_s vdd 0
 
 .control
 set wr_singlescale
-save v(out)
+save v(out) v(vss)
 {runs}
 .endc
 .end
@@ -192,8 +193,8 @@ Xpackage vdd_board vdd vss jorna_package
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
 Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
-Rload out 0 500
-Cload out 0 100f
+Rload out vss 500
+Cload out vss 100f
 Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 {codes}
 {tester_idle}
@@ -203,12 +204,12 @@ Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 
 .control
 set wr_singlescale
-save v(out)
+save v(out) v(vss)
 set vv = {vdd}
 foreach code {all_codes}
 {set_code}
  {bands_ac}
- wrdata circuit_ac_{{$code}}.txt v(out)
+ wrdata circuit_ac_{{$code}}.txt v(out,vss)
  destroy all
 end
 .endc
@@ -225,8 +226,8 @@ Xpackage vdd_board vdd vss jorna_package
 Bsrc src 0 V = {amplitude}*sin(3.7699112e10*time)
 Rs src rfin 50
 Xjorna rfin out vdd vss d0 d1 d2 d3 d4 ten det_rst vbd vbr clk cmp jorna
-Rload out 0 500
-Cload out 0 100f
+Rload out vss 500
+Cload out vss 100f
 Xcmp_load cmp_buf cmp vdd vss sg13g2_buf_1
 {codes}
 Vten ten 0 {{vdd}}
@@ -239,9 +240,9 @@ Rvbr vbr_t vbr 10k
 
 .control
 set wr_singlescale
-save v(out) v(xjorna.det) v(xjorna.rep)
+save v(out) v(vss) v(xjorna.det) v(xjorna.rep)
 tran 10p {stop}n 0 8p
-wrdata circuit_tran.txt v(out) v(xjorna.det) v(xjorna.rep)
+wrdata circuit_tran.txt v(out,vss) v(xjorna.det) v(xjorna.rep)
 .endc
 .end
 """
@@ -390,7 +391,7 @@ def fit(folder, env, codes, bench="model"):
     for number, amplitude in enumerate(FOLLOWER_DRIVE):
         drives.append(f"alter @vtp[sin] = [ 0 {amplitude} 6e9 ]\n"
                       f"tran 5p 6n 0 4p\n"
-                      f"wrdata fit_follower_{number}.txt v(out)")
+                      f"wrdata fit_follower_{number}.txt v(out,vss)")
     run(folder, "fit_follower", FOLLOWER.format(head=head, fixture=fixture, runs="\n".join(drives)), 10, bench,
         klu_fallback=True)
     amplitudes = []
@@ -445,14 +446,14 @@ def fit_cards(folder, env, codes, per_code, freq, runs, currents, amplitudes, be
 
 
 def model_instances(entries):
-    """Instances of the model, each behind its own 50 ohm source and mixer load.
+    """Instances of the model, each behind its own 50 ohm source, with the mixer's load on its vss.
 
     entries: (label, card name, source line) tuples."""
     lines = []
     for label, card_name, source in entries:
         lines.append(f"V{label} src_{label} 0 {source}\nRs{label} src_{label} rfin_{label} 50\n"
-                     f"N{label} rfin_{label} out_{label} det_{label} rep_{label} {card_name}\n"
-                     f"Rl{label} out_{label} 0 500\nCl{label} out_{label} 0 100f")
+                     f"N{label} rfin_{label} out_{label} vss_{label} det_{label} rep_{label} {card_name}\n"
+                     f"Rl{label} out_{label} vss_{label} 500\nCl{label} out_{label} vss_{label} 100f")
     return "\n".join(lines)
 
 
@@ -460,7 +461,7 @@ def model_gains(folder, cards, codes, bench="model"):
     """The model's gain at 2.45 and 6 GHz at each code, from one AC run."""
     text = "\n".join(model.card(code_card_name(code), cards[code]) for code in codes)
     entries = [(f"c{code}", code_card_name(code), "dc 0 ac 1") for code in codes]
-    vectors = " ".join(f"v(out_c{code})" for code in codes)
+    vectors = " ".join(f"v(out_c{code},vss_c{code})" for code in codes)
     run(folder, "model_ac", MODEL_AC.format(cards=text, instances=model_instances(entries), vectors=vectors,
                                             bands_ac=BANDS_AC), 5, bench)
     data = bands(rf.read_wrdata(folder / "model_ac.txt", 2 * len(codes)))
@@ -477,7 +478,7 @@ def bands(data):
 def model_tone(folder, card, name, tones, stop_ns, bench="model"):
     """Transient of the model under one-tone drives: tones is a list of (label, frequency, EMF peak)."""
     entries = [(label, "jorna_one", f"dc 0 sin(0 {amplitude} {frequency})") for label, frequency, amplitude in tones]
-    vectors = " ".join(f"v(out_{label}) v(det_{label}) v(rep_{label})" for label, _, _ in tones)
+    vectors = " ".join(f"v(out_{label},vss_{label}) v(det_{label}) v(rep_{label})" for label, _, _ in tones)
     run(folder, name, MODEL_TRAN.format(cards=model.card("jorna_one", card), instances=model_instances(entries),
                                         stop=stop_ns, start=0, name=name, vectors=vectors), 10, bench)
     return rf.read_wrdata(folder / f"{name}.txt", 3 * len(tones))

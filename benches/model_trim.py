@@ -32,7 +32,8 @@ from system import REFERENCE_CODE, STDCELLS, TARGET_DB, TRIM_DBM, vthr_at  # noq
 # frequency, and ngspice gives their Y. Port 1 is the source: its 50 ohm reference stands where the AC deck's Rs and
 # Vs stand, in DC as well. Ports 3 and 4 hold tank_p and tank_s at vdd as Vtp and Vts do: each port's 1 ohm reference
 # is cancelled by a -1 ohm CCVS in series (Htp, Hts), so the tank nodes sit at vdd to 1e-12 V. Ports 2 and 5 reach x
-# and out through 1 uF, so that their 50 ohm loads no operating point. The post step takes the capacitors and the
+# and out through 1 uF, so that their 50 ohm loads no operating point; x's port is taken against vdd and out's
+# against vss, as the model bench reads them (v(x, vdd), v(out, vss)). The post step takes the capacitors and the
 # CCVS out again. KLU's operating point failed at every code of some samples with the tank nodes held through a coil
 # and a capacitor, and at some codes with ports of 1 or 10 mohm and no CCVS; with 1 ohm and the CCVS it converged.
 FIT_SP = "sp lin 16 1.74e9 7.065e9"     # the points of the model bench's FIT_AC
@@ -49,13 +50,13 @@ SPLIT_SP = """Jorna model trim: input, split at x, tank node loads and follower,
 Xcoils rfin lb b e tank_pc tank_sc vdd vss jorna_coils
 Vs rfin 0 dc 0 ac 1 portnum 1 z0 50
 Cpx x port_x {coupling}
-Vpx port_x 0 dc 0 ac 1 portnum 2 z0 50
+Vpx port_x vdd dc 0 ac 1 portnum 2 z0 50
 Htp tank_p port_p Vtp -{tank_z0}
 Vtp port_p vdd dc 0 ac 1 portnum 3 z0 {tank_z0}
 Hts tank_s port_s Vts -{tank_z0}
 Vts port_s vdd dc 0 ac 1 portnum 4 z0 {tank_z0}
 Cpo out port_o {coupling}
-Vpo port_o 0 dc 0 ac 1 portnum 5 z0 50
+Vpo port_o vss dc 0 ac 1 portnum 5 z0 50
 
 .control
 set wr_singlescale
@@ -152,7 +153,7 @@ def fit(folder, env, codes):
     for number, amplitude in enumerate(FOLLOWER_DRIVE):
         drives.append(f"alter @vtp[sin] = [ 0 {amplitude} 6e9 ]\n"
                       f"tran 5p {FOLLOWER_STOP_NS}n 0 4p\n"
-                      f"wrdata fit_follower_{number}.txt v(out)")
+                      f"wrdata fit_follower_{number}.txt v(out,vss)")
         if number == 0:
             drives.append("let collector = -vtp#branch[0] - vts#branch[0]\n"
                           "let emitter = vie#branch[0]\n"

@@ -12,14 +12,19 @@ LOAD_R = 500.0
 LOAD_C = 100e-15
 
 # DESIGN VALUES THAT THE MODEL TAKES AS THEY ARE
-PAD_C = 30.7e-15      # circuit/jorna.spice, jorna_pad
+PAD_C = 30.7e-15      # circuit/jorna.spice, jorna_pad (on rfin; out has none)
 PAD_R = 865.0
 WIRE_B = 0.085        # circuit/jorna.spice, jorna_wiring
 WIRE_E = 0.174
 RBIAS = 3e3           # circuit/jorna_input.spice, XRb
 DETECTOR_SINK = 5e-6  # circuit/jorna_detector.spice: four 1.25 uA followers
 HOLD_C = 0.5e-12
-DECAP_C = 57.5e-12    # circuit/jorna_decap.spice: the core's MIM decoupling from vdd to vss
+# circuit/jorna_decap.spice: the core's MIM decoupling. The cascode's and the tap's plates straight from vdd to
+# vss (6.51 + 1.27 pF); the left (27.76 pF) and right (21.93 pF) arrays each through its own resistor (7.19 and
+# 9.07 ohm). Their R C are equal (199.6 and 198.9 ps), so the two act as one 49.69 pF in series with 4.01 ohm.
+DECAP_CU = 7.78e-12
+DECAP_CDAMP = 27.76e-12 + 21.93e-12
+DECAP_RDAMP = 1 / (1 / 7.19 + 1 / 9.07)
 
 
 class FitError(Exception):
@@ -44,17 +49,40 @@ def coils(path):
 
 
 def package(path):
-    """The package of benches/package.spice (the down-bonds from vss to the board, lg and rg; the supply's bond
-    wire, ls and rs) and the core's decoupling cd."""
+    """The stated package of benches/package.spice (the down-bonds from vss to the board, lg and rg; the supply's
+    bond wire, ls and rs) and the core's decoupling: cu straight from vdd to vss, cdamp through rdamp.
+
+    The inductances are the subcircuit's defaults (lsup, lgnd on its .subckt line), which Lvdd and Lvss take;
+    the resistances are on Rvdd and Rvss."""
     text = path.read_text()
+    head = re.search(r"^\.subckt\s+jorna_package\b(.*)$", text, re.M | re.I)
+    if not head:
+        raise FitError(f"{path}: no subcircuit jorna_package")
+    defaults = dict((key.lower(), value) for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", head.group(1)))
     values = {}
-    for name, key, unit in (("Lvss", "lg", 1e-9), ("Rvss", "rg", 1.0), ("Lvdd", "ls", 1e-9), ("Rvdd", "rs", 1.0)):
-        found = re.search(rf"^{name}\s+\S+\s+\S+\s+([0-9.e+-]+)(n?)\s*$", text, re.M)
-        if not found or (unit == 1e-9) != (found.group(2) == "n"):
+    for name, key in (("Lvss", "lg"), ("Lvdd", "ls")):
+        found = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{(\w+)\}}\s*$", text, re.M)
+        if not found or found.group(1).lower() not in defaults:
+            raise FitError(f"{path}: {name} takes no stated default")
+        values[key] = _spice_number(defaults[found.group(1).lower()])
+    for name, key in (("Rvss", "rg"), ("Rvdd", "rs")):
+        found = re.search(rf"^{name}\s+\S+\s+\S+\s+(\S+)\s*$", text, re.M)
+        if not found:
             raise FitError(f"{path}: no {name} line")
-        values[key] = float(found.group(1)) * unit
-    values["cd"] = DECAP_C
+        values[key] = _spice_number(found.group(1))
+    values.update(cu=DECAP_CU, cdamp=DECAP_CDAMP, rdamp=DECAP_RDAMP)
     return values
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def _spice_number(text):
+    """A SPICE number with its scale suffix: 1n, 0.1n, 0.05, 2.2k."""
+    found = re.fullmatch(r"([0-9.]+(?:e[+-]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not found:
+        raise FitError(f"{text!r} is not a number")
+    return float(found.group(1)) * SPICE_SCALE.get(found.group(2), 1.0)
 
 
 def probe_core(netlist):
@@ -90,7 +118,7 @@ def _subckt(path, name):
 
 
 # INPUT NETWORK: source through 50 ohm, pad, L1 || C1, Cdc, Lb, Q1 with Le, into the steering cascodes
-INPUT_NODES = ["rfin", "pad", "l1m", "lb", "lbm", "b", "bq", "bi", "ei", "ew", "e", "lem", "x", "g", "d"]
+INPUT_NODES = ["rfin", "pad", "l1m", "lb", "lbm", "b", "bq", "bi", "ei", "ew", "e", "lem", "x", "g", "d", "dm"]
 
 
 def _coil_loss(inductance):
@@ -106,8 +134,9 @@ def _input_matrix(f, p, coil):
     """Nodal admittance matrix of the input network at f, rfin terminated in 50 ohm, x unloaded.
 
     The IP's ground g returns to the board through coil's lg + rg (the package's down-bond), its supply d
-    through ls + rs, and cd joins them; the source's 50 ohm returns to the board. Without a package in coil,
-    g and d are the board's ground."""
+    through ls + rs, and the decoupling joins them: cu straight, cdamp through rdamp (node dm). Q1's signal
+    current closes through the decoupling and the down-bond in parallel with it; the source's 50 ohm returns to
+    the board. Without a package in coil, g and d are the board's ground."""
     index = {name: number for number, name in enumerate(INPUT_NODES)}
     size = len(INPUT_NODES)
     gm = p["ic"] / p["nvt"]
@@ -156,21 +185,24 @@ def _input_matrix(f, p, coil):
     admit("lem", ground, 1 / (s * coil["le"]))
     admit("e", ground, 1 / rpe)
     if ground is None:
-        for node in ("g", "d"):                # g and d are the board's ground: their rows hold v = 0
+        for node in ("g", "d", "dm"):          # g and d are the board's ground: their rows hold v = 0
             y[index[node], :] = 0.0
             y[:, index[node]] = 0.0
             y[index[node], index[node]] = 1.0
     else:
         admit("g", None, 1 / bond)
         admit("d", None, 1 / supply)
-        admit("d", "g", s * coil.get("cd", 0.0))
+        admit("d", "g", s * coil.get("cu", 0.0))
+        admit("d", "dm", s * coil.get("cdamp", 0.0))
+        admit("dm", "g", 1 / coil.get("rdamp", 1.0))
     return y, index
 
 
 def input_network(freq, p, coil, split):
     """Drawn tank currents and input impedance for a 1 V EMF, by nodal analysis of the model's input.
 
-    split: the steering pair of the code (fit_cascode); the tank nodes are held at the IP's supply d."""
+    split: the steering pair of the code (fit_cascode), measured against vdd; the tank nodes are held at the
+    IP's supply d, and x's own load (gx, cx, measured from vdd) returns to d."""
     drawn = np.empty((len(freq), 2), complex)
     impedance = np.empty(len(freq), complex)
     for row, f in enumerate(freq):
@@ -179,13 +211,13 @@ def input_network(freq, p, coil, split):
         first = split["g1"] + s * split["cg1"] + split["gd1"] + s * split["cd1"]
         second = split["g2"] + s * split["cg2"] + split["gd2"] + s * split["cd2"]
         x = index["x"]
-        for node, value in (("g", split["gx"] + s * split["cx"]), ("d", first + second)):
-            y[x, x] += value
-            if _packaged(coil):                       # the held tank nodes sit on d, x's own load on g
-                other = index[node]
-                y[x, other] -= value
-                y[other, x] -= value
-                y[other, other] += value
+        value = split["gx"] + s * split["cx"] + first + second
+        y[x, x] += value
+        if _packaged(coil):                           # the held tank nodes and x's own load sit on d
+            d = index["d"]
+            y[x, d] -= value
+            y[d, x] -= value
+            y[d, d] += value
         source = np.zeros(len(index), complex)
         source[index["rfin"]] = 1 / 50.0
         v = np.linalg.solve(y, source)
@@ -196,13 +228,17 @@ def input_network(freq, p, coil, split):
 
 
 def collector_side(freq, p, coil):
-    """Admittance that the model's Q1 and input network present at x (rfin in 50 ohm)."""
+    """Admittance that the model's Q1 and input network present at x against d (rfin in 50 ohm): a current
+    from d into x, as the model bench injects it."""
     values = np.empty(len(freq), complex)
     for row, f in enumerate(freq):
         y, index = _input_matrix(f, p, coil)
         source = np.zeros(len(index), complex)
         source[index["x"]] = 1.0
-        values[row] = 1 / np.linalg.solve(y, source)[index["x"]]
+        if _packaged(coil):
+            source[index["d"]] = -1.0
+        v = np.linalg.solve(y, source)
+        values[row] = 1 / (v[index["x"]] - (v[index["d"]] if _packaged(coil) else 0.0))
     return values
 
 
@@ -287,8 +323,8 @@ def fit_cascode(freq, injected, primary, secondary):
 
 
 def output_load(w, cdin):
-    pad = 1 / (PAD_R + 1 / (1j * w * PAD_C))
-    return 1j * w * (cdin + LOAD_C) + 1 / LOAD_R + pad
+    """The detector's input and the mixer's 500 ohm || 100 fF, all on vss (out has no pad)."""
+    return 1j * w * (cdin + LOAD_C) + 1 / LOAD_R
 
 
 def follower_gain(freq, p, cdin):
@@ -318,9 +354,8 @@ def fit_follower(freq, gain, cdin):
 def follower_amplitude(p, cdin, amplitude, frequency=6e9, periods=24):
     """Fundamental on out for a sine of the given amplitude on tank_p, with the model's follower equations."""
     load_c = cdin + LOAD_C
-    mass = np.array([[p["csf"] + p["cout"], -p["cout"], 0],
-                     [-p["cout"], p["cout"] + load_c + PAD_C, -PAD_C],
-                     [0, -PAD_C, PAD_C]])
+    mass = np.array([[p["csf"] + p["cout"], -p["cout"]],
+                     [-p["cout"], p["cout"] + load_c]])
     inverse = np.linalg.inv(mass)
     w = 2 * np.pi * frequency
 
@@ -328,11 +363,11 @@ def follower_amplitude(p, cdin, amplitude, frequency=6e9, periods=24):
         drive = p["gmf"] * amplitude * np.sin(w * t) - p["gsf"] * v[0]
         root = max(1 + drive / (2 * p["idf"]), 0.0)
         current = p["idf"] * (root * root - 1)
-        return inverse @ np.array([current, -v[1] / LOAD_R, -v[2] / PAD_R])
+        return inverse @ np.array([current, -v[1] / LOAD_R])
 
     stop = periods / frequency
     times = np.linspace(stop - 8 / frequency, stop, 801)
-    solution = integrate.solve_ivp(rate, (0, stop), [0, 0, 0], t_eval=times, max_step=1 / (40 * frequency),
+    solution = integrate.solve_ivp(rate, (0, stop), [0, 0], t_eval=times, max_step=1 / (40 * frequency),
                                    rtol=1e-7, atol=1e-10)
     if not solution.success:
         raise FitError(f"follower transient: {solution.message}")

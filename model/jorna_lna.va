@@ -3,20 +3,23 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Signal-level model. Every node is a deviation from its operating point. The IP's ground g (vss) returns to
-// the board's ground, the ports' reference, through the package's down-bond lg + rg, and its supply d (vdd)
-// through the supply's bond wire ls + rs to the board's source; the on-chip decoupling cd joins d to g. The
-// input network returns to g and the tank's coils hang from d, as on the chip; the tank nodes' loads are taken
-// to d, where the model bench measures them (C11 and C22 on vss, in series with the decoupling).
-// Ports: rfin (the pad), out (the output pin), det and rep (the detector's and replica's outputs, each taken
-// from its idle level, so that det - rep = step(amplitude) - vthr - offset).
+// Signal-level model. Every node is a deviation from its operating point. The IP's ground vss returns to the
+// board's ground, the ports' reference, through the package's down-bond lg + rg, and its supply d (vdd) through
+// the supply's bond wire ls + rs to the board's source; the on-chip decoupling joins d to vss, cu straight and
+// cdamp through its damping resistor rdamp. The input network returns to vss and the tank's coils hang from d,
+// as on the chip; C11 and C22 return to d as well, with the tank nodes' and x's loads, as the model bench
+// measures them.
+// Ports: rfin (the input pad, against the board's ground), out (an on-die net into the mixer, no pad) and vss
+// (the IP's ground, where the mixer's load returns: the gain is v(out) - v(vss)), det and rep (the detector's
+// and replica's outputs, each taken from its idle level, so that det - rep = step(amplitude) - vthr - offset).
+// Leave vss to the load alone: the model returns it to the board itself (lg = rg = 0 ties it there).
 // Parameters come from the model bench's block runs (jorna/model.py writes one card a code); the defaults are
 // a typical set for reading.
 
-module jorna_lna(rfin, out, det, rep);
-    inout rfin, out, det, rep;
-    electrical rfin, out, det, rep;
-    electrical pad, pado, l1m, lb, lbm, b, bq, bi, ei, ew, e, lem, x, pm, p, sm, s, sfo, g, d;
+module jorna_lna(rfin, out, vss, det, rep);
+    inout rfin, out, vss, det, rep;
+    electrical rfin, out, vss, det, rep;
+    electrical pad, l1m, lb, lbm, b, bq, bi, ei, ew, e, lem, x, pm, p, sm, s, sfo, d, dm;
 
     // COILS (lumped, outside the core): Q = q at f1 and f2
     parameter real l1 = 2.54n;      // pad shunt
@@ -30,15 +33,18 @@ module jorna_lna(rfin, out, det, rep);
     parameter real f2 = 6e9;
 
     // PACKAGE AND DECOUPLING: the down-bonds from vss to the board, the supply's bond wire, the on-chip
-    // decoupling from vdd to vss (none by default; the model bench's cards give the package's and the core's)
+    // decoupling from vdd to vss, straight (cu) and damped (cdamp in series with rdamp); none by default, the
+    // model bench's cards give the package's and the core's
     parameter real lg = 0;
     parameter real rg = 0;
     parameter real ls = 0;
     parameter real rs = 0;
-    parameter real cd = 0;
+    parameter real cu = 0;
+    parameter real cdamp = 0;
+    parameter real rdamp = 4 from (0:inf);
 
     // PAD, SHUNT AND DC BLOCK
-    parameter real cpad = 30.7f;    // bondpad, and its substrate loss
+    parameter real cpad = 30.7f;    // rfin's bondpad, and its substrate loss
     parameter real rsub = 865;
     parameter real cin = 0.8p;      // C1 with the core's own load at rfin
     parameter real cdc = 6p;
@@ -66,10 +72,10 @@ module jorna_lna(rfin, out, det, rep);
     parameter real cd1 = 30f;
     parameter real gd2 = 1m;        // Mc2 drain to source
     parameter real cd2 = 30f;
-    parameter real cx = 0.3p;       // cascode node to ground, with Q1's collector
+    parameter real cx = 0.3p;       // cascode node to vdd, less Q1's collector side
     parameter real gx = 1m;
 
-    // TANK NODES: C11, C22 with their devices' and wiring's load
+    // TANK NODES: C11, C22 (on vdd) with their devices' and wiring's load
     parameter real cp = 0.5p;
     parameter real gp = 0.2m;
     parameter real cs = 1.0p;
@@ -95,12 +101,12 @@ module jorna_lna(rfin, out, det, rep);
 
     real w1, w2, m, wq, vbe, icq, isig, wf;
 
-    branch (l1m, g) bl1;
+    branch (l1m, vss) bl1;
     branch (lb, lbm) blb;
-    branch (lem, g) ble;
+    branch (lem, vss) ble;
     branch (pm, d) bl11;
     branch (sm, d) bl22;
-    branch (g) bg;
+    branch (vss) bvss;
     branch (d) bs;
 
     analog begin
@@ -112,17 +118,19 @@ module jorna_lna(rfin, out, det, rep);
         wq = w1 * w2 / (q * (w1 + w2));
 
         // GROUND RETURN
-        V(bg) <+ lg * ddt(I(bg)) + rg * I(bg);
+        V(bvss) <+ lg * ddt(I(bvss)) + rg * I(bvss);
         V(bs) <+ ls * ddt(I(bs)) + rs * I(bs);
-        I(d, g) <+ cd * ddt(V(d, g));
+        I(d, vss) <+ cu * ddt(V(d, vss));
+        I(d, dm) <+ cdamp * ddt(V(d, dm));
+        I(dm, vss) <+ V(dm, vss) / rdamp;
 
         // PAD AND INPUT NETWORK
         I(rfin, pad) <+ cpad * ddt(V(rfin, pad));
-        I(pad, g) <+ V(pad, g) / rsub;
-        I(rfin, g) <+ cin * ddt(V(rfin, g));
+        I(pad, vss) <+ V(pad, vss) / rsub;
+        I(rfin, vss) <+ cin * ddt(V(rfin, vss));
         V(bl1) <+ l1 * ddt(I(bl1));
         I(l1m, rfin) <+ V(l1m, rfin) / (l1 * wq);
-        I(rfin, g) <+ V(rfin, g) / (l1 * q * (w1 + w2));
+        I(rfin, vss) <+ V(rfin, vss) / (l1 * q * (w1 + w2));
         I(rfin, lb) <+ cdc * ddt(V(rfin, lb));
         V(blb) <+ lbase * ddt(I(blb));
         I(lbm, b) <+ V(lbm, b) / (lbase * wq);
@@ -130,7 +138,7 @@ module jorna_lna(rfin, out, det, rep);
 
         // INPUT DEVICE: exponential core, so that it compresses
         I(b, bq) <+ V(b, bq) / rwb;
-        I(bq, g) <+ cb * ddt(V(bq, g)) + V(bq, g) / rbias;
+        I(bq, vss) <+ cb * ddt(V(bq, vss)) + V(bq, vss) / rbias;
         I(bq, bi) <+ V(bq, bi) / rb;
         vbe = V(bi, ei);
         icq = ic * (limexp(vbe / nvt) - 1);
@@ -142,11 +150,11 @@ module jorna_lna(rfin, out, det, rep);
         I(ew, e) <+ V(ew, e) / rwe;
         V(ble) <+ le * ddt(I(ble));
         I(e, lem) <+ V(e, lem) / (le * wq);
-        I(e, g) <+ V(e, g) / (le * q * (w1 + w2));
+        I(e, vss) <+ V(e, vss) / (le * q * (w1 + w2));
 
         // SPLIT: Mc1 and Mc2 (gates on vdd and on vb2, bypassed to vdd) draw from the tank the current that Q1 pulls
         // out of x
-        I(x, g) <+ cx * ddt(V(x, g)) + gx * V(x, g);
+        I(x, d) <+ cx * ddt(V(x, d)) + gx * V(x, d);
         I(p, x) <+ -g1 * V(x, d) - cg1 * ddt(V(x, d)) + gd1 * V(p, x) + cd1 * ddt(V(p, x));
         I(s, x) <+ -g2 * V(x, d) - cg2 * ddt(V(x, d)) + gd2 * V(s, x) + cd2 * ddt(V(s, x));
 
@@ -162,17 +170,15 @@ module jorna_lna(rfin, out, det, rep);
         I(p, s) <+ cps * ddt(V(p, s)) + gps * V(p, s);
 
         // FOLLOWER: drain on vdd, square law about idf; the device cuts off where the load asks more than idf
-        isig = gmf * V(p, g) - gsf * V(sfo, g);
+        isig = gmf * V(p, vss) - gsf * V(sfo, vss);
         wf = max(1 + isig / (2 * idf), 0);
         I(d, sfo) <+ idf * (wf * wf - 1);
-        I(sfo, g) <+ csf * ddt(V(sfo, g));
+        I(sfo, vss) <+ csf * ddt(V(sfo, vss));
         I(sfo, out) <+ cout * ddt(V(sfo, out));
-        I(out, g) <+ cdin * ddt(V(out, g));
-        I(out, pado) <+ cpad * ddt(V(out, pado));
-        I(pado, g) <+ V(pado, g) / rsub;
+        I(out, vss) <+ cdin * ddt(V(out, vss));
 
         // DETECTOR: emitter follower onto the hold capacitor against its sink
-        I(det, g) <+ ch * ddt(V(det, g)) - isk * (limexp((kc * V(out, g) - V(det, g)) / nvd) - 1);
-        V(rep, g) <+ vthr + voff;
+        I(det, vss) <+ ch * ddt(V(det, vss)) - isk * (limexp((kc * V(out, vss) - V(det, vss)) / nvd) - 1);
+        V(rep, vss) <+ vthr + voff;
     end
 endmodule

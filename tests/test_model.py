@@ -82,14 +82,14 @@ CARD = (
 DECK = """jorna_lna coupled tank
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
-N1 rfin out det rep tank
-Rl out 0 50
+N1 rfin out vss det rep tank
+Rl out vss 50
 .model tank jorna_lna {card} g1={g1} g2={g2}
 .control
 pre_osdi {osdi}
 set wr_singlescale
 ac lin 2501 0.5g 3g
-wrdata {data} v(out)
+wrdata {data} v(out,vss)
 .endc
 .end
 """
@@ -185,7 +185,7 @@ def test_tank_poles_and_zero_match_thesis(osdi, tmp_path, alpha):
 FAULTS = {
     "mutual_doubled": ("m = k * sqrt(l11 * l22);", "m = 2 * k * sqrt(l11 * l22);", 1.0),
     # the follower on s reads V2 / I1 = Z21 + alpha Z22, whose zero lies above both poles (2.33 GHz at alpha = 0.5)
-    "follower_on_secondary": ("isig = gmf * V(p, g)", "isig = gmf * V(s, g)", 0.5),
+    "follower_on_secondary": ("isig = gmf * V(p, vss)", "isig = gmf * V(s, vss)", 0.5),
     # g1 from s and g2 from p turn alpha into 1 / alpha; at alpha = 1 the swap would not show
     "cascodes_swapped": ("I(p, x) <+ -g1 * V(x, d) - cg1 * ddt(V(x, d)) + gd1 * V(p, x) + cd1 * ddt(V(p, x));\n"
                          "        I(s, x) <+ -g2 * V(x, d) - cg2 * ddt(V(x, d))",

@@ -185,16 +185,19 @@ drift trims at its own temperature.
 
 ## The model
 
-model/jorna_lna.va is a signal-level Verilog-A model of the whole IP (ports rfin, out, det, rep), compiled by
+model/jorna_lna.va is a signal-level Verilog-A model of the whole IP (ports rfin, out, vss, det, rep), compiled by
 OpenVAF (`make model` writes build/model/jorna_lna.osdi). It has the input network and Q1 (an exponential
 core, so that it compresses), the two cascodes with their delay and drain-source admittance, the coupled tank
-of Martins' thesis (section 5.3.2), the follower with its square-law cut-off, the pads, and the detector as
+of Martins' thesis (section 5.3.2), the follower with its square-law cut-off, the input pad, and the detector as
 an exponential peak detector against a replica that sits at vthr plus an offset. It carries the package as
 every bench does: its ground (vss) returns to the ports' ground through the down-bond (lg, rg), its supply
-(vdd) through the supply's bond wire (ls, rs), and the on-chip decoupling (cd) joins them; the input network
-returns to vss and the coils and the cascodes' gates hang from vdd. A card without these values puts both on
-the ports' ground. The model bench fits one card a code from block runs at the corner of its run
-(jorna/model.py), with the package's values from benches/package.spice.
+(vdd) through the supply's bond wire (ls, rs), and the on-chip decoupling joins them, cu straight and cdamp
+through its damping resistor rdamp; the input network returns to vss, and the coils, C11 and C22 and the
+cascodes' gates hang from vdd. out has no pad: the mixer's load goes from out to the vss port, where its
+current returns on the die, and the gain is v(out) - v(vss). Leave vss to that load alone; a card without the
+package's values ties it to the ports' ground. The model bench fits one card a code from block runs at the
+corner of its run (jorna/model.py), with the package's stated values from benches/package.spice and the
+decoupling's from circuit/jorna_decap.spice.
 
 To use it in ngspice:
 
@@ -202,9 +205,9 @@ To use it in ngspice:
 .model jorna_code14 jorna_lna ...            ; a card written by the model bench
 Vs src 0 dc 0 ac 1 sin(0 35.6m 6g)
 Rs src rfin 50
-N1 rfin out det rep jorna_code14
-Rl out 0 500
-Cl out 0 100f
+N1 rfin out vss det rep jorna_code14
+Rl out vss 500                               ; the mixer's load, on the IP's ground
+Cl out vss 100f
 .control
 pre_osdi build/model/jorna_lna.osdi
 ac lin 3 2.45e9 6e9

@@ -169,6 +169,39 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   comparator in reset; the nominal replica then reads det - rep flat at 1e-8 mV from 0 to 40 ns (replica
   bench, ss_hot).
 
+- 2026-12-25 · model bench at tt, ss_cold, ss_hot and ff_cold (`signoff sim signoff/jorna.toml model --corner C`,
+  -j 1, on the extracted core with the planned edits typed in by text: C11 and C22 on vdd, the left and right
+  decoupling arrays through their rsil resistors) · after the change of the supply and ground returns the model
+  no longer followed the circuit: the mixer's load returned to the board, out carried a pad, C11 and C22 sat in
+  series with an undamped 57.5 pF, and the package's parse read no inductance from lines that now take lsup and
+  lgnd. Fix: the model has a vss port where the mixer's load returns (module jorna_lna(rfin, out, vss, det,
+  rep)), out has no pad, the decoupling is cu = 7.78 pF straight and cdamp = 49.69 pF through rdamp = 4.01 ohm
+  (the two arrays' 27.76 pF through 7.19 ohm and 21.93 pF through 9.07 ohm, equal R C), the package's
+  inductances are its stated defaults, and the benches' decks put the load on vss, read v(out) - v(vss) and
+  drop Xpad_out. The fit decks also feed and read x against vdd (Ix from vdd, v(x, vdd); model_trim's port 2
+  against vdd, port 5 against vss): against the board's ground the supply's swing through the package stood in
+  the cascodes' drive, and the model's x load and Q1's collector side are taken to d. model_agreement
+  (model.model_error_db) 0.421 (tt), 0.451 (ss_cold, 6 GHz, code 0), 0.366 (ss_hot) and 0.440 dB (ff_cold),
+  met at all four corners (each at 2.45 GHz but ss_cold); model_trim_tone 0.027 (tt, met), 0.155, 0.456 and
+  0.190 dB, missed at the other three; model_detector 2.41, 1.52, 2.44 and 5.05 mV, missed at all four.
+  model_trim at tt (2 samples): trim error 0.23 and 0.27 dB, codes 14 and 15. The input fit still ends on a
+  bound at every corner, a failure: cpi at its 10 fF floor (tt); cdc at 30 pF, rb, re and cpi at their floors
+  (ss_cold); rb, re and cpi (ss_hot); re, cpi and nvt (ff_cold). Its residual is 0.091 at tt: the input
+  impedance fits within 1 ohm from 1.74 to 7.07 GHz, while the drawn tank currents are 4 to 7 % low over the
+  whole band at every fitted code, which the fit offsets with a larger gm behind less capacitance and
+  resistance. This state is committed.
+- 2026-12-25 · model bench at tt, the fit done again from the same run's files (attempt 2 on the input fit) · the
+  cascodes' bulk, on vss: a body share eta of g1 and g2 driven by v(d, vss), which the EMF runs have and the
+  split's runs (x fed from vdd) hardly see. The input fit came off the bounds of rb, re, cpi and cdc (rb 7.8
+  ohm, re 1.04 ohm, cpi 0.27 pF, cdc 4.2 pF, eta 0.26) with its residual 0.078, but nvt went to its floor and
+  model_error_db rose to 0.716 dB (the model low by 0.30 dB on average at 2.45 GHz). Cause: the same body
+  term acts in the split's runs and in the whole circuit's tank loop, where the fit takes none. Not committed.
+- 2026-12-25 · model bench at tt, the fit done again from the same run's files (attempt 3) · a delay on Q1's
+  transconductance, gm (1 - s tq), tq free: tq 0.2 ps, residual 0.0911, the same bounds (rb, cpi) and 0.423 dB.
+  Not committed. After three attempts the input fit's bounds stay a recorded failure; a fix would measure the
+  cascodes' response to v(vss) against v(vdd) in the split's runs (a fourth run a code with vss driven), so that
+  the body term is fitted where it acts, not taken from the input's runs.
+
 ## Blocks
 
 - 2026-12-23 · detector, ss_hot · iptat_det read 10.4 uA instead of 11.9 uA. Cause: an NMOS-only enable
