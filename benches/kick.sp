@@ -37,7 +37,9 @@ Rvbd vbd_t vbd 10k
 Vvbr vbr_t 0 {vdd-0.1}
 Rvbr vbr_t vbr 10k
 
-.options klu rshunt=1e12
+* The default solver, rshunt as in the system bench's decks: with KLU the transient's operating point failed
+* at ff_cold; this deck runs once, outside CI.
+.options rshunt=1e12
 
 .control
 op

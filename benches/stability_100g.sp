@@ -33,8 +33,8 @@ Rvbd vbd_t vbd 10k
 Vvbr vbr_t 0 {vdd-0.1}
 Rvbr vbr_t vbr 10k
 
-* KLU: the extracted core's matrix (about 4800 equations) factors in a third of the time (CI times)
-.options klu
+* The default solver: with KLU the operating point of one code failed at ff_cold (timestep too small), as in
+* the sweep's mismatch samples; this deck runs once, outside CI.
 
 .control
 set wr_singlescale
