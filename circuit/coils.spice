@@ -26,7 +26,7 @@ K1 L11 L22 {k}
 
 * ALL COILS
 .subckt jorna_coils rfin lb b e tank_p tank_s vdd vss
-XL1 rfin vss jorna_coil l=2.54n     ; pad shunt, with C1 near 3.8 GHz
+XL1 rfin vss jorna_coil l=2.1n      ; pad shunt, with C1 and the pad near 3.9 GHz: re-centred for the damped return (S11 at 2.45 GHz)
 XLb lb b jorna_coil l=1.21n         ; base coil
 XLe e vss jorna_coil l=0.25n        ; emitter degeneration: real part gm Le / Ct, with the 0.1 nH ground return in series
 XT vdd tank_p tank_s jorna_transformer l11=1.9n l22=3n k=0.6   ; small L11: 14 dB at 6 GHz and code 0, so the trim steers little
