@@ -371,8 +371,22 @@ One reviewer read the landed netlists and benches and ran its own decks; the pac
        and 0.2 nH; mu -0.11 at 0.563 GHz (decoupling against 1.2 nH of wire, Q about 30); S12 -19.6 dB at
        6.7 GHz (the ground is a reverse path).
      - high
-     - Not taken up yet.
-     - Still open.
+     - Reviewed before design (G1 to G4 below). The output's current loop closes on the die: the mixer's
+       input, the next block on the same die, returns to vss, and out has no pad; the tank capacitors return to
+       vdd beside the coils' tap; 49.7 pF of the decoupling (the left and right arrays) reach vss through
+       rsil resistors, 4 ohm in all (the wires' resonance at a Q of 0.5 to 1.8 over the supply's spread,
+       about 30 before); L1 re-centred from 2.54 to 2.1 nH. The package states its values and spread
+       (benches/package.spice); the own row stability_spread judges the spread's four ends at every corner;
+       the stability bench prints S12 at its worst point.
+     - Commit 6362aa2, drawn core, `signoff sim` of stability and stability_spread at the four corners:
+       least mu 0.1 to 20 GHz 1.0103 (ff_cold, 0.1 GHz, code 31, where mu tends to 1/abs(S22)) at the stated
+       package and at all 16 spread runs; from 1 to 20 GHz 1.531 (ff_cold) to 1.786 (ss_cold) stated, and
+       1.515 at the spread's worst end (ff_cold, ground 0.2 nH, supply 0.5 nH; S12 there -33.5 dB); worst
+       S11 into the mixer's input over the spread -12.0 dB at 2.45 GHz (ss_hot, 0.2 / 0.5 nH). Sweep at the
+       four corners on the same commit: s11_2g45 -14.0 dB and s11_6g -18.8 dB at worst (ss_hot). The kick
+       transient (make package, ff_cold, commit 5999916, before L1's change): a 2 mA step into vdd dips the
+       supply by 3.4 to 3.5 mV, which settles within 1 mV 1.8 ns after the step; the output's swing falls
+       from 0.73 to 0.06 to 0.006 mV over three windows, input open, shorted or on 50 ohm, codes 0 and 28.
    * - R45
      - ss_cold, no mismatch: the SAR ends at code 6, trim error 0.94 dB, about 1.7 dB with 3 sigma of the
        offsets; the model's trim ends at code 7 (0.58 dB) and so reads below the transistors.
@@ -410,8 +424,9 @@ One reviewer read the landed netlists and benches and ran its own decks; the pac
      - low
      - None needed: the review's run of the stability deck from 1 to 100 GHz at ff_cold on the stated package
        gave a least mu of 1.34 at 6.3 GHz (code 0). Not a fault; the bench's range is kept.
-     - The review's run (stability deck to 100 GHz, ff_cold, extracted core of commit 5172459). To be run
-       again after the ground's change (R44).
+     - The review's run (stability deck to 100 GHz, ff_cold, extracted core of commit 5172459); after the
+       ground's change, make package at ff_cold on the drawn core of commit 5999916 (benches/stability_100g.sp,
+       32 codes, 0.1 to 100 GHz): least mu from 1 to 100 GHz 1.523 (code 31, at 100 GHz), 1.0103 at 0.1 GHz.
 
 Review of the comparator's idle state (C1 to C4)
 ------------------------------------------------
@@ -465,3 +480,67 @@ ten pulls qb to vdd, so that the NOR latch sits at cmp = 0; with ten high the ce
        ramp after 150 ns, the system bench at the SAR's strobes). In use the tester raises ten from the idle
        state, which is now defined.
      - The reviewer's op runs with ten high; the benches' reading windows as written.
+
+Review of the supply and ground plan (G1 to G4)
+-----------------------------------------------
+
+R44's fix changes the return paths (the mixer's load and the stability bench's port 2 on vss, part of the
+decoupling through a resistor), so its plan was reviewed before design by one reviewer who read the
+requirements and the plan and ran its own decks: copies of the stability deck on the extracted core of
+commit e0f2916 with the package's values, port 2's return and the decoupling's connection edited, and the same
+deck with the mixer's load in place of port 2; all 32 codes, 1 MHz to 100 GHz, the four corners, the stated
+package, the spread's four ends and eight points between; .noise at the slow and fast corners; the start-up
+bench at ss_cold. The plan it read damped 43.4 pF through 5 ohm with C11 and C22 still on vss; G4 was found by
+the plan's own sweep runs while the review ran, and the review's load deck showed it too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - G1
+     - The damping spoils the 2.45 GHz match at the spread's end of a long ground and a short supply wire:
+       load deck at ss_hot, ground 0.2 nH, supply 0.5 nH, load on vss: worst S11 from 2.35 to 2.55 GHz
+       -5.12 dB (code 31), -6.52 dB at the trimmed code; -5.10 (ss_cold), -5.55 (tt), -6.61 dB (ff_cold).
+     - high
+     - The tanks on vdd (G4) and the arrays' damping in place of the plan's; L1 re-centred from 2.54 to
+       2.1 nH; the spread bench prints S11's windows into the mixer's input at the four ends.
+     - stability_spread at the four corners, commit 6362aa2, drawn core: worst S11 at 2.45 GHz -12.0 dB
+       (ss_hot, 0.2 / 0.5 nH), at 6 GHz -18.4 dB (ss_hot, 0.05 / 0.5 nH).
+   * - G2
+     - Returning the load to vss fixed the bench, not the circuit: the top level still put a pad on out,
+       and with port 2 from out to the board's ground the least mu was 0.385 at 6.70 GHz (ff_cold, ground
+       0.2 nH, code 0, S12 -19.5 dB).
+     - high
+     - out is an on-die net into the mixer with no pad (circuit/jorna.spice); the datasheet's pin table says
+       so; the Touchstone bench's port 2 returns to vss like the stability bench's.
+     - The netlists as committed (6362aa2); stability and stability_spread as in R44.
+   * - G3
+     - The model had no vss terminal and its example loaded it to the board; the mixer's load on vss moves G6
+       by 0.64 dB at code 0 (ff_cold), most of model_agreement's limit.
+     - low
+     - The model gains a vss port; the model benches' transistor decks and the model put the load on it and
+       read v(out) - v(vss).
+     - model bench at ff_cold and ss_cold on commit 6362aa2's drawn core: model_agreement 0.413 and
+       0.443 dB (see CI for the four corners).
+   * - G4
+     - The damped decoupling cost 3.1 to 3.4 dB of G2.45 at the code nearest G6 = 12 dB (the review's load
+       deck, all four corners; 16.44 to 13.29 dB at ss_hot), and 3.5 dB at code 0 in the plan's sweep runs
+       (tt, 16.77 to 13.34 dB): C11 and C22 on vss put the damping resistor inside each tank's loop.
+     - high
+     - C11 and C22 return to vdd, beside the coils' tap, so the tanks close without the decoupling; only the
+       left and right arrays are damped.
+     - stability at the four corners, commit 6362aa2: G2.45 at code 14 into the mixer's input 15.38 (ss_hot)
+       to 17.10 dB (tt); before the change the sweep bench on commit e0f2916's drawn core read G2.45 at
+       code 14 17.13 dB at tt and 16.35 dB at ss_hot.
+
+Runs of the review that showed no fault: stability over the spread and eight points between (least mu from
+1 GHz up at least 1.515); the locked rows at the stated package with the load deck (S11, balance range and
+reversals); noise at the slow and fast corners (nf_6g 5.14 dB at ss_hot against 5.10 dB before); start-up at
+ss_cold at the stated package and at the spread's ends. A series resistor in the supply wire in place of the
+damping failed (mu -0.99 at 0.89 GHz, ss_hot, 0.2 / 0.5 nH). Not run by the review: the power and system
+benches, mismatch samples and the kick transient.

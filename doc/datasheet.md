@@ -27,9 +27,9 @@ buffer, the supply decoupling and the ground rail under it) is 404.09 by 234.61 
 | pin | type | direction | range | function |
 |---|---|---|---|---|
 | rfin | RF | in | DC 0 V (L1 to vss) | 50 ohm input, matched at 2.45 and 6 GHz |
-| out | RF | out | DC 0 V (AC-coupled) | into a mixer input of 500 ohm in parallel with 100 fF |
+| out | RF | out | DC 0 V (AC-coupled) | on-die net, no pad: into the mixer's input on the same die (500 ohm in parallel with 100 fF), which returns to vss |
 | vdd | supply | in | 1.08 to 1.32 V | |
-| vss | supply | in | 0 V | ground and substrate; on the board through the package's down-bonds |
+| vss | supply | in | 0 V | ground and substrate, and the mixer input's return; on the board through the package's down-bonds |
 | d0..d4 | digital | in | 0 / vdd | trim code from the SAR, d4 the MSB |
 | ten | digital | in | 0 / vdd | test mode: detector and its sinks on when high; low parks the comparator in reset with cmp = 0 (no static current at either clock level) |
 | det_rst | digital | in | 0 / vdd | from the SAR, one clock high before each trial |
@@ -60,16 +60,38 @@ is the voltage gain from the source's EMF to `out` loaded by 500 ohm || 100 fF. 
 
 ### Supply, ground and package
 
-Every figure assumes the IP in a package, as every RF bench feeds it (benches/package.spice): vdd comes from
-the board's ideal supply through one bond wire of 1 nH in series with 0.1 ohm, and vss returns to the board's
-ground through four down-bonds to the paddle, 0.1 nH in series with 0.05 ohm in all. The RF source, the mixer
-load and the tester's lines return to the board's ground, and the coils L1 and Le return to vss, so the match
-and the noise count the down-bonds. The drawn core carries its own decoupling, 57.5 pF of MIM from vdd to vss
-(jorna_decap) in four groups: over the cascodes' gates and the vb2 bypass, at the coils' tap beside tank_p and
-tank_s, over the follower's drain, and over the input. No capacitor is needed on the board at the vdd pin.
-The load's current returns through the down-bonds, whose drop the input loop sees, so the follower drives
-`out` through 25 ohm (Rout) in series with Cout; with it the least mu from 1 to 20 GHz over the 32 codes is
-1.33 (ff_cold) to 1.75 (ss_cold) (stability bench, the 2-core CI run of commit 90e4958).
+Every figure assumes the IP in a package, as every RF bench feeds it (benches/package.spice). The stated
+package: vdd from the board's ideal supply through one bond wire of 1 nH in series with 0.1 ohm, and vss to the
+board's ground through four down-bonds to the paddle, 0.1 nH in series with 0.05 ohm in all. Its spread, which
+the IP is judged over: half to twice each inductance, the supply wire 0.5 to 2 nH and the down-bonds 0.05 to
+0.2 nH (mutual coupling between down-bonds, fewer or longer wires).
+
+The RF source and the tester's lines return to the board's ground; the coils L1 and Le return to vss, so the
+match and the noise count the down-bonds. The mixer is the next block on the same die, straight on out with no
+pad: its input returns to vss, so the load's current closes on the die and never crosses the down-bonds through
+which Q1's input loop closes (with the load returned to the board, a down-bond of 0.2 nH took mu to 0.39 at
+6.7 GHz). The drawn core carries its own decoupling, 57.5 pF of MIM from vdd to vss (jorna_decap): 7.8 pF
+straight across over the cascodes' gates and at the coils' tap, and 49.7 pF (over the follower's drain and the
+input) through two rsil resistors, 4 ohm in all, which damp the decoupling's resonance with the wires to a Q
+of 0.5 to 1.8 over the supply's spread. The tank capacitors return to vdd beside the coils' tap, so the tanks'
+circulating currents never cross the resistors. No capacitor is needed on the board at the vdd pin.
+
+At the stated package and at the spread's four ends, at every corner (stability and stability_spread benches,
+drawn core of commit 6362aa2, 50 ohm ports with port 2 from out to vss; S11 and gains into the mixer's input
+from the same two-ports, the gains at code 14):
+
+| corner | least mu 1 to 20 GHz, stated / spread | S11 at 2.45 GHz, stated / spread's worst (dB) | S11 at 6 GHz, stated / spread's worst (dB) | G2.45 over the spread (dB) | G6 over the spread (dB) |
+|---|---|---|---|---|---|
+| tt | 1.647 / 1.630 | -18.3 / -14.9 | -21.2 / -19.8 | 17.01 to 17.33 | 12.16 to 12.25 |
+| ss_cold | 1.786 / 1.766 | -14.7 / -13.4 | -21.0 / -19.4 | 15.82 to 16.08 | 11.18 to 11.26 |
+| ss_hot | 1.776 / 1.751 | -14.0 / -12.0 | -19.8 / -18.4 | 15.29 to 15.63 | 10.34 to 10.43 |
+| ff_cold | 1.531 / 1.515 | -14.2 / -13.6 | -19.7 / -18.5 | 16.35 to 16.49 | 12.09 to 12.12 |
+
+From 0.1 GHz up the least mu is 1.010 to 1.016, at 0.1 GHz, where both ports reflect almost fully and mu
+tends to 1/|S22|; S12 at the least mu from 1 GHz up is -33.5 dB at worst (ff_cold, ground 0.2 nH, supply
+0.5 nH, code 0). To 100 GHz at ff_cold on the stated package the least mu is 1.523 (make package, commit
+5999916). A 2 mA step into vdd (make package, ff_cold, codes 0 and 28, input open, shorted or on 50 ohm) dips
+the supply by 3.5 mV at most, which settles within 1 mV 1.8 ns after the step, with no ringing that grows.
 
 ## Specification
 

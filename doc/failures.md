@@ -73,6 +73,29 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   reset code fell to 10.96 dB (tt) and 9.78 dB (ss_hot), 1 dB under the ideal supply. Cause: the 0.1 nH
   down-bond adds to Le in the input loop. Fix: Le re-centred to 0.25 nH: G6 at code 0 13.85 dB at ss_hot
   and S11 at most -12.36 dB over ss_hot, ss_cold and ff_cold (0.22 nH gave -11.09 dB at 2.45 GHz, ss_hot).
+- 2026-12-25 · stability deck at ff_cold (extracted core of commit e0f2916, scratch copies with only the
+  package's values, port 2's return and the decoupling's connection edited) · with the down-bond at 0.2 nH
+  and port 2 on vss the least mu from 1 to 20 GHz was 1.497, but 0.26 at 0.563 GHz (code 31): the 57.5 pF
+  still rang with the wires. Fix: part of the decoupling through a series resistor (below).
+- 2026-12-25 · sweep deck at tt and ss_hot with the load on vss and 43.4 pF of the decoupling through 5 ohm ·
+  G2.45 fell by 3.5 dB (tt, code 0: 16.77 to 13.34 dB; ss_hot 16.52 to 13.02 dB); the plan's reviewer saw
+  3.1 to 3.4 dB at the code nearest G6 = 12 dB. Cause: C11 and C22 returned to vss while L11 and L22 hang from
+  vdd, so each tank's circulating current, Q times the signal's, crossed the decoupling, and the damping
+  resistor stood in series with L22's own 3.3 ohm of loss. Fix: the tank capacitors on vdd (jorna_tank),
+  beside the coils' tap; the left and right arrays (49.7 pF) through 4 ohm, the cascode's and tap's plates
+  (7.8 pF) straight: G2.45 at code 0 17.45 dB (tt) and 16.08 dB (ss_hot).
+- 2026-12-25 · the plan's review, its load deck at ss_hot with the ground at 0.2 nH and the supply at 0.5 nH
+  (damped, tanks still on vss) · worst S11 from 2.35 to 2.55 GHz -5.12 dB at code 31. Cause: the input's
+  return to the board is the down-bond in parallel with the decoupling and the supply wire, which the damping
+  changed. Fix: the tanks on vdd (above) took that point to -8.99 dB (stability_spread, drawn core of commit
+  1d1984c), and L1 re-centred from 2.54 to 2.1 nH took it to -12.06 dB and the stated package's worst (ss_hot)
+  from -11.1 to -14.0 dB (sweep deck copies on that core, only L1 and the package edited).
+- 2026-12-25 · layout/core.py after the decoupling gained its damping resistors · the script stopped with
+  "the arrays and groups must hold every plate of circuit/jorna_decap.spice once", and then with a TypeError
+  while placing the arrays. Cause: the plates on dec_l and dec_r failed the old check that every plate runs
+  from vdd to vss, and the arrays' data gained their net's name, which the placing code moved like a box.
+  Fix: layout/decap.py takes plates and resistors apart and checks that each array's plates share one bottom
+  net, vss or their own net with an rsil to vss; the placing code skips the name.
 
 ## Model
 
@@ -289,6 +312,14 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   extracted netlist numbers its devices (xcore.x691). Fix: benches/blocks/noise.py names each extracted
   device by its nets (Q1 from x to b and e, the cascodes from x to tank_p and tank_s, the blocks by the
   prefixes of their inner nets), then groups them as on the schematic.
+- 2026-12-25 · stability post on the spread bench (40 points a decade) · "fewer than 2 points between 5.9e+09
+  and 6.1e+09 Hz" for S11's window. Cause: the log sweep leaves two or three points in a 200 MHz window.
+  Fix: the window's worst read on the curve interpolated at 41 points.
+- 2026-12-25 · kick and 100 GHz stability decks at ff_cold (make package) · "vv equals what?", then
+  "Transient op failed, timestep too small" (kick) and a failed operating point at one code (100 GHz deck).
+  Cause: the deck read v(vdd) before any analysis; KLU's operating point fails at ff_cold on this netlist,
+  as in the sweep's mismatch samples. Fix: an op first; both decks, which run once outside CI, on the default
+  solver.
 - 2026-12-24 · system bench with five mismatch samples at ff_cold (extracted core, outside CI) · sample 2
   stopped at the trim transient's operating point ("timestep too small; initial timepoint", Q1 named).
   Cause: the operating point with the logic's bridges did not converge in that sample; raising itl1,
