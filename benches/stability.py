@@ -39,7 +39,7 @@ def into_mixer(freq, s):
     return 20 * np.log10(np.abs(s11_in)), 20 * np.log10(np.abs(gain))
 
 
-def main(folder, expected, top_ghz=20):
+def main(folder, expected=32, top_ghz=20):
     codes = codes_run(folder)
     if len(codes) != expected:
         raise rf.MeasurementError(f"{len(codes)} codes written, {expected} expected")

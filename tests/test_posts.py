@@ -93,3 +93,23 @@ def test_stability_worst_code(tmp_path, capsys):
     assert out["mu_min_code"] == 9
     delta = 0.5 * -0.3 - 0.2 * 8.0
     assert out["mu_min"] == pytest.approx((1 - 0.25) / (abs(-0.3 - delta * 0.5) + 1.6), abs=1e-4)
+    assert out["mu_min_s12_db"] == pytest.approx(20 * np.log10(0.2), abs=0.01)   # S12 at the worst point
+
+
+def test_stability_spread_codes(tmp_path, capsys):
+    """The spread deck runs eight codes; a code that wrote nothing is a failure, never a smaller grid."""
+    f = np.geomspace(1e8, 2e10, 50)
+    one = np.ones_like(f)
+    for code in (0, 1, 8, 14, 20, 28, 30, 31):
+        write(tmp_path / f"stab_code{code}_port1.txt", f, 0.75 * one, 4.0 * one)
+        write(tmp_path / f"stab_code{code}_port2.txt", f, 5e-7 * one, 0.35 * one)
+    load("stability").main(tmp_path, 8)
+    out = figures(capsys.readouterr().out)
+    # near unilateral (S12 = 1e-6): the mixer's input on port 2 leaves S11 at 0.5, and the gain is S21 (1 + GL) / 2
+    assert out["mixer_s11_2g45_db"] == pytest.approx(20 * np.log10(0.5), abs=0.01)
+    zl = 1 / (1 / 500 + 2j * np.pi * 6e9 * 100e-15)
+    gl = (zl - 50) / (zl + 50)
+    assert out["mixer_g6_code14_db"] == pytest.approx(20 * np.log10(abs(8.0 * (1 + gl) / (2 * (1 + 0.3 * gl)))), abs=0.01)
+    (tmp_path / "stab_code20_port1.txt").unlink()
+    with pytest.raises(rf.MeasurementError, match="7 codes written, 8 expected"):
+        load("stability").main(tmp_path, 8)
