@@ -27,10 +27,13 @@ and a PMOS-input StrongARM comparator let a SystemVerilog SAR find the code that
 
 The netlist that is signed off, **extracted**: circuit/jorna.spice with the drawn core as Magic extracts it
 (capacitance only; parallel fingers merged by layout/merge.py; Q1's drawn base and emitter wiring as
-resistors), lumped coils of Q = 10, the bondpad loads, and the schematic DAC, detector and comparator, which
-are not drawn yet (signoff's table therefore writes "met on the schematic" for every row). Every RF bench
-feeds the IP through the package (benches/package.spice): vdd through a 1 nH, 0.1 ohm bond wire, vss to the
-board through 0.1 nH and 0.05 ohm; the core carries 57.5 pF of decoupling.
+resistors), lumped coils of Q = 10, the input's bondpad load, and the schematic DAC, detector and
+comparator, which are not drawn yet (signoff's table therefore writes "met on the schematic" for every row).
+Every RF bench feeds the IP through the package (benches/package.spice): vdd through a 1 nH, 0.1 ohm bond
+wire, vss to the board through 0.1 nH and 0.05 ohm, each wire judged over half to twice its value by the row
+stability_spread. The mixer sits on the same die, on out with no pad, and returns to vss; the core carries
+57.5 pF of decoupling, 49.7 pF of it damped through 4 ohm, and the tank capacitors return to vdd (datasheet,
+section Supply, ground and package).
 
 Figures: the CI run on a clean clone of commit 90e4958 pinned to two cores (`taskset -c 0,1 bash .ci/run`,
 53.4 minutes; `signoff run signoff/jorna.toml`; its times are in CI times). Gains are from the source's EMF to `out` loaded by 500 ohm || 100 fF, at the code that the on-chip
