@@ -86,6 +86,8 @@ Vts tank_s vdd 0 ac 0
 * x is read and fed against vdd, where the cascodes' gates and the held tank nodes sit: against the board's
 * ground, the supply's own swing through the package would stand in the cascodes' drive
 Ix vdd x dc 0 ac 0
+* vss driven against vdd (a current from vdd into vss): the cascodes' bulk and the tank nodes' and x's loads to vss
+Ivss vdd vss dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -96,7 +98,7 @@ foreach code {codes}
 {set_code}
  alter ix acmag = 1
  {fit_ac}
- wrdata fit_split_{{$code}}.txt vtp#branch vts#branch v(x,vdd)
+ wrdata fit_split_{{$code}}.txt vtp#branch vts#branch v(x,vdd) v(vss,vdd)
  alter ix acmag = 0
  alter vtp acmag = 1
  {fit_ac}
@@ -124,7 +126,13 @@ SPLIT_INPUT = """alter vs acmag = 1
 foreach code {input_codes}
 {set_code}
  {fit_ac}
- wrdata fit_input_{{$code}}.txt vtp#branch vts#branch v(rfin)
+ wrdata fit_input_{{$code}}.txt vtp#branch vts#branch v(rfin) v(x,vdd) v(vss,vdd)
+ alter vs acmag = 0
+ alter ivss acmag = 1
+ {fit_ac}
+ wrdata fit_ground_{{$code}}.txt vtp#branch vts#branch v(x,vdd) v(vss,vdd)
+ alter ivss acmag = 0
+ alter vs acmag = 1
  destroy all
 end"""
 
@@ -332,20 +340,31 @@ def split_runs(folder, env, codes, input_codes, name, bench):
     op = values(out, "fit_i")
     if set(op) != {"fit_ic", "fit_ie"}:
         raise rf.MeasurementError("the fit run printed no collector or emitter current")
-    per_code, runs = {}, []
+    measured, grounded = {}, {}
     for code in codes:
         runs_of_code = []
-        for part in ("split", "primary", "secondary"):
-            data = rf.read_wrdata(folder / f"fit_{part}_{code}.txt", 8 if part == "primary" else 6)
+        for part, columns in (("split", 8), ("primary", 8), ("secondary", 6)):
+            data = rf.read_wrdata(folder / f"fit_{part}_{code}.txt", columns)
             runs_of_code.append([-rf.complex_columns(data, 1), -rf.complex_columns(data, 3),
                                  rf.complex_columns(data, 5)])
+            if part == "split":
+                runs_of_code[-1].append(rf.complex_columns(data, 7))
             if part == "primary":
                 follower_gain = rf.complex_columns(data, 7)
-        freq = data[:, 0]
-        parameters = model.fit_cascode(freq, *runs_of_code)
+        measured[code] = (runs_of_code, follower_gain)
+        if code in input_codes:
+            data = rf.read_wrdata(folder / f"fit_ground_{code}.txt", 8)
+            ground = [-rf.complex_columns(data, 1), -rf.complex_columns(data, 3), rf.complex_columns(data, 5),
+                      rf.complex_columns(data, 7)]
+            grounded[code] = model.ground_response(runs_of_code[0], ground)
+    freq = data[:, 0]
+    per_code, runs = {}, []
+    for code in codes:
+        runs_of_code, follower_gain = measured[code]
+        parameters = model.fit_cascode(freq, *runs_of_code, grounded=model.between_codes(grounded, code))
         per_code[code] = (parameters, follower_gain)
         if code in input_codes:
-            emf = rf.read_wrdata(folder / f"fit_input_{code}.txt", 6)
+            emf = rf.read_wrdata(folder / f"fit_input_{code}.txt", 10)
             drawn = -np.column_stack([rf.complex_columns(emf, 1), rf.complex_columns(emf, 3)])
             vin = rf.complex_columns(emf, 5)
             runs.append((parameters, drawn, vin / ((1 - vin) / 50.0)))
@@ -414,18 +433,18 @@ def fit_cards(folder, env, codes, per_code, freq, runs, currents, amplitudes, be
     ic, ie = currents
     beta = ic / (ie - ic)
     start = {"cin": 0.8e-12, "cdc": 6e-12, "rb": 5.0, "re": 1.0, "cpi": 0.3e-12, "cbe": 1.0e-12, "cb": 50e-15, "cmu": 50e-15,
-             "nvt": 0.027}
-    # Q1's collector side is in the measured x load and in the model's input network: take it out of the
-    # former, and fit again
-    for _ in range(3):
-        shared, input_error = model.fit_input(freq, runs, ic, beta, coil, start)
-        collector = model.collector_side(freq, dict(shared, ic=ic, beta=beta), coil)
-        for parameters, _ in per_code.values():
-            model.without_collector(freq, parameters, collector)
-        start = shared
+             "cxv": 0.2e-12}
+    # Q1's collector side is in the measured x load and in the model's input network: the fit takes it out of
+    # the former as it goes, and each code's x load to d is what stays
+    nvt = model.thermal_voltage(float(env["SIGNOFF_TEMP"]))
+    shared, input_error = model.fit_input(freq, runs, ic, beta, nvt, coil, start)
+    shared["nvt"] = nvt
+    collector = model.collector_side(freq, dict(shared, ic=ic, beta=beta), coil)
+    for parameters, _ in per_code.values():
+        model.without_collector(freq, parameters, collector, shared["cxv"])
     shared.update(coil, ic=ic, beta=beta)
     for parameters, _ in per_code.values():
-        del parameters["x_load"]
+        del parameters["x_load"], parameters["x_vss"]
 
     # DETECTOR CONVERSION
     levels, cdin = detector_levels(folder, env, (0.0,) + DETECTOR_DRIVE, bench)

@@ -7,7 +7,8 @@ search tries, and the code it ends on, are fitted and simulated alone.
 The fit is the model bench's (benches/model.py, fit) but for two things. Each code's split, tank-node loads,
 follower gain and input runs come from one S-parameter analysis with five ports (rfin, x, tank_p, tank_s, out)
 instead of four AC sweeps: a code costs one operating point, not three or four, and the sweep's points next to
-nothing; the post step turns the ports' admittances into the AC runs' currents and voltages. The follower's two
+nothing; the post step turns the ports' admittances into the AC runs' currents and voltages. A sixth port on vss
+gives the run with vss driven against vdd at every code, at no further operating point. The follower's two
 transients run 4 ns and are read from 2 to 4 ns (the model bench: 6 ns, 4 to 6 ns)."""
 
 import os
@@ -36,8 +37,10 @@ from system import REFERENCE_CODE, STDCELLS, TARGET_DB, TRIM_DBM, vthr_at  # noq
 # against vss, as the model bench reads them (v(x, vdd), v(out, vss)). The post step takes the capacitors and the
 # CCVS out again. KLU's operating point failed at every code of some samples with the tank nodes held through a coil
 # and a capacitor, and at some codes with ports of 1 or 10 mohm and no CCVS; with 1 ohm and the CCVS it converged.
+# Port 6 reaches vss through 1 uF against vdd: the model bench's run with a current into vss (Ivss), which
+# fits the cascodes' body and the loads of x and the tank nodes to vss.
 FIT_SP = "sp lin 16 1.74e9 7.065e9"     # the points of the model bench's FIT_AC
-PORTS = ("rfin", "x", "tank_p", "tank_s", "out")
+PORTS = ("rfin", "x", "tank_p", "tank_s", "out", "vss")
 COUPLING_C = 1e-6
 TANK_Z0 = 1.0
 
@@ -57,6 +60,8 @@ Hts tank_s port_s Vts -{tank_z0}
 Vts port_s vdd dc 0 ac 1 portnum 4 z0 {tank_z0}
 Cpo out port_o {coupling}
 Vpo port_o vss dc 0 ac 1 portnum 5 z0 50
+Cpv vss port_v {coupling}
+Vpv port_v vdd dc 0 ac 1 portnum 6 z0 50
 
 .control
 set wr_singlescale
@@ -70,12 +75,12 @@ end
 .endc
 .end
 """
-Y_VECTORS = " ".join(f"Y_{i}_{j}" for i in range(1, 6) for j in range(1, 6))
+Y_VECTORS = " ".join(f"Y_{i}_{j}" for i in range(1, len(PORTS) + 1) for j in range(1, len(PORTS) + 1))
 
 
 def port_admittance(data):
-    """Y of the five ports from a wrdata file of Y_1_1 to Y_5_5, the coupling capacitors of x and out and the
-    CCVS of tank_p and tank_s taken out: the frequencies and Y, one 5 x 5 matrix a frequency."""
+    """Y of the six ports from a wrdata file of Y_1_1 to Y_6_6, the coupling capacitors of x, out and vss and the
+    CCVS of tank_p and tank_s taken out: the frequencies and Y, one 6 x 6 matrix a frequency."""
     freq = data[:, 0]
     size = len(PORTS)
     y = np.empty((len(freq), size, size), complex)
@@ -83,7 +88,7 @@ def port_admittance(data):
         for column in range(size):
             y[:, row, column] = rf.complex_columns(data, 1 + 2 * (size * row + column))
     z = np.linalg.inv(y)
-    for port in (PORTS.index("x"), PORTS.index("out")):
+    for port in (PORTS.index("x"), PORTS.index("out"), PORTS.index("vss")):
         z[:, port, port] -= 1 / (2j * np.pi * freq * COUPLING_C)
     for port in (PORTS.index("tank_p"), PORTS.index("tank_s")):
         z[:, port, port] += TANK_Z0
@@ -91,20 +96,22 @@ def port_admittance(data):
 
 
 def ac_runs(y):
-    """The AC deck's runs from the ports' Y: rfin in 50 ohm, out open, x fed by a current (1 A or none), tank_p
-    and tank_s held (0 or 1 V), or the EMF of 1 V behind 50 ohm. Each run as the AC deck writes it: the branch
-    currents of Vtp and Vts, then v(x), v(out) and v(rfin)."""
-    free, held = [0, 1, 4], [2, 3]
+    """The AC deck's runs from the ports' Y: rfin in 50 ohm, out open, x or vss fed by a current (1 A or none),
+    tank_p and tank_s held (0 or 1 V), or the EMF of 1 V behind 50 ohm. Each run as the AC deck writes it: the
+    branch currents of Vtp and Vts, then v(x), v(out), v(rfin) and v(vss), each against its port's reference."""
+    free, held = [0, 1, 4, 5], [2, 3]
     a = y[:, free][:, :, free].copy()
     a[:, 0, 0] += 1 / 50.0
     runs = {}
-    for name, source, hold in (("split", (0, 1, 0), (0, 0)), ("primary", (0, 0, 0), (1, 0)),
-                               ("secondary", (0, 0, 0), (0, 1)), ("input", (1 / 50.0, 0, 0), (0, 0))):
+    for name, source, hold in (("split", (0, 1, 0, 0), (0, 0)), ("primary", (0, 0, 0, 0), (1, 0)),
+                               ("secondary", (0, 0, 0, 0), (0, 1)), ("input", (1 / 50.0, 0, 0, 0), (0, 0)),
+                               ("ground", (0, 0, 0, 1), (0, 0))):
         hold = np.array(hold, complex)
         rhs = np.array(source, complex)[None, :] - y[:, free][:, :, held] @ hold
         v = np.linalg.solve(a, rhs[..., None])[..., 0]
         current = np.einsum("fij,fj->fi", y[:, held][:, :, free], v) + y[:, held][:, :, held] @ hold
-        runs[name] = {"vtp": -current[:, 0], "vts": -current[:, 1], "x": v[:, 1], "out": v[:, 2], "rfin": v[:, 0]}
+        runs[name] = {"vtp": -current[:, 0], "vts": -current[:, 1], "x": v[:, 1], "out": v[:, 2], "rfin": v[:, 0],
+                      "vss": v[:, 3]}
     return runs
 
 
@@ -124,9 +131,10 @@ def split_sp(folder, env, codes, input_codes, name):
             ac = ac_runs(y)
         except np.linalg.LinAlgError as error:
             raise rf.MeasurementError(f"{name}: the ports' admittances at code {code} are singular ({error})")
-        runs_of_code = [[-ac[part]["vtp"], -ac[part]["vts"], ac[part]["x"]]
-                        for part in ("split", "primary", "secondary")]
-        parameters = model.fit_cascode(freq, *runs_of_code)
+        runs_of_code = [[-ac[part]["vtp"], -ac[part]["vts"], ac[part]["x"], ac[part]["vss"]]
+                        for part in ("split", "primary", "secondary", "ground")]
+        parameters = model.fit_cascode(freq, *runs_of_code[:3],
+                                       grounded=model.ground_response(runs_of_code[0], runs_of_code[3]))
         per_code[code] = (parameters, ac["primary"]["out"])
         if code in input_codes:
             drawn = -np.column_stack([ac["input"]["vtp"], ac["input"]["vts"]])
@@ -184,8 +192,8 @@ def fit_codes(folder, env, cards, codes, name):
     card = next(iter(cards.values()))
     collector = model.collector_side(freq, card, coil_values())
     for code, (parameters, _) in per_code.items():
-        model.without_collector(freq, parameters, collector)
-        del parameters["x_load"]
+        model.without_collector(freq, parameters, collector, card["cxv"])
+        del parameters["x_load"], parameters["x_vss"]
         cards[code] = dict(card, **parameters)
     return cards
 

@@ -202,68 +202,116 @@ def input_network(freq, p, coil, split):
     """Drawn tank currents and input impedance for a 1 V EMF, by nodal analysis of the model's input.
 
     split: the steering pair of the code (fit_cascode), measured against vdd; the tank nodes are held at the
-    IP's supply d, and x's own load (gx, cx, measured from vdd) returns to d."""
+    IP's supply d, x's own load (gx, cx) returns to d and its load to vss (gxv, cxv) to g. The cascodes' bulk
+    is on g: their body transconductance gb1, gb2 acts on v(x, g), and the tank nodes' loads to vss (cpv, csv)
+    draw from the held nodes as g moves."""
     drawn = np.empty((len(freq), 2), complex)
     impedance = np.empty(len(freq), complex)
+    packaged = _packaged(coil)
     for row, f in enumerate(freq):
         s = 2j * np.pi * f
         y, index = _input_matrix(f, p, coil)
         first = split["g1"] + s * split["cg1"] + split["gd1"] + s * split["cd1"]
         second = split["g2"] + s * split["cg2"] + split["gd2"] + s * split["cd2"]
-        x = index["x"]
+        body = split.get("gb1", 0.0) + split.get("gb2", 0.0)
+        x, d, g = index["x"], index["d"], index["g"]
         value = split["gx"] + s * split["cx"] + first + second
         y[x, x] += value
-        if _packaged(coil):                           # the held tank nodes and x's own load sit on d
-            d = index["d"]
+        if packaged:                           # the held tank nodes and x's own load sit on d
             y[x, d] -= value
             y[d, x] -= value
             y[d, d] += value
+            # the body current, from x to the held tank nodes (d), driven by v(x, g)
+            y[x, x] += body
+            y[x, g] -= body
+            y[d, x] -= body
+            y[d, g] += body
+            to_vss = split.get("gxv", 0.0) + s * split.get("cxv", 0.0)
+            y[x, x] += to_vss
+            y[x, g] -= to_vss
+            y[g, x] -= to_vss
+            y[g, g] += to_vss
+            tanks = s * (split.get("cpv", 0.0) + split.get("csv", 0.0))
+            y[d, d] += tanks
+            y[d, g] -= tanks
+            y[g, d] -= tanks
+            y[g, g] += tanks
         source = np.zeros(len(index), complex)
         source[index["rfin"]] = 1 / 50.0
         v = np.linalg.solve(y, source)
-        vx = v[index["x"]] - v[index["d"]]
-        drawn[row] = -first * vx, -second * vx
+        vx = v[x] - v[d]
+        vv = v[g] - v[d] if packaged else 0.0
+        gb1, gb2 = split.get("gb1", 0.0), split.get("gb2", 0.0)
+        drawn[row] = (-(first + gb1) * vx + (gb1 - s * split.get("cpv", 0.0)) * vv,
+                      -(second + gb2) * vx + (gb2 - s * split.get("csv", 0.0)) * vv)
         impedance[row] = v[index["rfin"]] / ((1 - v[index["rfin"]]) / 50.0)
     return drawn, impedance
 
 
 def collector_side(freq, p, coil):
-    """Admittance that the model's Q1 and input network present at x against d (rfin in 50 ohm): a current
-    from d into x, as the model bench injects it."""
-    values = np.empty(len(freq), complex)
+    """Admittances that the model's Q1 and input network present at x (rfin in 50 ohm), with x and vss held
+    against d: the current into x is yxx v(x, d) + yxv v(vss, d). Returns (yxx, yxv); yxv is 0 where the model
+    carries no package (vss and d are then the board's ground)."""
+    yxx = np.empty(len(freq), complex)
+    yxv = np.zeros(len(freq), complex)
     for row, f in enumerate(freq):
         y, index = _input_matrix(f, p, coil)
-        source = np.zeros(len(index), complex)
-        source[index["x"]] = 1.0
-        if _packaged(coil):
-            source[index["d"]] = -1.0
+        x, d, g = index["x"], index["d"], index["g"]
+        if not _packaged(coil):
+            source = np.zeros(len(index), complex)
+            source[x] = 1.0
+            yxx[row] = 1 / np.linalg.solve(y, source)[x]
+            continue
+        source = np.zeros((len(index), 2), complex)
+        source[x, 0], source[d, 0] = 1.0, -1.0          # a current from d into x, then from d into g
+        source[g, 1], source[d, 1] = 1.0, -1.0
         v = np.linalg.solve(y, source)
-        values[row] = 1 / (v[index["x"]] - (v[index["d"]] if _packaged(coil) else 0.0))
-    return values
+        ports = np.array([v[x] - v[d], v[g] - v[d]])      # port voltages, one column an injection
+        held = np.linalg.inv(ports)
+        yxx[row], yxv[row] = held[0, 0], held[0, 1]
+    return yxx, yxv
 
 
-INPUT_FREE = ("cin", "cdc", "rb", "re", "cpi", "cbe", "cb", "cmu", "nvt")
+INPUT_FREE = ("cin", "cdc", "rb", "re", "cpi", "cbe", "cb", "cmu", "cxv")
 # physical ranges of the free values: the fit stays inside them
 INPUT_RANGE = {"cin": (0.2e-12, 2e-12), "cdc": (2e-12, 30e-12), "rb": (0.2, 30.0), "re": (0.05, 10.0),
                "cpi": (10e-15, 2e-12), "cbe": (0.2e-12, 2e-12), "cb": (1e-15, 0.5e-12), "cmu": (5e-15, 0.3e-12),
-               "nvt": (0.022, 0.06)}
+               "cxv": (10e-15, 1e-12)}
+
+
+def thermal_voltage(celsius):
+    """kT/q: Q1's ic / gm at its internal junction (ideality 1). The fit does not free it: with re free the two
+    trade along a flat valley (gm / (1 + gm re) alike), and the fit ran to whichever bound it met first; the
+    emitter's and the high injection's share of the drop stands in re."""
+    return 1.380649e-23 * (celsius + 273.15) / 1.602176634e-19
 
 
 def band_weight(freq):
     return 1 + 4 * (np.exp(-((freq - 2.45e9) / 0.3e9) ** 2) + np.exp(-((freq - 6e9) / 0.5e9) ** 2))
 
 
-def fit_input(freq, runs, ic, beta, coil, start):
+def fit_input(freq, runs, ic, beta, nvt, coil, start):
     """Fit the model's input network to the drawn tank currents and input impedance of the EMF runs.
 
-    runs: (split, drawn, impedance) of each code used, drawn with columns primary and secondary."""
+    runs: (split, drawn, impedance) of each code used, drawn with columns primary and secondary. Where the
+    package is in coil, the fit holds the model's x to the run that drives vss as well (fit_cascode's x_vss):
+    the current into x for 1 V of v(vss, vdd), x held, less the cascodes' body, is x's capacitance to vss (cxv)
+    less what Q1 and its input network put there."""
     weight = band_weight(freq)
+    s = 2j * np.pi * freq
 
     def residual(logs):
-        p = dict(zip(INPUT_FREE, np.exp(logs)), ic=ic, beta=beta)
+        p = dict(zip(INPUT_FREE, np.exp(logs)), ic=ic, beta=beta, nvt=nvt)
         parts = []
+        collector = collector_side(freq, p, coil)
         for split, drawn, impedance in runs:
+            split = dict(split)
+            without_collector(freq, split, collector, p["cxv"])
             model_drawn, model_impedance = input_network(freq, p, coil, split)
+            if _packaged(coil):
+                scale = split["g1"] + split["g2"] + split["gb1"] + split["gb2"]
+                error = (s * p["cxv"] - collector[1] - split["x_vss"]) / scale
+                parts += [weight * error.real, weight * error.imag]
             scale = np.abs(drawn).sum(axis=1)
             for column in range(2):
                 error = (model_drawn[:, column] - drawn[:, column]) / scale
@@ -278,12 +326,16 @@ def fit_input(freq, runs, ic, beta, coil, start):
     result = optimize.least_squares(residual, logs, bounds=(low, high), max_nfev=2000)
     if not result.success:
         raise FitError(f"input fit: {result.message}")
-    return dict(zip(INPUT_FREE, np.exp(result.x))), float(np.max(np.abs(residual(result.x))))
+    shared = dict(zip(INPUT_FREE, np.exp(result.x)))
+    return shared, float(np.max(np.abs(residual(result.x))))
 
 
-def without_collector(freq, values, collector):
-    """The x load of a code less what the model's own Q1 and input network put there."""
-    values["gx"], values["cx"] = _lumped(freq, values["x_load"] - collector)
+def without_collector(freq, values, collector, cxv):
+    """The x load of a code to d less what the model's own Q1 and input network and x's capacitance to vss (cxv,
+    from the input fit) put there."""
+    yxx, _ = collector
+    values["gxv"], values["cxv"] = 0.0, cxv
+    values["gx"], values["cx"] = _lumped(freq, values["x_load"] - yxx - 2j * np.pi * freq * cxv)
 
 
 def _lumped(freq, admittance):
@@ -294,31 +346,79 @@ def _lumped(freq, admittance):
             float(np.sum(weight * admittance.imag * w) / np.sum(weight * w * w)))
 
 
-def fit_cascode(freq, injected, primary, secondary):
+def ground_response(injected, ground):
+    """What v(vss, vdd) does at x and the tank nodes, from two runs with the tank nodes held: a unit current
+    into x, and one into vss; each run (drawn from tank_p, drawn from tank_s, v(x, vdd), v(vss, vdd)).
+
+    Returns (bp, bs, yxv): the currents drawn from tank_p and tank_s, and the current into x, for 1 V of
+    v(vss, vdd) with x held at vdd."""
+    x1, v1 = injected[2], injected[3]
+    x4, v4 = ground[2], ground[3]
+    det = x1 * v4 - v1 * x4
+    bp = (x1 * ground[0] - x4 * injected[0]) / det
+    bs = (x1 * ground[1] - x4 * injected[1]) / det
+    yxv = -x4 / det
+    return bp, bs, yxv
+
+
+def between_codes(grounded, code):
+    """ground_response at code, linear in the code between the codes where it was run (the cascodes' share
+    moves smoothly with the code); the nearest run's beyond them."""
+    known = sorted(grounded)
+    if not known:
+        return None
+    if code in grounded:
+        return grounded[code]
+    result = []
+    for part in range(3):
+        table = np.array([grounded[c][part] for c in known])
+        result.append(np.array([np.interp(code, known, column.real) + 1j * np.interp(code, known, column.imag)
+                                for column in table.T]))
+    return tuple(result)
+
+
+def fit_cascode(freq, injected, primary, secondary, grounded=None):
     """The steering pair and tank-node loads of one code, from three runs with the tank nodes held.
 
-    Each run gives (drawn from tank_p, drawn from tank_s, v(x)): a unit current injected at x, then 1 V on
-    tank_p, then 1 V on tank_s. Model: Mc1 draws -(g1 + j w cg1) v(x) + yd1 (v(p) - v(x)) from the primary
-    (cg1 < 0: the channel's delay), Mc2 likewise
-    from the secondary, x has yx0 to ground, the nodes yp0 and ys0, and the two nodes yps between them."""
-    yxx = 1 / injected[2]
-    a1 = -injected[0] * yxx                 # g1 + yd1
-    a2 = -injected[1] * yxx                 # g2 + yd2
+    Each run gives (drawn from tank_p, drawn from tank_s, v(x), v(vss)), all against vdd: a unit current
+    injected at x, then 1 V on tank_p, then 1 V on tank_s (the last two read v(x) alone). Model: Mc1 draws
+    -(g1 + j w cg1) v(x) + yd1 (v(p) - v(x)) from the primary (cg1 < 0: the channel's delay) and, its bulk on vss,
+    -gb1 v(x, vss); Mc2 likewise from the secondary; x has yx0 to vdd and yxv to vss, the nodes yp0 and ys0 to
+    vdd and cpv, csv to vss, and the two nodes yps between them.
+
+    grounded: (bp, bs, yxv) of ground_response, the response to v(vss, vdd) with x held; the injected run is
+    taken back to v(vss, vdd) = 0 with it. Without it the run's own v(vss) is taken as none."""
+    if grounded is None:
+        grounded = (np.zeros(len(freq), complex),) * 3
+    bp, bs, yxv = grounded
+    vv = injected[3] / injected[2] if len(injected) > 3 else 0.0     # v(vss) per v(x) in the injected run
+    yxx = 1 / injected[2] - yxv * vv
+    a1 = -injected[0] / injected[2] + bp * vv        # g1 + gb1 + yd1
+    a2 = -injected[1] / injected[2] + bs * vv        # g2 + gb2 + yd2
     yd1 = primary[2] * yxx
     yd2 = secondary[2] * yxx
     couple = -primary[1] - a2 * primary[2]  # tank_p to tank_s directly, through the core's wiring
     yp0 = primary[0] - yd1 + a1 * primary[2] - couple
     ys0 = secondary[1] - yd2 + a2 * secondary[2] - couple
     values = {}
+    values["gb1"], cpv = _lumped(freq, bp)   # bp = gb1 - j w cpv
+    values["gb2"], csv = _lumped(freq, bs)
+    values["cpv"], values["csv"] = -cpv, -csv
     values["g1"], values["cg1"] = _lumped(freq, a1 - yd1)
     values["g2"], values["cg2"] = _lumped(freq, a2 - yd2)
+    values["g1"] -= values["gb1"]
+    values["g2"] -= values["gb2"]
     values["gd1"], values["cd1"] = _lumped(freq, yd1)
     values["gd2"], values["cd2"] = _lumped(freq, yd2)
     values["x_load"] = yxx - a1 - a2          # with Q1's collector side; see without_collector
+    values["x_vss"] = -yxv - values["gb1"] - values["gb2"]
     values["gx"], values["cx"] = _lumped(freq, values["x_load"])
+    values["gxv"], values["cxv"] = 0.0, 0.0
     values["gps"], values["cps"] = _lumped(freq, couple)
     values["gp"], values["cp"] = _lumped(freq, yp0)
     values["gs"], values["cs"] = _lumped(freq, ys0)
+    values["cp"] -= values["cpv"]              # the primary run's cp holds the load to vss as well
+    values["cs"] -= values["csv"]
     return values
 
 

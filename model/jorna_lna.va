@@ -74,12 +74,18 @@ module jorna_lna(rfin, out, vss, det, rep);
     parameter real cd2 = 30f;
     parameter real cx = 0.3p;       // cascode node to vdd, less Q1's collector side
     parameter real gx = 1m;
+    parameter real cxv = 0.15p;     // cascode node to vss: the cascodes' source junctions, Q1's collector-substrate
+    parameter real gxv = 0;
+    parameter real gb1 = 10m;       // body transconductances, their bulk on vss: they act on v(x, vss)
+    parameter real gb2 = 5m;
 
     // TANK NODES: C11, C22 (on vdd) with their devices' and wiring's load
     parameter real cp = 0.5p;
     parameter real gp = 0.2m;
     parameter real cs = 1.0p;
     parameter real gs = 0.1m;
+    parameter real cpv = 80f;       // tank nodes to vss: the cascodes' drain junctions, the follower's gate, wiring
+    parameter real csv = 80f;
     parameter real cps = 25f;       // primary to secondary, through the core's wiring
     parameter real gps = 0;
 
@@ -153,10 +159,11 @@ module jorna_lna(rfin, out, vss, det, rep);
         I(e, vss) <+ V(e, vss) / (le * q * (w1 + w2));
 
         // SPLIT: Mc1 and Mc2 (gates on vdd and on vb2, bypassed to vdd) draw from the tank the current that Q1 pulls
-        // out of x
+        // out of x; their bulk on vss adds -gb v(x, vss). x and the tank nodes load vss as well as d.
         I(x, d) <+ cx * ddt(V(x, d)) + gx * V(x, d);
-        I(p, x) <+ -g1 * V(x, d) - cg1 * ddt(V(x, d)) + gd1 * V(p, x) + cd1 * ddt(V(p, x));
-        I(s, x) <+ -g2 * V(x, d) - cg2 * ddt(V(x, d)) + gd2 * V(s, x) + cd2 * ddt(V(s, x));
+        I(x, vss) <+ cxv * ddt(V(x, vss)) + gxv * V(x, vss);
+        I(p, x) <+ -g1 * V(x, d) - cg1 * ddt(V(x, d)) + gd1 * V(p, x) + cd1 * ddt(V(p, x)) - gb1 * V(x, vss);
+        I(s, x) <+ -g2 * V(x, d) - cg2 * ddt(V(x, d)) + gd2 * V(s, x) + cd2 * ddt(V(s, x)) - gb2 * V(x, vss);
 
         // COUPLED TANK, thesis eq. (5.1a) and (5.1b); both coils hang from the supply, dotted there
         V(bl11) <+ l11 * ddt(I(bl11)) + m * ddt(I(bl22));
@@ -168,6 +175,8 @@ module jorna_lna(rfin, out, vss, det, rep);
         I(p, d) <+ cp * ddt(V(p, d)) + gp * V(p, d);
         I(s, d) <+ cs * ddt(V(s, d)) + gs * V(s, d);
         I(p, s) <+ cps * ddt(V(p, s)) + gps * V(p, s);
+        I(p, vss) <+ cpv * ddt(V(p, vss));
+        I(s, vss) <+ csv * ddt(V(s, vss));
 
         // FOLLOWER: drain on vdd, square law about idf; the device cuts off where the load asks more than idf
         isig = gmf * V(p, vss) - gsf * V(sfo, vss);

@@ -68,6 +68,7 @@ def test_equations_known_values():
 #     alpha = I2 / I1 = g2 / g1; both cascodes draw from their tank node in the same sense and the coils are
 #     dotted at the supply, so the zero is that of eq. (5.5), with +alpha M;
 #   gp = gs = 0, cp = C11, cs = C22: the tank nodes carry only the thesis' C11 and C22;
+#   cxv = gxv = cpv = csv = gb1 = gb2 = 0: nothing of x or the tank nodes returns to vss, no body term;
 #   csf = cdin = 1e-18, cout = 1 uF: the follower is gmf / gsf, and the 50 ohm load takes no part.
 
 G1 = 0.1
@@ -76,7 +77,7 @@ CARD = (
     f"l11={L11} l22={L22} k={K} cp={C11} cs={C22} gp=0 gs=0 q=1e7 "
     "l1=1m cdc=1u lbase=10f le=10f cin=1e-18 cpad=1e-18 cb=1e-18 cpi=1e-18 rb=1 re=1 cx=0 "
     "csf=1e-18 cdin=1e-18 cout=1u gx=0 cg1=0 cg2=0 gd1=0 cd1=0 gd2=0 cd2=0 cps=0 gps=0 "
-    "cbe=1e-18 cmu=1e-18"
+    "cbe=1e-18 cmu=1e-18 cxv=0 gxv=0 cpv=0 csv=0 gb1=0 gb2=0"
 )
 
 DECK = """jorna_lna coupled tank
@@ -187,9 +188,11 @@ FAULTS = {
     # the follower on s reads V2 / I1 = Z21 + alpha Z22, whose zero lies above both poles (2.33 GHz at alpha = 0.5)
     "follower_on_secondary": ("isig = gmf * V(p, vss)", "isig = gmf * V(s, vss)", 0.5),
     # g1 from s and g2 from p turn alpha into 1 / alpha; at alpha = 1 the swap would not show
-    "cascodes_swapped": ("I(p, x) <+ -g1 * V(x, d) - cg1 * ddt(V(x, d)) + gd1 * V(p, x) + cd1 * ddt(V(p, x));\n"
+    "cascodes_swapped": ("I(p, x) <+ -g1 * V(x, d) - cg1 * ddt(V(x, d)) + gd1 * V(p, x) + cd1 * ddt(V(p, x))"
+                         " - gb1 * V(x, vss);\n"
                          "        I(s, x) <+ -g2 * V(x, d) - cg2 * ddt(V(x, d))",
-                         "I(s, x) <+ -g1 * V(x, d) - cg1 * ddt(V(x, d)) + gd1 * V(p, x) + cd1 * ddt(V(p, x));\n"
+                         "I(s, x) <+ -g1 * V(x, d) - cg1 * ddt(V(x, d)) + gd1 * V(p, x) + cd1 * ddt(V(p, x))"
+                         " - gb1 * V(x, vss);\n"
                          "        I(p, x) <+ -g2 * V(x, d) - cg2 * ddt(V(x, d))", 0.5),
 }
 
