@@ -221,22 +221,23 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   emitter's and the high injection's share.
 - 2026-12-25 · model bench at tt, ss_cold, ss_hot and ff_cold (`signoff sim signoff/jorna.toml model --corner
   C`, -j 1, the extracted core; commit 6048435) · the input fit is off its bounds at every corner with
-  physical values: rb 3.50, 3.74, SS_HOT_RB and 2.88 ohm, re 0.40, 0.41, SS_HOT_RE and 0.15 ohm, cpi 0.43,
-  0.36, SS_HOT_CPI and 0.60 pF, cdc 4.07, 4.38, SS_HOT_CDC and 3.59 pF, cxv 168, 178, SS_HOT_CXV and 164 fF
+  physical values: rb 3.50, 3.74, 4.02 and 2.88 ohm, re 0.40, 0.41, 0.74 and 0.15 ohm, cpi 0.43,
+  0.36, 0.35 and 0.60 pF, cdc 4.07, 4.38, 4.81 and 3.59 pF, cxv 168, 178, 175 and 164 fF
   (tt, ss_cold, ss_hot, ff_cold), gb1 3.5 to 4.0 mS at code 14 (about a tenth of g1), cpv 82 to 88 fF; the
-  fit's residual 0.069, 0.056, SS_HOT_RES and 0.090. model_agreement (model.model_error_db) 0.645, 0.385,
-  SS_HOT_ERR and 0.650 dB: met at every corner, but worse than the 0.421 to 0.451 dB of the fit on its bounds.
+  fit's residual 0.069, 0.056, 0.104 and 0.090. model_agreement (model.model_error_db) 0.645, 0.385,
+  0.439 and 0.650 dB: met at every corner, but worse than the 0.421 to 0.451 dB of the fit on its bounds.
   The model is low at 2.45 GHz, by 0.18 dB at code 0 to 0.65 dB at code 31 (tt), and at 6 GHz by 0.12 to 0.22
   dB. The tank nodes' and x's loads to vss each take gain (tt, the fit with nvt free, the model's AC run again
   with the one folded back to d: 0.13 and 0.11 dB at code 31, 2.45 GHz; folding the body back into g1 and g2
-  loses 0.08 dB), and with all three folded code 31 is still 0.51 dB low at 2.45 GHz: what the fit on its bounds made up lies outside the input
-  network, on the tank's side (the secondary's share grows with the code), and was not found in this session.
-  model_trim_tone 0.107, 0.52, SS_HOT_TONE and 0.407 dB; model_detector 4.28, 2.92, SS_HOT_DET and 8.18 mV:
+  loses 0.08 dB), and with all three folded code 31 is still 0.51 dB low at 2.45 GHz: what the fit on its
+  bounds made up lies outside the input network, on the tank's side (the secondary's share grows with the code), and was not found in this session.
+  model_trim_tone 0.107, 0.52, 0.412 and 0.407 dB; model_detector 4.28, 2.92, 1.98 and 8.18 mV:
   both missed at every corner, each after three or more recorded attempts, and stay missed (best figures: tone
   0.027 dB at tt and 0.155 dB at ss_cold, detector 1.52 mV at ss_cold, from the previous commit's fit). The
   fourth run costs six AC sweeps at tt's split deck of 39.7 s CPU (about 2.3 s); model_trim's sixth port costs
   no operating point. model_trim (2 samples) on this commit: ss_cold trim error 0.595 and 0.637 dB (codes 7 to
-  9), ff_cold FF_TRIM.
+  9), ff_cold 0.05 and 0.316 dB (codes 12 and 13);
+  the input fit's bounds in model_trim's samples were not read.
 
 ## Blocks
 
