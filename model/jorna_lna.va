@@ -22,7 +22,7 @@ module jorna_lna(rfin, out, vss, det, rep);
     electrical pad, l1m, lb, lbm, b, bq, bi, ei, ew, e, lem, x, pm, p, sm, s, sfo, d, dm;
 
     // COILS (lumped, outside the core): Q = q at f1 and f2
-    parameter real l1 = 2.54n;      // pad shunt
+    parameter real l1 = 2.1n;       // pad shunt
     parameter real lbase = 1.21n;   // base coil
     parameter real le = 0.307n;     // emitter degeneration
     parameter real l11 = 1.9n;      // primary, 6 GHz
