@@ -460,7 +460,7 @@ def fit_cards(folder, env, codes, per_code, freq, runs, currents, amplitudes, be
 
     cards = {code: dict(shared, **per_code[code][0]) for code in codes}
     quality = {"input": input_error, "follower": follower_error, "detector_mv": detector_error,
-               "detector_offset": levels[0]}
+               "detector_offset": levels[0], "input_at_bounds": model.at_bounds(shared)}
     return cards, quality
 
 
@@ -562,6 +562,10 @@ def main():
     compression = p1db(folder, cards[REFERENCE_CODE])
 
     print(f"model_fit_input_residual = {quality['input']:.4f}")
+    # a value of the input fit on a bound of its physical range: the fit failed to find the circuit's value
+    print(f"model_fit_input_at_bounds = {len(quality['input_at_bounds'])}")
+    if quality["input_at_bounds"]:
+        print("input fit on a bound: " + ", ".join(quality["input_at_bounds"]))
     print(f"model_fit_follower_residual = {quality['follower']:.4f}")
     print(f"model_fit_detector_residual_mv = {quality['detector_mv']:.3f}")
     print(f"model_follower_compression_db = {quality['follower_compression_db']:.3f}")

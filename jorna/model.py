@@ -279,6 +279,17 @@ INPUT_RANGE = {"cin": (0.2e-12, 2e-12), "cdc": (2e-12, 30e-12), "rb": (0.2, 30.0
                "cxv": (10e-15, 1e-12)}
 
 
+def at_bounds(values, margin=0.01):
+    """The input fit's free values that ended within margin (a fraction, on a log scale) of their range's ends:
+    a fit that ends on a bound has not found the circuit's value, and is a failure."""
+    found = []
+    for name in INPUT_FREE:
+        low, high = INPUT_RANGE[name]
+        if abs(np.log(values[name] / low)) < margin or abs(np.log(high / values[name])) < margin:
+            found.append(name)
+    return found
+
+
 def thermal_voltage(celsius):
     """kT/q: Q1's ic / gm at its internal junction (ideality 1). The fit does not free it: with re free the two
     trade along a flat valley (gm / (1 + gm re) alike), and the fit ran to whichever bound it met first; the

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from jorna import model as fit
 from jorna import rf
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -244,3 +245,12 @@ def test_shapes_without_two_poles_and_a_zero_raise():
         extrema(f, 1 / (np.abs(f - 1e9) + 1e6))                         # one pole
     with pytest.raises(rf.MeasurementError, match="maxima"):
         extrema(f, sum(1 / (np.abs(f - p) + 1e6) for p in (1e9, 1.5e9, 2e9)))   # a third pole
+
+
+def test_fit_at_bounds():
+    """A value within 1 % of an end of its physical range is named; one inside is not."""
+    inside = {name: (low * high) ** 0.5 for name, (low, high) in fit.INPUT_RANGE.items()}
+    assert fit.at_bounds(inside) == []
+    low, high = fit.INPUT_RANGE["rb"]
+    assert fit.at_bounds(dict(inside, rb=low * 1.005)) == ["rb"]
+    assert fit.at_bounds(dict(inside, cpi=fit.INPUT_RANGE["cpi"][1])) == ["cpi"]
