@@ -384,7 +384,7 @@ One reviewer read the landed netlists and benches and ran its own decks; the pac
        1.515 at the spread's worst end (ff_cold, ground 0.2 nH, supply 0.5 nH; S12 there -33.5 dB); worst
        S11 into the mixer's input over the spread -12.0 dB at 2.45 GHz (ss_hot, 0.2 / 0.5 nH). Sweep at the
        four corners on the same commit: s11_2g45 -14.0 dB and s11_6g -18.8 dB at worst (ss_hot). The kick
-       transient (make package, ff_cold, commit 5999916, before L1's change): a 2 mA step into vdd dips the
+       transient (make package, ff_cold, commit 6362aa2; Review findings, section The package's spread): a 2 mA step into vdd dips the
        supply by 3.4 to 3.5 mV, which settles within 1 mV 1.8 ns after the step; the output's swing falls
        from 0.73 to 0.06 to 0.006 mV over three windows, input open, shorted or on 50 ohm, codes 0 and 28.
    * - R45
@@ -425,7 +425,7 @@ One reviewer read the landed netlists and benches and ran its own decks; the pac
      - None needed: the review's run of the stability deck from 1 to 100 GHz at ff_cold on the stated package
        gave a least mu of 1.34 at 6.3 GHz (code 0). Not a fault; the bench's range is kept.
      - The review's run (stability deck to 100 GHz, ff_cold, extracted core of commit 5172459); after the
-       ground's change, make package at ff_cold on the drawn core of commit 5999916 (benches/stability_100g.sp,
+       ground's change, make package at ff_cold on the drawn core of commit 6362aa2 (benches/stability_100g.sp,
        32 codes, 0.1 to 100 GHz): least mu from 1 to 100 GHz 1.523 (code 31, at 100 GHz), 1.0103 at 0.1 GHz.
 
 Review of the comparator's idle state (C1 to C4)

@@ -90,7 +90,7 @@ from the same two-ports, the gains at code 14):
 From 0.1 GHz up the least mu is 1.010 to 1.016, at 0.1 GHz, where both ports reflect almost fully and mu
 tends to 1/|S22|; S12 at the least mu from 1 GHz up is -33.5 dB at worst (ff_cold, ground 0.2 nH, supply
 0.5 nH, code 0). To 100 GHz at ff_cold on the stated package the least mu is 1.523 (make package, commit
-5999916). A 2 mA step into vdd (make package, ff_cold, codes 0 and 28, input open, shorted or on 50 ohm) dips
+6362aa2). A 2 mA step into vdd (make package, ff_cold, codes 0 and 28, input open, shorted or on 50 ohm) dips
 the supply by 3.5 mV at most, which settles within 1 mV 1.8 ns after the step, with no ringing that grows.
 
 ## Specification

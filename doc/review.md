@@ -1,8 +1,8 @@
 # Review findings and how they are handled
 
-The longer evidence of the reviews' findings R1 to R34. Every review's table, with each finding's severity and
-the run that covers it, is the design review (design_review.rst in this folder); the findings R35 to R48 stand
-there, with the longer evidence of R46 in CI times (section The 2-core sign-off).
+The longer evidence of the reviews' findings R1 to R34, and of R44 and R48. Every review's table, with each
+finding's severity and the run that covers it, is the design review (design_review.rst in this folder); the
+findings R35 to R48 stand there, with the longer evidence of R46 in CI times (section The 2-core sign-off).
 
 The plan's design review found R1 to R14; the review of the first cut on transistors found R15 to R26:
 R15 to R22 and R25 are in the second table, and R18, R23, R24 and R26 of the model and the trim in the third.
@@ -140,3 +140,45 @@ up here and stay open.
 | R32 | the datasheet named plots that were not there | jorna/plots.py draws every plot that the datasheet names from a named sign-off run (`make plots`): gain against frequency and code, worst S11 over the codes, the noise figures, the trim transient, and the trim error over the model's mismatch samples beside the transistors' trim; doc/layout.png (`make picture`, layout/picture.py) names the five blocks, the four decoupling groups with their pF and the ports, with a 50 um scale bar, and fails if two labels overlap. The datasheet's model table has every corner | the committed doc/*.png, drawn from the CI run; tests/test_plots.py (CI pytest: the values reader on a known file and a garbled one, and the core's netlist for the titles read from a run's cells file); the datasheet's model table, CI |
 | R33 | the sign-off took twice its aim | The trim transient was profiled (ngspice's rusage: device evaluation three quarters of it, the DAC's 536 rppd units 43 % of that) and cut: three clocks a bit, KLU on the decks without .noise, the two tones in their own transient at the trimmed code, the trim transient stopping after done, coarser print steps on DAC settling and start-up, the sweep at 50 MHz points, model_trim one code at a time, the fault replica_sink_doubled on its own seconds-long bench; each against a finer run, every figure within 0.02 dB (CI times, section Cuts). The Touchstone bench runs beside the sign-off. Where KLU's operating point fails, the model benches run the deck again with the default solver | CI: .ci/run 33.6 min (2014 s, exit 0) on 8 cores; the sign-off's runs 214.8 core-minutes (each run's first to last file time; 166.6 min of CPU where the bench writes it); the system bench 14.9 to 17.6 min a corner, 9 min 39 s at tt alone. The CI run of commit f219be3 (the same figures): 30.7 min, 193.7 core-minutes, the system bench 15.2 to 16.9 min a corner. The CI run of commit 75dd87d (the same figures): 32.0 min, 205.0 core-minutes, 14.8 to 16.7 min a corner. Still open: all three aims are missed in CI, where eight runs share the eight cores (CI times) |
 | R34 | the steering law and the two-tone window had edges | The sweep prints the travel of G6 - G2.45 over codes 0 to 30 beside the locked row over 32. The two tones run in their own transient at the trimmed code from its operating point (no switch), window 20 to 40 ns, 2 ps step limit: against a window from 40 to 60 ns the rows moved by at most 0.002 dB, against 1 ps by at most 0.012 dB (CI times, section System bench) | CI sweep, travel over codes 0 to 30: 8.82 (tt), 7.63 (ss_cold), 7.56 (ss_hot) and 9.25 dB (ff_cold), against 16.37, 14.62, 14.40 and 17.17 dB over 32 codes; code 31 stays the steep end. CI system, two-tone G6 against the AC G6 at the same code: 12.266 / 12.322 (tt), 12.763 / 12.942 (ss_cold), 12.528 / 12.704 (ss_hot), 12.023 / 12.051 dB (ff_cold): the two-tone reading 0.03 to 0.18 dB under the AC figure at every corner (the review found -0.52 to +0.27 dB with the former window, before the package); the cause of the remaining difference is not traced |
+
+## The package's spread: R44 and R48
+
+Runs of the drawn core of commit 6362aa2 (the circuit as landed; later commits change the model, docs and
+tests), `signoff sim` of the benches named, on this machine. The returns' change and its review (G1 to G4)
+are in the design review.
+
+The stability deck at the stated package and the spread deck at the spread's four ends (stability and
+stability_spread, all four corners; the spread deck at codes 0, 1, 8, 14, 20, 28, 30 and 31):
+
+| corner | stated: least mu 1-20 GHz (code, GHz, S12 there) | spread: least mu 1-20 GHz, its end | least mu 0.1-20 GHz, stated and spread |
+|---|---|---|---|
+| tt | 1.647 (0, 1.0, -43.2 dB) | 1.630 (ground 0.2 nH, supply 0.5 nH) | 1.012 |
+| ss_cold | 1.786 (0, 1.0, -44.4 dB) | 1.766 (0.2 / 0.5 nH) | 1.016 |
+| ss_hot | 1.776 (0, 1.0, -42.5 dB) | 1.751 (0.2 / 2 nH) | 1.014 |
+| ff_cold | 1.531 (0, 1.0, -43.7 dB) | 1.515 (0.2 / 0.5 nH, S12 -33.5 dB) | 1.010 |
+
+Every least mu from 1 GHz up falls at the 1 GHz edge, code 0, where mu still rises toward the bands; from
+0.1 GHz up the least is at 0.1 GHz, where both ports reflect almost fully. Before the change the same stated
+deck read 1.333 at 6.32 GHz (ff_cold, S12 -28.7 dB), and with the down-bond at 0.2 nH 0.413 at 6.32 GHz and
+-0.11 at 0.563 GHz (code 28).
+
+`make package` at ff_cold (benches/kick.sp and benches/stability_100g.sp through benches/datasheet.toml, run
+on the same circuit):
+
+- Stability to 100 GHz, stated package, 32 codes: least mu from 1 to 100 GHz 1.523 (code 31, at 100 GHz,
+  S12 -59.6 dB); from 0.1 GHz 1.0103. R48's run before the change read 1.34 at 6.3 GHz.
+- Kick: 2 mA drawn from vdd to vss on the die, rising in 1 ns at 20 ns, codes 0 and 28, the input open
+  (1 Gohm to the board), shorted (1 mohm) and on 50 ohm:
+
+| code, input | supply dip (mV) | settled within 1 mV after the step (ns) | out peak-to-peak, 22-42 / 42-62 / 80-100 ns (mV) | rfin peak-to-peak, 22-42 / 80-100 ns (mV) |
+|---|---|---|---|---|
+| 0, open | 3.52 | 1.84 | 0.733 / 0.0001 / 0.00001 | 0.096 / 0.00002 |
+| 0, shorted | 3.36 | 1.81 | 0.730 / 0.061 / 0.0063 | 0.00001 / 0.0000001 |
+| 0, 50 ohm | 3.50 | 1.84 | 0.780 / 0.061 / 0.0063 | 0.109 / 0.0002 |
+| 28, open | 3.51 | 1.84 | 0.730 / 0.059 / 0.0061 | 0.095 / 0.0002 |
+| 28, shorted | 3.36 | 1.81 | 0.725 / 0.059 / 0.0061 | 0.00001 / 0.0000001 |
+| 28, 50 ohm | 3.50 | 1.84 | 0.772 / 0.059 / 0.0061 | 0.109 / 0.0002 |
+
+The swing falls from window to window in every case, by ten times or more: no ringing grows. The second
+window holds 0.06 mV with the input shorted or on 50 ohm at code 0, and at code 28 whatever the input, but
+0.0001 mV with the input open at code 0; that difference is not traced.
