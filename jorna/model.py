@@ -347,6 +347,68 @@ def without_collector(freq, values, collector, cxv):
     yxx, _ = collector
     values["gxv"], values["cxv"] = 0.0, cxv
     values["gx"], values["cx"] = _lumped(freq, values["x_load"] - yxx - 2j * np.pi * freq * cxv)
+    if "held" in values:
+        close_tank(freq, values, yxx, values.pop("held"))
+
+
+TANK_TAU = 20e-12     # the two-pole high pass of the falling conductance: 8 GHz, above both bands
+TANK_CQ = 0.1e-12     # the series R C of the rising conductance: w R C below 0.05 at 6 GHz
+
+
+def held_tank(freq, values, yxx):
+    """The currents that the model's lumped split and tank loads draw from tank_p and tank_s, the two held at
+    1 V in turn, x free on its load and Q1's collector side (yxx): [[p from p, p from s], [s from p, s from s]]."""
+    s = 2j * np.pi * freq
+    yd1 = values["gd1"] + s * values["cd1"]
+    yd2 = values["gd2"] + s * values["cd2"]
+    a1 = values["g1"] + s * values["cg1"] + values["gb1"] + yd1
+    a2 = values["g2"] + s * values["cg2"] + values["gb2"] + yd2
+    yx = values["gx"] + s * values["cx"] + s * values["cxv"] + yxx + a1 + a2
+    couple = values["gps"] + s * values["cps"]
+    yp = values["gp"] + s * (values["cp"] + values["cpv"])
+    ys = values["gs"] + s * (values["cs"] + values["csv"])
+    vp, vs = yd1 / yx, yd2 / yx
+    return np.array([[yd1 + yp + couple - a1 * vp, -a1 * vs - couple],
+                     [-a2 * vp - couple, yd2 + ys + couple - a2 * vs]])
+
+
+def close_tank(freq, values, yxx, held):
+    """What the lumped split misses of the held tank runs, put back at the tank nodes.
+
+    held: the drawn currents of the primary and secondary runs, as held_tank gives the model's. Each node's own
+    load keeps a conductance that moves with frequency (the follower's gate-source capacitance with its lagging
+    source at tank_p, the cascodes' channel at tank_s): a rising one through a series R C to d, a falling one
+    through a two-pole high pass (TANK_TAU) that turns back to a loss above the bands. Each node's current for
+    the other node's voltage keeps a one-way part (the other cascode's channel through x, the follower's current
+    through vss and vdd): a transconductance g + j w c from one node's voltage into the other node."""
+    w = 2 * np.pi * freq
+    weight = band_weight(freq)
+    rest = held - held_tank(freq, values, yxx)
+    for node, (row, column) in (("p", (0, 0)), ("s", (1, 1))):
+        error = rest[row, column]
+        basis = [np.ones_like(w) + 0j, 1j * w, w ** 2 + 0j]
+        k = _complex_fit(basis, error, weight)[2].real
+        if k >= 0:
+            values[f"rq{node}"], values[f"cq{node}"], values[f"gw{node}"] = k / TANK_CQ ** 2, TANK_CQ, 0.0
+            shape = 1j * w * TANK_CQ / (1 + 1j * w * k / TANK_CQ)
+        else:
+            values[f"rq{node}"], values[f"cq{node}"] = 1.0, 0.0
+            shape = (1j * w * TANK_TAU) ** 2 / (1 + 1j * w * TANK_TAU) ** 2
+            values[f"gw{node}"] = _complex_fit([np.ones_like(w) + 0j, 1j * w, shape], error, weight)[2].real
+            shape = values[f"gw{node}"] * shape
+        dg, dc = _lumped(freq, error - shape)
+        values[f"g{node}"] += dg
+        values[f"c{node}"] += dc
+    values["gsp"], values["csp"] = _lumped(freq, -rest[0, 1])   # drawn from tank_p: -(gsp + j w csp) v(s)
+    values["gpt"], values["cpt"] = _lumped(freq, -rest[1, 0])   # drawn from tank_s: -(gpt + j w cpt) v(p)
+
+
+def _complex_fit(basis, target, weight):
+    """Real coefficients of complex basis functions fitted to a complex target, weighted."""
+    matrix = np.concatenate([np.column_stack([b.real for b in basis]), np.column_stack([b.imag for b in basis])])
+    matrix = matrix * np.concatenate([weight, weight])[:, None]
+    vector = np.concatenate([target.real, target.imag]) * np.concatenate([weight, weight])
+    return np.linalg.lstsq(matrix, vector, rcond=None)[0]
 
 
 def _lumped(freq, admittance):
@@ -422,6 +484,7 @@ def fit_cascode(freq, injected, primary, secondary, grounded=None):
     values["gd1"], values["cd1"] = _lumped(freq, yd1)
     values["gd2"], values["cd2"] = _lumped(freq, yd2)
     values["x_load"] = yxx - a1 - a2          # with Q1's collector side; see without_collector
+    values["held"] = np.array([[primary[0], secondary[0]], [primary[1], secondary[1]]])
     values["x_vss"] = -yxv - values["gb1"] - values["gb2"]
     values["gx"], values["cx"] = _lumped(freq, values["x_load"])
     values["gxv"], values["cxv"] = 0.0, 0.0

@@ -20,6 +20,7 @@ module jorna_lna(rfin, out, vss, det, rep);
     inout rfin, out, vss, det, rep;
     electrical rfin, out, vss, det, rep;
     electrical pad, l1m, lb, lbm, b, bq, bi, ei, ew, e, lem, x, pm, p, sm, s, sfo, d, dm;
+    electrical pq, sq, hp1, hp2, hs1, hs2;
 
     // COILS (lumped, outside the core): Q = q at f1 and f2
     parameter real l1 = 2.1n;       // pad shunt
@@ -88,6 +89,21 @@ module jorna_lna(rfin, out, vss, det, rep);
     parameter real csv = 80f;
     parameter real cps = 25f;       // primary to secondary, through the core's wiring
     parameter real gps = 0;
+    // what the lumped loads miss of the held tank runs: a conductance that rises with frequency, through a series
+    // R C to d (rq, cq), or one that falls, through a two-pole high pass of time constant tw (gw: its value far
+    // above the bands, where it turns back to a loss); and a one-way transconductance from each node's voltage
+    // into the other node (the other cascode's channel through x, the follower's current through vss and vdd)
+    parameter real rqp = 1 from (0:inf);
+    parameter real cqp = 0;
+    parameter real gwp = 0;
+    parameter real rqs = 1 from (0:inf);
+    parameter real cqs = 0;
+    parameter real gws = 0;
+    parameter real tw = 20p from (0:inf);
+    parameter real gsp = 0;         // drawn from tank_p: -(gsp v(s) + csp dv(s)/dt)
+    parameter real csp = 0;
+    parameter real gpt = 0;         // drawn from tank_s: -(gpt v(p) + cpt dv(p)/dt)
+    parameter real cpt = 0;
 
     // FOLLOWER
     parameter real gmf = 0.1;       // gate transconductance
@@ -177,6 +193,18 @@ module jorna_lna(rfin, out, vss, det, rep);
         I(p, s) <+ cps * ddt(V(p, s)) + gps * V(p, s);
         I(p, vss) <+ cpv * ddt(V(p, vss));
         I(s, vss) <+ csv * ddt(V(s, vss));
+        I(p, pq) <+ cqp * ddt(V(p, pq));
+        I(pq, d) <+ V(pq, d) / rqp;
+        I(s, sq) <+ cqs * ddt(V(s, sq));
+        I(sq, d) <+ V(sq, d) / rqs;
+        I(hp1) <+ V(hp1) + tw * ddt(V(hp1)) - tw * ddt(V(p, d));
+        I(hp2) <+ V(hp2) + tw * ddt(V(hp2)) - tw * ddt(V(hp1));
+        I(p, d) <+ gwp * V(hp2);
+        I(hs1) <+ V(hs1) + tw * ddt(V(hs1)) - tw * ddt(V(s, d));
+        I(hs2) <+ V(hs2) + tw * ddt(V(hs2)) - tw * ddt(V(hs1));
+        I(s, d) <+ gws * V(hs2);
+        I(p, d) <+ -gsp * V(s, d) - csp * ddt(V(s, d));
+        I(s, d) <+ -gpt * V(p, d) - cpt * ddt(V(p, d));
 
         // FOLLOWER: drain on vdd, square law about idf; the device cuts off where the load asks more than idf
         isig = gmf * V(p, vss) - gsf * V(sfo, vss);
