@@ -454,11 +454,15 @@ def fit_cards(folder, env, codes, per_code, freq, runs, currents, amplitudes, be
 
     # FOLLOWER: SMALL SIGNAL AT THE REFERENCE CODE, CLIPPING FROM ITS OWN DRIVE
     reference = REFERENCE_CODE if REFERENCE_CODE in per_code else codes[0]
-    follower, follower_error = model.fit_follower(freq, per_code[reference][1], cdin)
+    follower, follower_error = model.fit_follower(freq, per_code[reference][1], cdin, coil,
+                                                  per_code[reference][0]["cpv"])
     follower["idf"] = model.fit_clipping(follower, cdin, np.array(FOLLOWER_DRIVE), np.array(amplitudes))
     shared.update(follower)
 
+    # THE TANK NODES: what the lumped split misses of each code's held runs, with the whole model around them
     cards = {code: dict(shared, **per_code[code][0]) for code in codes}
+    for card in cards.values():
+        model.close_tank(freq, card)
     quality = {"input": input_error, "follower": follower_error, "detector_mv": detector_error,
                "detector_offset": levels[0], "input_at_bounds": model.at_bounds(shared)}
     return cards, quality

@@ -195,6 +195,7 @@ def fit_codes(folder, env, cards, codes, name):
         model.without_collector(freq, parameters, collector, card["cxv"])
         del parameters["x_load"], parameters["x_vss"]
         cards[code] = dict(card, **parameters)
+        model.close_tank(freq, cards[code])
     return cards
 
 

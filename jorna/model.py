@@ -347,43 +347,100 @@ def without_collector(freq, values, collector, cxv):
     yxx, _ = collector
     values["gxv"], values["cxv"] = 0.0, cxv
     values["gx"], values["cx"] = _lumped(freq, values["x_load"] - yxx - 2j * np.pi * freq * cxv)
-    if "held" in values:
-        close_tank(freq, values, yxx, values.pop("held"))
 
 
-TANK_TAU = 20e-12     # the two-pole high pass of the falling conductance: 8 GHz, above both bands
+TANK_TAU = 5e-12      # the two-pole high pass of the falling conductance: 32 GHz, w tau below 0.25 in the bands
 TANK_CQ = 0.1e-12     # the series R C of the rising conductance: w R C below 0.05 at 6 GHz
 
 
-def held_tank(freq, values, yxx):
-    """The currents that the model's lumped split and tank loads draw from tank_p and tank_s, the two held at
-    1 V in turn, x free on its load and Q1's collector side (yxx): [[p from p, p from s], [s from p, s from s]]."""
-    s = 2j * np.pi * freq
-    yd1 = values["gd1"] + s * values["cd1"]
-    yd2 = values["gd2"] + s * values["cd2"]
-    a1 = values["g1"] + s * values["cg1"] + values["gb1"] + yd1
-    a2 = values["g2"] + s * values["cg2"] + values["gb2"] + yd2
-    yx = values["gx"] + s * values["cx"] + s * values["cxv"] + yxx + a1 + a2
-    couple = values["gps"] + s * values["cps"]
-    yp = values["gp"] + s * (values["cp"] + values["cpv"])
-    ys = values["gs"] + s * (values["cs"] + values["csv"])
-    vp, vs = yd1 / yx, yd2 / yx
-    return np.array([[yd1 + yp + couple - a1 * vp, -a1 * vs - couple],
-                     [-a2 * vp - couple, yd2 + ys + couple - a2 * vs]])
+CLOSURE = ("rqp", "cqp", "gwp", "rqs", "cqs", "gws", "gsp", "csp", "gpt", "cpt")
+TANK_NODES = INPUT_NODES + ["p", "s", "sfo", "out", "jp", "js"]     # jp, js: the held sources' currents
 
 
-def close_tank(freq, values, yxx, held):
+def _whole_matrix(f, card):
+    """Modified nodal matrix of the whole model at f, rfin in 50 ohm, tank_p and tank_s held against d by two
+    sources (their currents the unknowns jp and js, their voltages the right-hand side's rows jp and js)."""
+    index = {name: number for number, name in enumerate(TANK_NODES)}
+    s = 2j * np.pi * f
+    base, _ = _input_matrix(f, card, card)
+    y = np.zeros((len(TANK_NODES), len(TANK_NODES)), complex)
+    y[:len(INPUT_NODES), :len(INPUT_NODES)] = base
+
+    def admit(a, b, value):
+        for one, other in ((a, b), (b, a)):
+            y[index[one], index[one]] += value
+            y[index[one], index[other]] -= value
+
+    def vccs(out_from, out_to, ctrl_plus, ctrl_minus, g):
+        for node, sign in ((out_from, 1), (out_to, -1)):
+            for ctrl, csign in ((ctrl_plus, 1), (ctrl_minus, -1)):
+                y[index[node], index[ctrl]] += sign * csign * g
+
+    admit("x", "d", card["gx"] + s * card["cx"])
+    admit("x", "g", card.get("gxv", 0.0) + s * card["cxv"])
+    for node, n in (("p", "1"), ("s", "2")):
+        vccs(node, "x", "x", "d", -(card["g" + n] + s * card["cg" + n]))
+        admit(node, "x", card["gd" + n] + s * card["cd" + n])
+        vccs(node, "x", "x", "g", -card["gb" + n])
+    admit("p", "d", card["gp"] + s * card["cp"])
+    admit("s", "d", card["gs"] + s * card["cs"])
+    admit("p", "g", s * card["cpv"])
+    admit("s", "g", s * card["csv"])
+    admit("p", "s", card["gps"] + s * card["cps"])
+    for node in ("p", "s"):
+        if card.get("cq" + node, 0.0):
+            admit(node, "d", s * card["cq" + node] / (1 + s * card["rq" + node] * card["cq" + node]))
+        tw = card.get("tw", TANK_TAU)
+        admit(node, "d", card.get("gw" + node, 0.0) * (s * tw) ** 2 / (1 + s * tw) ** 2)
+    vccs("p", "d", "s", "d", -(card.get("gsp", 0.0) + s * card.get("csp", 0.0)))
+    vccs("s", "d", "p", "d", -(card.get("gpt", 0.0) + s * card.get("cpt", 0.0)))
+    vccs("sfo", "d", "p", "g", -card["gmf"])       # gmf v(p, g) - gsf v(sfo, g) from d into sfo
+    vccs("sfo", "d", "sfo", "g", card["gsf"])
+    admit("sfo", "g", s * card["csf"])
+    admit("sfo", "out", s * card["cout"])
+    admit("out", "g", output_load(2 * np.pi * f, card["cdin"]))
+    for node, current in (("p", "jp"), ("s", "js")):
+        y[index[node], index[current]] -= 1.0         # the source's current into the node
+        y[index["d"], index[current]] += 1.0
+        y[index[current], index[node]] = 1.0           # v(node) - v(d) = the held voltage
+        y[index[current], index["d"]] = -1.0
+    return y, index
+
+
+def held_tank(freq, card):
+    """The currents that the whole model draws from tank_p and tank_s, the two held against d at 1 V in turn, as
+    the split's primary and secondary runs hold them: [[p from p, p from s], [s from p, s from s]].
+
+    card: a code's whole card (the coils and the package in it). The input network, the package and the
+    decoupling, the split, the tank nodes' loads, the follower and the output load are all in, so that the
+    swing of vdd and vss that the follower's current and the loads to vss make is taken as the model makes it."""
+    held = np.empty((2, 2, len(freq)), complex)
+    for row, f in enumerate(freq):
+        y, index = _whole_matrix(f, card)
+        rhs = np.zeros((len(TANK_NODES), 2), complex)
+        rhs[index["jp"], 0] = rhs[index["js"], 1] = 1.0
+        v = np.linalg.solve(y, rhs)
+        held[0, :, row] = v[index["jp"]]
+        held[1, :, row] = v[index["js"]]
+    return held
+
+
+def close_tank(freq, values):
     """What the lumped split misses of the held tank runs, put back at the tank nodes.
 
-    held: the drawn currents of the primary and secondary runs, as held_tank gives the model's. Each node's own
-    load keeps a conductance that moves with frequency (the follower's gate-source capacitance with its lagging
-    source at tank_p, the cascodes' channel at tank_s): a rising one through a series R C to d, a falling one
-    through a two-pole high pass (TANK_TAU) that turns back to a loss above the bands. Each node's current for
-    the other node's voltage keeps a one-way part (the other cascode's channel through x, the follower's current
-    through vss and vdd): a transconductance g + j w c from one node's voltage into the other node."""
+    values: a code's whole card, the follower fitted, with the split's primary and secondary runs (held, from
+    fit_cascode), which held_tank gives for the model. Each node's own load keeps a conductance that moves with
+    frequency (at tank_p it falls as w^2: the follower's gate-source capacitance with its lagging source): a
+    rising one through a series R C to d, a falling one through a two-pole high pass (TANK_TAU) that turns back
+    to a loss above the bands, so that the transient takes it without a second derivative. Each node's current
+    for the other node's voltage keeps a one-way part (the other cascode's channel through x, the follower's
+    current through vss and vdd): a transconductance g + j w c from one node's voltage into the other node."""
     w = 2 * np.pi * freq
     weight = band_weight(freq)
-    rest = held - held_tank(freq, values, yxx)
+    for key in CLOSURE:
+        values[key] = 1.0 if key.startswith("rq") else 0.0
+    values["tw"] = TANK_TAU
+    rest = values.pop("held") - held_tank(freq, values)
     for node, (row, column) in (("p", (0, 0)), ("s", (1, 1))):
         error = rest[row, column]
         basis = [np.ones_like(w) + 0j, 1j * w, w ** 2 + 0j]
@@ -408,7 +465,8 @@ def _complex_fit(basis, target, weight):
     matrix = np.concatenate([np.column_stack([b.real for b in basis]), np.column_stack([b.imag for b in basis])])
     matrix = matrix * np.concatenate([weight, weight])[:, None]
     vector = np.concatenate([target.real, target.imag]) * np.concatenate([weight, weight])
-    return np.linalg.lstsq(matrix, vector, rcond=None)[0]
+    scale = np.linalg.norm(matrix, axis=0)          # the bases differ by twenty decades (1, w, w^2)
+    return np.linalg.lstsq(matrix / scale, vector, rcond=None)[0] / scale
 
 
 def _lumped(freq, admittance):
@@ -501,22 +559,64 @@ def output_load(w, cdin):
     return 1j * w * (cdin + LOAD_C) + 1 / LOAD_R
 
 
-def follower_gain(freq, p, cdin):
+def follower_gain(freq, p, cdin, coil=None, cpv=0.0):
+    """v(out, vss) for 1 V of v(tank_p, vdd), as the split's primary run reads it.
+
+    With the package in coil, the follower's current from vdd and its load's return to vss, and tank_p's load to
+    vss (cpv), move vdd and vss against the board as in the model, and the follower's drive is v(tank_p, vss):
+    the run's reading holds that swing, so the fit must take it where the model has it, not once more in gmf."""
     w = 2 * np.pi * freq
     load = output_load(w, p.get("cdin", cdin))
-    series = 1j * w * p["cout"] * load / (1j * w * p["cout"] + load)
-    sfo = p["gmf"] / (p["gsf"] + 1j * w * p["csf"] + series)
-    return sfo * 1j * w * p["cout"] / (1j * w * p["cout"] + load)
+    if coil is None or not _packaged(coil):
+        series = 1j * w * p["cout"] * load / (1j * w * p["cout"] + load)
+        sfo = p["gmf"] / (p["gsf"] + 1j * w * p["csf"] + series)
+        return sfo * 1j * w * p["cout"] / (1j * w * p["cout"] + load)
+    gain = np.empty(len(freq), complex)
+    d, g, dm, sfo, out = range(5)
+    for row, f in enumerate(freq):
+        s = 2j * np.pi * f
+        y = np.zeros((5, 5), complex)
+        rhs = np.zeros(5, complex)
+
+        def admit(a, b, value):
+            for one, other in ((a, b), (b, a)):
+                if one is not None:
+                    y[one, one] += value
+                    if other is not None:
+                        y[one, other] -= value
+
+        admit(d, None, 1 / (coil.get("rs", 0.0) + s * coil.get("ls", 0.0)))
+        admit(g, None, 1 / (coil.get("rg", 0.0) + s * coil.get("lg", 0.0)))
+        admit(d, g, s * coil.get("cu", 0.0))
+        admit(d, dm, s * coil.get("cdamp", 0.0))
+        admit(dm, g, 1 / coil.get("rdamp", 1.0))
+        admit(sfo, g, s * p["csf"])
+        admit(sfo, out, s * p["cout"])
+        admit(out, g, load[row])
+        # tank_p = v(d) + 1: its load to vss draws s cpv (1 + v(d) - v(g)) from d (through the held source) into g
+        admit(d, g, s * cpv)
+        rhs[d] -= s * cpv
+        rhs[g] += s * cpv
+        # the follower: gmf v(p, g) - gsf v(sfo, g) from d into sfo, v(p) = v(d) + 1
+        for node, sign in ((sfo, 1.0), (d, -1.0)):
+            y[node, d] -= sign * p["gmf"]
+            y[node, g] += sign * (p["gmf"] - p["gsf"])
+            y[node, sfo] += sign * p["gsf"]
+            rhs[node] += sign * p["gmf"]
+        v = np.linalg.solve(y, rhs)
+        gain[row] = v[out] - v[g]
+    return gain
 
 
 FOLLOWER_FREE = ("gmf", "gsf", "csf", "cout")
 
 
-def fit_follower(freq, gain, cdin):
-    """Gate transconductance, source conductance and capacitances of the follower from v(out)/v(tank_p)."""
+def fit_follower(freq, gain, cdin, coil=None, cpv=0.0):
+    """Gate transconductance, source conductance and capacitances of the follower from v(out, vss)/v(tank_p, vdd),
+    with the package and tank_p's load to vss in coil and cpv (see follower_gain)."""
     def residual(logs):
         p = dict(zip(FOLLOWER_FREE, np.exp(logs)))
-        error = follower_gain(freq, p, cdin) - gain
+        error = follower_gain(freq, p, cdin, coil, cpv) - gain
         return np.concatenate([error.real, error.imag])
 
     result = optimize.least_squares(residual, np.log([0.1, 0.15, 0.3e-12, 2e-12]), max_nfev=4000)

@@ -99,7 +99,7 @@ module jorna_lna(rfin, out, vss, det, rep);
     parameter real rqs = 1 from (0:inf);
     parameter real cqs = 0;
     parameter real gws = 0;
-    parameter real tw = 20p from (0:inf);
+    parameter real tw = 5p from (0:inf);
     parameter real gsp = 0;         // drawn from tank_p: -(gsp v(s) + csp dv(s)/dt)
     parameter real csp = 0;
     parameter real gpt = 0;         // drawn from tank_s: -(gpt v(p) + cpt dv(p)/dt)
