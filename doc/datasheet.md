@@ -219,7 +219,12 @@ cascodes' gates hang from vdd. out has no pad: the mixer's load goes from out to
 current returns on the die, and the gain is v(out) - v(vss). Leave vss to that load alone; a card without the
 package's values ties it to the ports' ground. The model bench fits one card a code from block runs at the
 corner of its run (jorna/model.py), with the package's stated values from benches/package.spice and the
-decoupling's from circuit/jorna_decap.spice.
+decoupling's from circuit/jorna_decap.spice. The follower is fitted with the swing of vdd and vss that its own
+current makes through the package, and each card is closed on the split's runs with the tank nodes held: what
+the lumped loads miss there, with the whole model around them, stands at each tank node as a conductance that
+moves with frequency (a series R C where it rises; a two-pole high pass of 5 ps where it falls, at tank_p,
+which the transient takes without a second derivative) and as a one-way transconductance from each tank node's
+voltage into the other.
 
 To use it in ngspice:
 

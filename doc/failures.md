@@ -262,6 +262,67 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   9), ff_cold 0.05 and 0.316 dB (codes 12 and 13);
   the input fit's bounds in model_trim's samples were not read.
 
+- 2026-12-25 · model bench at tt (the run's files of commit 0836f61's tt run, the fit and the model's runs done
+  again from them) · where the model's 0.64 dB at 2.45 GHz comes from. The split's own runs close on the circuit:
+  with the drawn coils' admittance, the measured EMF, primary and secondary runs put together give the circuit's
+  gain within 0.07 dB at 2.45 GHz at codes 0 to 31 (the rest is out's reading, which only the primary run takes).
+  The model's parts put in one at a time in place of the measured: the secondary run costs -0.16 dB (code 0) to
+  -0.67 dB (code 31) at 2.45 GHz, the primary run +0.17 dB at 2.45 and -0.23 dB at 6 GHz, the EMF run and the
+  follower 0.04 dB or less. Cause: at code 31, 2.45 GHz, tank_s's own conductance is 2.23 mS and rises to 2.45
+  mS at 6 GHz, where the lumped loads give 2.34 and 2.38 mS; tank_p's current for 1 V on tank_s is 1.87 mS, the
+  model's 1.63 mS, as the coupling was taken from the primary run alone and is not the same both ways; tank_p's
+  own conductance falls by 0.15 mS from 2.45 to 6 GHz (code 0). With every lumped load exact at 2.45 GHz
+  alone: 0.42 dB at 2.45 GHz and 0.57 dB at 6 GHz, so the lumps are not all of it.
+- 2026-12-25 · model bench at tt, ss_cold, ss_hot and ff_cold (`signoff sim signoff/jorna.toml model --corner
+  tt,ss_cold,ss_hot,ff_cold -j 3`, the extracted core; commit 92ae313), attempt 1 · each code's card closed on the
+  split's held runs: the model's currents for 1 V on each tank node, from its lumped split with vss and vdd
+  still, against the measured; at each tank node a conductance that moves with frequency (a series R C to vdd
+  where it rises, a two-pole high pass where it falls, so that the transient has no second derivative) and a
+  one-way transconductance from each tank node's voltage into the other. model_agreement 0.267, 0.267, 0.233 and
+  0.319 dB; model_trim_tone 0.113, 0.518, 0.452 and 0.281 dB; model_detector 4.32, 2.89, 2.42 and 6.80 mV. The
+  model was then flat 0.23 to 0.26 dB low at 2.45 GHz at tt. Cause, from the model run through the same held runs
+  (a copy of the model with tank_p, tank_s, vdd and x as ports, outside the project): the primary run's v(out,
+  vss) was 0.14 dB low at every code (0.6565 - j0.0752 against 0.6681 - j0.0717 at 2.45 GHz, tt). The follower
+  was fitted with vdd and vss still, while the run's reading holds the swing that the follower's current makes
+  through the package and the decoupling; the model made that swing once more. Fix: the follower fitted with the
+  package (follower_gain solves vdd, vss, the damped decoupling, the follower and its load): its residual 0.0038
+  to 0.0011, tt 0.135 dB, tone 0.050 dB, detector 2.28 mV; but ss_cold 0.418 dB (6 GHz, code 0, the model high),
+  as the closure still took vdd and vss as still, and the model's tank_p drew 0.2 mS less than the drawn at
+  2.45 GHz.
+- 2026-12-25 · model bench at tt (the fit again from the files of commit 0836f61's tt run), attempts 2 and 3 · the closure computed
+  with the whole model around the held tank nodes (held_tank: the input network, the package and the
+  decoupling, the split, the follower and the output load, by nodal analysis; it agrees with the model's own held
+  runs in ngspice to every printed digit). What the model then missed of tank_p's own conductance was 0.28 -
+  0.008 f^2 mS (f in GHz, code 0). 0.259 dB, then 0.228 dB: the least-squares fit of the bases 1, w and w^2 was
+  unscaled, gave zero for all three and took the rising branch for tank_p's falling conductance; with the
+  columns scaled, the two-pole high pass of 20 ps did not follow w^2 over the band (w tau up to 0.9). Fix: 5 ps
+  (w tau at most 0.22 in the fit's band): 0.051 dB, tone 0.098 dB, detector 1.65 mV.
+- 2026-12-25 · model bench at the four corners (the fit again from the transistors' files of the runs of commit
+  0836f61 at tt and ss_cold and of commit 92ae313 at ss_hot and ff_cold, the same extracted core), attempt 4 · the model's v(vss,
+  vdd) in the split's ground run was high at 2.45 GHz (3.13 - j1.85 against 2.79 - j1.92 ohm per ampere, tt):
+  the rest of the IP (the DAC, the detector, the comparator, the bias) puts about 1.6 pF from vdd to vss. An
+  element cvd through rvd fitted to that run: 1.62 pF, 3.2 ohm at tt; but at ss_hot the difference is a negative
+  conductance (-30 to -47 mS) and rvd ended on its 0.1 ohm floor, and ff_cold took 7.7 pF. model_agreement 0.081,
+  0.140, 0.119 and 0.150 dB with it, 0.051, 0.064, 0.093 and 0.141 dB without. Taken out.
+- 2026-12-25 · model bench at tt, ss_cold, ss_hot and ff_cold (`signoff sim signoff/jorna.toml model --corner
+  tt,ss_cold,ss_hot,ff_cold -j 3`, the extracted core; commit 71d9370: the follower with the package, the closure
+  with the whole model, 5 ps) · model_agreement (model.model_error_db) 0.051 (tt), 0.064 (ss_cold), 0.093 (ss_hot)
+  and 0.141 dB (ff_cold, 2.45 GHz), from 0.641, 0.387, 0.440 and 0.664 dB; model_fit_bounds 0 at every corner;
+  model_trim_tone 0.098 (tt, met), 0.553, 0.482 and 0.149 dB; model_detector 1.65, 3.43, 2.71 and 4.96 mV, missed at
+  all four. tank_p's falling conductance takes gwp 8.9 to 12.3 mS over the codes and corners (5 ps), tank_s a rising one
+  (a series R with 0.1 pF). The
+  benches' ngspice CPU is as before (fit_split 35.0 against 38.1 s at tt; the model decks the same). Not fixed:
+  (1) under the trim tone the model is 0.5 dB high at both ss corners (ss_cold 130.4 against 122.4 mV on out)
+  while its small signal is within 0.07 dB there: the drawn circuit compresses at vdd = 1.08 V where the model
+  does not, a headroom that no block run measures yet; (2) the detector reads the peak of out, not its
+  fundamental: at tt (commit 0836f61's run) the drawn out had its second harmonic at 3.04 mV and 80 degrees from
+  twice the fundamental's phase, the model's 4.41 mV at 110 degrees, and the peaks were 150.1 and 145.9 mV, the
+  whole 4.2 mV of that run's detector error where the fundamentals differed by 1.8 mV. A fix would fit the
+  follower's second harmonic from its own drive run (fit_follower) as well as its compression. model_trim (`signoff
+  sim signoff/jorna.toml model_trim --corner ss_cold,ff_cold --samples 2 -j 2`, commit 71d9370): ss_cold trim
+  error 0.525 and 0.614 dB (codes 7 to 9), ff_cold 0.001 and 0.264 dB (codes 13 and 14), against 0.595 and 0.637,
+  0.05 and 0.316 dB before; tests/test_model.py and tests/test_split_sp.py pass (14).
+
 ## Blocks
 
 - 2026-12-23 · detector, ss_hot · iptat_det read 10.4 uA instead of 11.9 uA. Cause: an NMOS-only enable
