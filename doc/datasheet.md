@@ -255,7 +255,8 @@ Model bench figures per corner (the 2-core CI run of commit 90e4958):
 ## Touchstone files
 
 `make touchstone` writes the two-port S-parameters of the whole circuit (rfin to out, 50 ohm on both ports,
-test mode off, 0.5 to 10 GHz) at each of the 32 codes into build/touchstone (tt, extracted core);
+port 1 against the board's ground and port 2 against vss, where the mixer returns on the die; test mode off,
+0.5 to 10 GHz) at each of the 32 codes into build/touchstone (tt, extracted core);
 tests/test_touchstone.py reads them back with scikit-rf.
 
 ## Plots
