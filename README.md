@@ -110,8 +110,9 @@ resistance (build/gds/jorna_core.wiring.json, which tests/test_layout.py holds c
 first) and merges its parallel fingers (layout/merge.py) into the netlist that every row simulates. `make picture` redraws doc/layout.png. `make tables` rebuilds the gm/ID and fT tables (build/tables) and their
 plots, and `make plots` the datasheet's plots from the last sign-off run. `make flow` takes the SAR
 through the kit's stock OpenROAD flow (the flow's own `make lvs` fails as installed and is left out), `make
-touchstone` writes the whole circuit's S-parameters at every code into build/touchstone, and `make drift` runs
-G6 at the reloaded code over temperature and supply (benches/datasheet.toml, outside CI). The datasheet,
+touchstone` writes the whole circuit's S-parameters at every code into build/touchstone, `make drift` runs
+G6 at the reloaded code over temperature and supply, and `make package` the package's two checks at ff_cold, a
+current step into vdd and mu to 100 GHz (all three through benches/datasheet.toml, outside CI). The datasheet,
 doc/datasheet.md, has the tester procedure and the model's use.
 
 ## Sign-off
