@@ -35,39 +35,42 @@ stability_spread. The mixer sits on the same die, on out with no pad, and return
 57.5 pF of decoupling, 49.7 pF of it damped through 4 ohm, and the tank capacitors return to vdd (datasheet,
 section Supply, ground and package).
 
-Figures: the CI run on a clean clone of commit 90e4958 pinned to two cores (`taskset -c 0,1 bash .ci/run`,
-53.4 minutes; `signoff run signoff/jorna.toml`; its times are in CI times). Gains are from the source's EMF to `out` loaded by 500 ohm || 100 fF, at the code that the on-chip
-trim found.
+Figures: the CI run on a clean clone of commit 3ee9a22 pinned to two cores (`taskset -c 0,1 bash .ci/run`,
+46.9 minutes; `signoff run signoff/jorna.toml`; its times are in CI times). Gains are from the source's EMF to
+`out` loaded by 500 ohm || 100 fF, at the code that the on-chip trim found.
 
 | row (bench) | limit | netlist | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| main: two-tone gain after the trim, lesser band (system) | >= 9 dB | extracted | 12.27 | 12.77 | 12.53 | 12.03 |
-| gain_2g45 at the trimmed code (system) | >= 9 dB | extracted | 17.13 | 16.82 | 16.46 | 15.75 |
-| gain_6g at the trimmed code (system) | >= 9 dB | extracted | 12.33 | 12.95 | 12.71 | 12.06 |
-| trim code found by the SAR (system) | | extracted | 13 | 6 | 3 | 13 |
-| trim: distance of G6 from 12 dB (system) | <= 1.5 dB | extracted | 0.33 | 0.95 | 0.71 | 0.06 |
-| s11_2g45, worst over 2.35-2.55 GHz and 32 codes (sweep) | <= -8 dB | extracted | -15.78 | -12.23 | -12.25 | -16.10 |
-| s11_6g, worst over 5.9-6.1 GHz and 32 codes (sweep) | <= -8 dB | extracted | -13.91 | -12.95 | -12.72 | -16.59 |
-| nf_2g45 (system, .noise) | <= 4.5 dB | extracted | 1.73 | 1.55 | 2.25 | 1.32 |
-| nf_6g (system, .noise) | <= 5.5 dB | extracted | 4.12 | 3.79 | 4.91 | 2.96 |
-| balance_range: travel of G6 - G2.45 over 32 codes (sweep) | >= 6 dB | extracted | 16.37 | 14.62 | 14.40 | 17.17 |
-| the same over codes 0 to 30 (sweep, printed) | | extracted | 8.82 | 7.63 | 7.56 | 9.26 |
+| main: two-tone gain after the trim, lesser band (system) | >= 9 dB | extracted | 12.13 | 12.75 | 12.63 | 11.94 |
+| gain_2g45 at the trimmed code (system) | >= 9 dB | extracted | 17.69 | 16.81 | 16.30 | 16.44 |
+| gain_6g at the trimmed code (system) | >= 9 dB | extracted | 12.19 | 12.92 | 12.80 | 11.97 |
+| trim code found by the SAR (system) | | extracted | 15 | 8 | 5 | 15 |
+| trim: distance of G6 from 12 dB (system) | <= 1.5 dB | extracted | 0.19 | 0.92 | 0.80 | 0.04 |
+| s11_2g45, worst over 2.35-2.55 GHz and 32 codes (sweep) | <= -8 dB | extracted | -18.07 | -14.62 | -13.97 | -14.02 |
+| s11_6g, worst over 5.9-6.1 GHz and 32 codes (sweep) | <= -8 dB | extracted | -21.71 | -19.76 | -18.83 | -20.00 |
+| nf_2g45 (system, .noise) | <= 4.5 dB | extracted | 1.85 | 1.62 | 2.35 | 1.44 |
+| nf_6g (system, .noise) | <= 5.5 dB | extracted | 4.37 | 3.93 | 5.04 | 3.19 |
+| balance_range: travel of G6 - G2.45 over 32 codes (sweep) | >= 6 dB | extracted | 16.43 | 14.68 | 14.56 | 17.46 |
+| the same over codes 0 to 30 (sweep, printed) | | extracted | 8.94 | 7.82 | 7.84 | 9.54 |
 | balance_monotonic: reversals (sweep) | 0 | extracted | 0 | 0 | 0 | 0 |
-| balance range and reversals, 10 mismatch samples at tt (sweep) | >= 6 dB, 0 | extracted | 16.17 to 16.61, 0 | | | |
-| stability: least mu, 0.1-20 GHz, 32 codes (stability) | >= 1 | extracted | 1.0121 | 1.0158 | 1.0144 | 1.0103 |
-| least mu from 1 to 20 GHz, printed (stability) | | extracted | 1.600 | 1.755 | 1.723 | 1.333 |
+| balance range and reversals, 10 mismatch samples at tt (sweep) | >= 6 dB, 0 | extracted | 16.27 to 16.63, 0 | | | |
+| stability: least mu, 0.1-20 GHz, 32 codes (stability) | >= 1 | extracted | 1.0120 | 1.0157 | 1.0144 | 1.0103 |
+| least mu from 1 to 20 GHz, printed (stability) | | extracted | 1.647 | 1.786 | 1.776 | 1.531 |
+| stability_spread: least mu, 0.1-20 GHz, 8 codes, four spread ends (stability_spread, own row) | >= 1 | extracted | 1.0120 | 1.0157 | 1.0144 | 1.0103 |
+| least mu from 1 to 20 GHz at the spread ends, printed (stability_spread) | | extracted | 1.630 | 1.766 | 1.751 | 1.515 |
 | startup: reference after 10 ns and 10 us ramps (startup) | 0.95 to 1.05 | schematic bias | 1.000 | 1.000 | 1.000 | 1.000 |
 | power, test mode off (power, transient; the same at the operating point) | <= 15 mW | extracted | 11.13 | | | |
-| spread_before_trim: G6 at the reset code 14 (system, printed) | none | extracted | 12.02 | 11.07 | 10.22 | 11.76 |
-| dac_settle (dac_settling, own row) | <= 80 ns | schematic DAC | 52.3 | 59.3 | 65.8 | 45.4 |
+| spread_before_trim: G6 at the reset code 14 (system, printed) | none | extracted | 12.52 | 11.46 | 10.59 | 12.27 |
+| dac_settle (dac_settling, own row) | <= 80 ns | schematic DAC | 52.2 | 59.2 | 65.7 | 45.3 |
 | detector_settle (detector_step, own row) | <= 40 ns | schematic detector | 13.3 | 15.9 | 7.3 | 18.3 |
-| model_agreement: worst model - transistors over both bands and 32 codes (model) | <= 1 dB | model, extracted | 0.80 | 0.67 | 0.77 | 1.04, unmet |
-| model_trim: trim error in the model, worst of 12 mismatch samples (model_trim) | <= 1.5 dB | model | 0.62 | 0.80 | 0.76 | 0.66 |
-| spread_before_trim_mismatch: G6 at code 14 over the samples (model_trim, printed) | none | model | 11.66 to 12.15 | 10.61 to 11.33 | 9.86 to 10.31 | 11.23 to 11.65 |
-| model_trim_tone: output under the -25 dBm 6 GHz tone, model against transistors, code 14 (model, own row) | <= 0.1 dB | model, extracted | 0.056 | 0.373 | 0.275 | 0.575 |
-| model_detector: det - rep under that tone, model against transistors (model, own row) | <= 1 mV | model, extracted | 3.27 | 1.61 | 0.53 | 9.89 |
+| model_agreement: worst model - transistors over both bands and 32 codes (model) | <= 1 dB | model, extracted | 0.05 | 0.06 | 0.09 | 0.14 |
+| model_fit_bounds: the model's input fit values on a bound of their range (model, own row) | 0 | model | 0 | 0 | 0 | 0 |
+| model_trim: trim error in the model, worst of 12 mismatch samples (model_trim) | <= 1.5 dB | model | 0.53 | 0.81 | 0.75 | 0.40 |
+| spread_before_trim_mismatch: G6 at code 14 over the samples (model_trim, printed) | none | model | 12.06 to 12.63 | 10.88 to 11.62 | 10.23 to 10.76 | 11.70 to 12.40 |
+| model_trim_tone: output under the -25 dBm 6 GHz tone, model against transistors, code 14 (model, own row) | <= 0.1 dB | model, extracted | 0.098 | 0.553 | 0.482 | 0.149 |
+| model_detector: det - rep under that tone, model against transistors (model, own row) | <= 1 mV | model, extracted | 1.65 | 3.43 | 2.71 | 4.96 |
 | model_replica: det - rep with no signal, detector block (replica, own row) | <= 5 mV | schematic detector | 0.000 | 0.000 | 0.000 | 0.000 |
-| p1db_2g45 / p1db_6g of the model (model, stretch) | >= -20 dBm | model | -15.6 / -17.7 | -18.8 / -19.5 | -16.9 / -17.4 | -14.7 / -17.2 |
+| p1db_2g45 / p1db_6g of the model (model, stretch) | >= -20 dBm | model | -16.9 / -18.0 | -18.4 / -19.6 | -17.3 / -17.7 | -14.6 / -17.6 |
 | logic_bench: failed checks of the SAR's bench, of 3687 (logic) | 0 | RTL | 0 | | | |
 | logic_reset: outputs unknown after reset (logic) | 0 | RTL | 0 | | | |
 | flow_setup / flow_hold: worst slack, slow and fast, 5 % derate, 25 MHz (flow) | >= 0 ns | routed SAR | 30.77 / 0.176 | | | |
@@ -76,14 +79,13 @@ trim found.
 signoff/core.toml (the drawn core alone: DRC, LVS, extraction and core_gain at the four corners, and the
 planted layout fault iref_via_missing, caught by LVS) ends in SIGNOFF PASS in the same CI run. The planted
 circuit fault c1_behind_lb (C1 behind Lb, in the drawing and the schematic alike) is caught by s11_6g:
--3.53 to -2.73 dB over the corners. The second circuit fault, replica_sink_doubled (the replica's sink drawn
+-3.04 to -2.44 dB over the corners. The second circuit fault, replica_sink_doubled (the replica's sink drawn
 at twice the detector's), moves the model's detector offset and is caught by model_replica on the replica
 bench (14.1 to 22.7 mV, seconds a corner); the logic fault sar_keeps_bit_on_low (the SAR keeps a bit on
-cmp = 0) is caught by logic_bench (938 failed checks). Every locked row is built and run in CI. Three rows are
-unmet and on the pending list, so signoff/jorna.toml ends in SIGNOFF OPEN: model_agreement at ff_cold (1.04
-dB against 1 dB; the model reads 2.45 GHz 0.6 to 0.9 dB low on the package) and the project's own two
-large-signal rows of the model (Design failures, section Model). Every other locked row is met at the four
-corners on the extracted core with the package.
+cmp = 0) is caught by logic_bench (938 failed checks). Every locked row is built, run in CI and met at the four
+corners on the extracted core with the package, model_agreement included. Two of the project's own rows are
+unmet and on the pending list, so signoff/jorna.toml ends in SIGNOFF OPEN: model_trim_tone and
+model_detector, the model's large-signal rows under the trim tone (Design failures, section Model).
 
 The trim with five mismatch samples at ss_hot and ff_cold, the crossings, the compression runs and the noise
 breakdowns are in doc/review.md; they were run before the package and are named there with their commit.

@@ -6,9 +6,49 @@ clone with an empty HOME within 80 minutes pinned to two cores (`taskset -c 0,1 
 its core count from the process's CPU affinity, so it runs two runs at once, as a 2-core machine would), and
 within 30 minutes in the landing's own CI on its eight cores; CI's own limit is 120 minutes a run.
 
-Sections: the 2-core sign-off (the DAC's string, model_trim's decks, the 2-core CI run); the earlier CI runs
+Sections: the supply and ground returns' CI runs; the 2-core sign-off (the DAC's string, model_trim's decks,
+the 2-core CI run); the earlier CI runs
 on eight cores; where the time goes (profile); each cut and its check against a finer run; the system bench;
 the model benches; earlier CI runs.
+
+## The supply and ground returns: commits 1607f78 and 3ee9a22
+
+The returns' change adds the spread bench (16 runs a CI: four package ends at four corners, eight codes each),
+a fourth split run in the model bench and a sixth S-parameter port in model_trim's split.
+
+Run on eight cores: `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 1607f78 with ../shared
+beside it, on this machine, 2026-12-25 from 14:31 UTC, with other simulations running beside it: exit 0 after
+1210 s (20.2 minutes; `ci seconds = 1210`); signoff/core.toml SIGNOFF PASS; signoff/jorna.toml SIGNOFF OPEN,
+28 of 30 spec items passed, the two that failed (model_trim_tone, model_detector) on signoff/pending; faults 3 of
+3. This is a run on this machine, not the landing's own CI.
+
+Run pinned to two cores: `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit
+3ee9a22 (the model closed on the held tank runs; the circuit as in 1607f78), 2026-12-25 from 15:00 UTC: exit
+0 after 2815 s (46.9 minutes; `ci seconds = 2814`), against the 80-minute aim; the spec group 2636 s and the
+faults 70 s as signoff prints them; the same verdicts (28 of 30, the same two pending rows; faults 3 of 3);
+signoff/core.toml SIGNOFF PASS. The README's and the datasheet's figures and plots are from this run. Its
+runs, each run folder's first to last file time (core-minutes) and the CPU where the bench writes it:
+
+| bench | runs | core-minutes | CPU minutes | wall minutes |
+|---|---|---|---|---|
+| system | 4 | 33.4 | 29.2 | 17.1 |
+| model_trim | 48 | 28.9 | 25.2 | 14.5 |
+| model | 4 | 10.6 | 10.3 | 7.2 |
+| sweep | 14 | 3.1 | 2.9 | 2.0 |
+| detector_step | 4 | 3.0 | not written | 1.6 |
+| stability | 4 | 2.1 | not written | 1.2 |
+| stability_spread | 16 | 2.0 | not written | 2.0 |
+| flow | 1 | 1.6 | not written | 1.6 |
+| dac_settling | 4 | 1.5 | not written | 0.8 |
+| startup | 4 | 1.0 | not written | 0.6 |
+| replica | 4 | 0.2 | 0.1 | 0.2 |
+| power | 1 | 0.1 | not written | 0.1 |
+| logic | 1 | under 0.1 | not written | under 0.1 |
+| all | 109 | 87.5 | | |
+
+Against the run of commit 90e4958 (101.2 core-minutes): model_trim 28.9 against 35.9 and the model bench 10.6
+against 15.4, fewer of their decks falling back from KLU to the default solver; the spread bench adds 2.0.
+The landing's own 8-core CI time is recorded here once `issues` shows it.
 
 ## The 2-core sign-off
 

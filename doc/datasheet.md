@@ -46,7 +46,7 @@ The SAR (rtl/jorna_sar.sv) sits beside the IP:
 | start | in | starts a search when idle |
 | cmp | in | from the comparator |
 | load, code_in[4:0] | in | loads a stored code when idle (power-up) |
-| code[4:0] | out | to d0..d4; 14 after reset (the trim finds 13 at tt, system bench, the 2-core CI run of commit 90e4958) |
+| code[4:0] | out | to d0..d4; 14 after reset (the trim finds 15 at tt, system bench, the 2-core CI run of commit 3ee9a22) |
 | done | out | high when a search has ended, until the next start or load |
 | range_err | out | the search ended at 0 or 31 against its last decision: the part is outside the trim range |
 | det_rst | out | to the detector |
@@ -95,58 +95,61 @@ the supply by 3.5 mV at most, which settles within 1 mV 1.8 ns after the step, w
 
 ## Specification
 
-From the CI run on a clean clone of commit 90e4958 pinned to two cores (`signoff run signoff/jorna.toml`, CI
-times), every bench
-on the package of section Supply, ground and package.
+From the CI run on a clean clone of commit 3ee9a22 pinned to two cores (`signoff run signoff/jorna.toml`, CI
+times), every bench on the package of section Supply, ground and package.
 Netlist **extracted**: circuit/jorna.spice with the drawn core as extracted (capacitance, Q1's drawn base and
-emitter wiring as resistors), lumped coils, the pad loads, and the schematic DAC, detector and comparator,
-which are not drawn. **model**: model/jorna_lna.va with the cards that the model bench fits at each corner.
-Min and max are over the four corners (with mismatch where the row says so); typ is tt. Gains are at the code
-that the on-chip trim found.
+emitter wiring as resistors), lumped coils, the input pad's load, and the schematic DAC, detector and
+comparator, which are not drawn. **model**: model/jorna_lna.va with the cards that the model bench fits at each
+corner. Min and max are over the four corners (with mismatch where the row says so); typ is tt. Gains are at
+the code that the on-chip trim found.
 
 | parameter (bench) | netlist | min | typ | max | limit | unit |
 |---|---|---|---|---|---|---|
-| gain at 2.45 GHz, trimmed code (system) | extracted | 15.75 (ff_cold) | 17.13 | 17.13 | >= 9 | dB |
-| gain at 6 GHz, trimmed code (system) | extracted | 12.06 (ff_cold) | 12.33 | 12.95 (ss_cold) | >= 9 | dB |
-| lesser band of a two-tone transient after the trim, -35 dBm each (system) | extracted | 12.03 (ff_cold) | 12.27 | 12.77 (ss_cold) | >= 9 | dB |
-| S11, worst over 2.35 to 2.55 GHz and 32 codes (sweep) | extracted | | -15.78 | -12.23 (ss_cold) | <= -8 | dB |
-| S11, worst over 5.9 to 6.1 GHz and 32 codes (sweep) | extracted | | -13.90 | -12.71 (ss_hot) | <= -8 | dB |
-| noise figure at 2.45 GHz, trimmed code (system) | extracted | 1.32 (ff_cold) | 1.73 | 2.25 (ss_hot) | <= 4.5 | dB |
-| noise figure at 6 GHz, trimmed code (system) | extracted | 2.96 (ff_cold) | 4.12 | 4.91 (ss_hot) | <= 5.5 | dB |
-| travel of G6 - G2.45 over the 32 codes (sweep) | extracted | 14.40 (ss_hot) | 16.37 | 17.17 (ff_cold) | >= 6 | dB |
-| the same over codes 0 to 30 (sweep, printed) | extracted | 7.56 (ss_hot) | 8.82 | 9.25 (ff_cold) | printed | dB |
-| travel over the 32 codes, 10 mismatch samples at tt (sweep) | extracted | 16.17 | | 16.61 | >= 6 | dB |
+| gain at 2.45 GHz, trimmed code (system) | extracted | 16.30 (ss_hot) | 17.69 | 17.69 | >= 9 | dB |
+| gain at 6 GHz, trimmed code (system) | extracted | 11.97 (ff_cold) | 12.19 | 12.92 (ss_cold) | >= 9 | dB |
+| lesser band of a two-tone transient after the trim, -35 dBm each (system) | extracted | 11.94 (ff_cold) | 12.13 | 12.75 (ss_cold) | >= 9 | dB |
+| S11, worst over 2.35 to 2.55 GHz and 32 codes (sweep) | extracted | | -18.07 | -13.97 (ss_hot) | <= -8 | dB |
+| S11, worst over 5.9 to 6.1 GHz and 32 codes (sweep) | extracted | | -21.71 | -18.83 (ss_hot) | <= -8 | dB |
+| noise figure at 2.45 GHz, trimmed code (system) | extracted | 1.44 (ff_cold) | 1.85 | 2.35 (ss_hot) | <= 4.5 | dB |
+| noise figure at 6 GHz, trimmed code (system) | extracted | 3.19 (ff_cold) | 4.37 | 5.04 (ss_hot) | <= 5.5 | dB |
+| travel of G6 - G2.45 over the 32 codes (sweep) | extracted | 14.56 (ss_hot) | 16.43 | 17.46 (ff_cold) | >= 6 | dB |
+| the same over codes 0 to 30 (sweep, printed) | extracted | 7.82 (ss_cold) | 8.94 | 9.54 (ff_cold) | printed | dB |
+| travel over the 32 codes, 10 mismatch samples at tt (sweep) | extracted | 16.27 | | 16.63 | >= 6 | dB |
 | steps of G6 - G2.45 against its direction (sweep) | extracted | | 0 | 0 | 0 | |
-| G6 after the trim, distance from 12 dB (system) | extracted | 0.06 (ff_cold) | 0.33 | 0.95 (ss_cold) | <= 1.5 | dB |
-| the same in the model, 12 mismatch samples a corner (model_trim) | model | | 0.62 (tt, worst sample) | 0.80 (ss_cold) | <= 1.5 | dB |
-| G6 at the reset code 14, before trim (system) | extracted | 10.22 (ss_hot) | 12.02 | 12.02 | printed | dB |
-| the same over mismatch (model_trim) | model | 9.86 (ss_hot) | 11.66 to 12.15 | 12.15 (tt) | printed | dB |
-| least Edwards-Sinsky mu, 0.1 to 20 GHz, 32 codes (stability) | extracted | 1.0103 (ff_cold) | 1.0121 | 1.0158 (ss_cold) | >= 1 | |
-| least mu from 1 to 20 GHz, 32 codes (stability, printed) | extracted | 1.328 (ff_cold) | 1.600 | 1.755 (ss_cold) | printed | |
+| G6 after the trim, distance from 12 dB (system) | extracted | 0.04 (ff_cold) | 0.19 | 0.92 (ss_cold) | <= 1.5 | dB |
+| the same in the model, 12 mismatch samples a corner (model_trim) | model | | 0.53 (tt, worst sample) | 0.81 (ss_cold) | <= 1.5 | dB |
+| G6 at the reset code 14, before trim (system) | extracted | 10.59 (ss_hot) | 12.52 | 12.52 | printed | dB |
+| the same over mismatch (model_trim) | model | 10.23 (ss_hot) | 12.06 to 12.63 | 12.63 (tt) | printed | dB |
+| least Edwards-Sinsky mu, 0.1 to 20 GHz, 32 codes (stability) | extracted | 1.0103 (ff_cold) | 1.0120 | 1.0157 (ss_cold) | >= 1 | |
+| least mu from 1 to 20 GHz, 32 codes (stability, printed) | extracted | 1.531 (ff_cold) | 1.647 | 1.786 (ss_cold) | printed | |
+| least mu, 0.1 to 20 GHz, 8 codes, at the package's four spread ends (stability_spread, own) | extracted | 1.0103 (ff_cold) | 1.0120 | 1.0158 (ss_cold) | >= 1 | |
+| least mu from 1 to 20 GHz at the spread ends (stability_spread, printed) | extracted | 1.515 (ff_cold) | 1.630 | 1.766 (ss_cold) | printed, aim >= 1.2 | |
 | supply power, test mode off (power) | extracted | | 11.13 | | <= 15 | mW |
 | bias reference after 10 ns and 10 us supply ramps (startup) | schematic bias | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | |
-| vb2 settled after the worst code change (dac_settling) | schematic DAC | 45.4 | 52.3 | 65.8 | <= 80 | ns |
+| vb2 settled after the worst code change (dac_settling) | schematic DAC | 45.3 | 52.2 | 65.7 | <= 80 | ns |
 | detector settled after det_rst (detector_step) | schematic detector | 7.3 | 13.3 | 18.3 | <= 40 | ns |
-| model against transistors, worst over both bands and 32 codes (model) | model | 0.67 (ss_cold) | 0.80 | 1.04 (ff_cold) | <= 1, unmet | dB |
-| model against transistors, output under the trim tone, code 14 (model) | model | 0.056 (tt) | 0.056 | 0.575 (ff_cold) | <= 0.1, unmet | dB |
-| model against transistors, det - rep under the trim tone (model) | model | 0.53 (ss_hot) | 3.27 | 9.89 (ff_cold) | <= 1, unmet | mV |
-| input P1dB at 2.45 GHz (model) | model | -18.79 (ss_cold) | -15.64 | -14.71 (ff_cold) | >= -20, stretch | dBm |
-| input P1dB at 6 GHz (model) | model | -19.51 (ss_cold) | -17.67 | -17.16 (ff_cold) | >= -20, stretch | dBm |
+| model against transistors, worst over both bands and 32 codes (model) | model | 0.05 (tt) | 0.05 | 0.14 (ff_cold) | <= 1 | dB |
+| values of the model's input fit on a bound of their range (model, own) | model | 0 | 0 | 0 | 0 | |
+| model against transistors, output under the trim tone, code 14 (model) | model | 0.098 (tt) | 0.098 | 0.553 (ss_cold) | <= 0.1, unmet | dB |
+| model against transistors, det - rep under the trim tone (model) | model | 1.65 (tt) | 1.65 | 4.96 (ff_cold) | <= 1, unmet | mV |
+| input P1dB at 2.45 GHz (model) | model | -18.35 (ss_cold) | -16.87 | -14.57 (ff_cold) | >= -20, stretch | dBm |
+| input P1dB at 6 GHz (model) | model | -19.55 (ss_cold) | -17.97 | -17.58 (ff_cold) | >= -20, stretch | dBm |
 | SAR self-checking bench: failed checks of 3687 (logic) | RTL, Icarus | | 0 | | 0 | |
 | SAR outputs unknown after reset (logic) | RTL, Icarus | | 0 | | 0 | |
 | SAR routed at 25 MHz, worst setup slack, slow and fast, 5 % derate (flow) | ORFS, ihp-sg13g2 | | 30.77 | | >= 0 | ns |
 | the same, worst hold slack (flow) | ORFS, ihp-sg13g2 | | 0.176 | | >= 0 | ns |
 | router violations (flow) | ORFS, ihp-sg13g2 | | 0 | | 0 | |
 
-The three rows marked unmet are on signoff/pending: model_agreement is the specification's, the other two are
-the project's own. Since the benches feed the IP through the package, the model reads the gain at 2.45 GHz 0.6
-to 0.9 dB low at every code and corner, and at ff_cold, code 31, 1.04 dB (Design failures, section Model); the
-two large-signal rows follow that error at the corners where it is largest. Every other locked row is met at
-the four corners on the extracted core. The flow stops at its final report; its `make lvs` fails as installed
-and is not run. The trim codes found by the SAR are 13 (tt), 6 (ss_cold), 3 (ss_hot) and 13 (ff_cold); at
-ss_hot the code lies three steps from the end of its range, and the model's trim there ends on codes 1 to 5
-over its 12 samples, none at the end (model_trim). The noise figures are from .noise with the test mode off;
-the clocked blocks are idle there.
+The two rows marked unmet are the project's own and are on signoff/pending; every locked row, model_agreement
+included, is met at the four corners on the extracted core. The model's small-signal gain is within 0.05 to
+0.14 dB of the transistors' at every code and corner, with its input network fitted inside the physical
+ranges of its values; under the trim tone at 1.08 V the drawn circuit compresses where the model does not
+(0.55 dB at ss_cold), and the detector follows the peak of out, whose second harmonic the model gets 1.5 times
+too large (Design failures, section Model). The flow stops at its final report; its `make lvs` fails as
+installed and is not run. The trim codes found by the SAR are 15 (tt), 8 (ss_cold), 5 (ss_hot) and 15
+(ff_cold); the model's trim ends, over its 12 samples a corner, with errors of at most 0.53 (tt), 0.81
+(ss_cold), 0.75 (ss_hot) and 0.40 dB (ff_cold) (model_trim). The noise figures are from .noise with the test
+mode off; the clocked blocks are idle there.
 
 ## Tester procedure
 
@@ -243,14 +246,14 @@ ac lin 3 2.45e9 6e9
 
 The cards of a run are in the model bench's deck model_ac.sp of its run folder.
 
-Model bench figures per corner (the 2-core CI run of commit 90e4958):
+Model bench figures per corner (the 2-core CI run of commit 3ee9a22):
 
 | corner | worst gain error, 32 codes (dB) | output under the trim tone, model / transistors (mV) | det - rep, model / transistors (mV) | P1dB 2.45 / 6 GHz (dBm) |
 |---|---|---|---|---|
-| tt | 0.80 | 139.6 / 140.5 | -3.5 / -0.2 | -15.64 / -17.67 |
-| ss_cold | 0.67 | 122.5 / 117.3 | -17.2 / -18.8 | -18.79 / -19.51 |
-| ss_hot | 0.77 | 111.9 / 108.4 | -24.2 / -24.8 | -16.89 / -17.38 |
-| ff_cold | 1.04 | 132.1 / 141.2 | -9.8 / 0.1 | -14.71 / -17.16 |
+| tt | 0.05 | 150.3 / 148.6 | 6.2 / 7.8 | -16.87 / -17.97 |
+| ss_cold | 0.06 | 130.4 / 122.4 | -10.8 / -14.3 | -18.35 / -19.55 |
+| ss_hot | 0.09 | 119.2 / 112.8 | -18.3 / -21.0 | -17.31 / -17.66 |
+| ff_cold | 0.14 | 147.6 / 150.1 | 4.7 / 9.7 | -14.57 / -17.58 |
 
 ## Touchstone files
 
@@ -262,7 +265,7 @@ tests/test_touchstone.py reads them back with scikit-rf.
 ## Plots
 
 `make plots` redraws these from the whole sign-off run (build/signoff/jorna); the committed ones are drawn
-from the 2-core CI run of commit 90e4958.
+from the 2-core CI run of commit 3ee9a22.
 
 | plot | what |
 |---|---|
