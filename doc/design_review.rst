@@ -387,6 +387,8 @@ One reviewer read the landed netlists and benches and ran its own decks; the pac
        transient (make package, ff_cold, commit 6362aa2; Review findings, section The package's spread): a 2 mA step into vdd dips the
        supply by 3.4 to 3.5 mV, which settles within 1 mV 1.8 ns after the step; the output's swing falls
        from 0.73 to 0.06 to 0.006 mV over three windows, input open, shorted or on 50 ohm, codes 0 and 28.
+       CI of commit 3ee9a22 pinned to two cores, empty HOME, clean clone: exit 0 after 46.9 min, every locked
+       row met at the four corners, stability_spread met at the 16 runs (least 1.0103; 1.515 from 1 GHz).
    * - R45
      - ss_cold, no mismatch: the SAR ends at code 6, trim error 0.94 dB, about 1.7 dB with 3 sigma of the
        offsets; the model's trim ends at code 7 (0.58 dB) and so reads below the transistors.
@@ -525,8 +527,9 @@ the plan's own sweep runs while the review ran, and the review's load deck showe
      - low
      - The model gains a vss port; the model benches' transistor decks and the model put the load on it and
        read v(out) - v(vss).
-     - model bench at ff_cold and ss_cold on commit 6362aa2's drawn core: model_agreement 0.413 and
-       0.443 dB (see CI for the four corners).
+     - CI of commit 3ee9a22 pinned to two cores (the model closed on the held tank runs, its input fit inside
+       its ranges, own row model_fit_bounds 0): model_agreement 0.05 (tt), 0.06 (ss_cold), 0.09 (ss_hot) and
+       0.14 dB (ff_cold); model_trim_tone and model_detector still missed (on signoff/pending).
    * - G4
      - The damped decoupling cost 3.1 to 3.4 dB of G2.45 at the code nearest G6 = 12 dB (the review's load
        deck, all four corners; 16.44 to 13.29 dB at ss_hot), and 3.5 dB at code 0 in the plan's sweep runs
