@@ -25,7 +25,7 @@ module jorna_lna(rfin, out, vss, det, rep);
     // COILS (lumped, outside the core): Q = q at f1 and f2
     parameter real l1 = 2.1n;       // pad shunt
     parameter real lbase = 1.21n;   // base coil
-    parameter real le = 0.307n;     // emitter degeneration
+    parameter real le = 0.25n;      // emitter degeneration
     parameter real l11 = 1.9n;      // primary, 6 GHz
     parameter real l22 = 3.0n;      // secondary, 2.45 GHz
     parameter real k = 0.6;         // coupling of L11 and L22
