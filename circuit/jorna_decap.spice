@@ -7,7 +7,8 @@
 * DAMPING: with the package's wires (0.55 to 2.2 nH in the loop, 1.1 nH stated) 57.5 pF rang at a Q near 30
 * (563 MHz with a 0.2 nH down-bond, |S11| above 1). The plates of the left and right arrays (49.7 pF) reach vss
 * through one resistor an array, sized so that both act as 49.7 pF in series with 4 ohm (R C = 199 ps): the
-* wires' resonance then has a Q, from its bandwidth, of 0.5 / 1.1 / 1.8 at 0.55 / 1.1 / 2.2 nH. The cascode's
+* wires' resonance then has a Q, from its bandwidth, of 0.5 / 1.1 / 1.8 at 0.55 / 1.1 / 2.2 nH (a lumped
+* estimate: these capacitors, the wires and 0.15 ohm of wire alone; stability_spread runs the IP). The cascode's
 * and the tap's plates (7.8 pF) stay straight across, beside the RF currents; the tanks close on their own
 * capacitors at vdd (jorna_tank), so no tank current crosses the resistors.
 .subckt jorna_decap vdd vss

@@ -375,7 +375,7 @@ One reviewer read the landed netlists and benches and ran its own decks; the pac
        input, the next block on the same die, returns to vss, and out has no pad; the tank capacitors return to
        vdd beside the coils' tap; 49.7 pF of the decoupling (the left and right arrays) reach vss through
        rsil resistors, 4 ohm in all (the wires' resonance at a Q of 0.5 to 1.8 over the supply's spread,
-       about 30 before); L1 re-centred from 2.54 to 2.1 nH. The package states its values and spread
+       about 30 before, an estimate on a lumped model of the decoupling and the wires alone, not a run); L1 re-centred from 2.54 to 2.1 nH. The package states its values and spread
        (benches/package.spice); the own row stability_spread judges the spread's four ends at every corner;
        the stability bench prints S12 at its worst point.
      - Commit 6362aa2, drawn core, `signoff sim` of stability and stability_spread at the four corners:

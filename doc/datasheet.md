@@ -72,8 +72,10 @@ pad: its input returns to vss, so the load's current closes on the die and never
 which Q1's input loop closes (with the load returned to the board, a down-bond of 0.2 nH took mu to 0.39 at
 6.7 GHz). The drawn core carries its own decoupling, 57.5 pF of MIM from vdd to vss (jorna_decap): 7.8 pF
 straight across over the cascodes' gates and at the coils' tap, and 49.7 pF (over the follower's drain and the
-input) through two rsil resistors, 4 ohm in all, which damp the decoupling's resonance with the wires to a Q
-of 0.5 to 1.8 over the supply's spread. The tank capacitors return to vdd beside the coils' tap, so the tanks'
+input) through two rsil resistors, 4 ohm in all, which damp the decoupling's resonance with the wires: a Q,
+from its bandwidth, of 0.5 to 1.8 over the supply's spread, an estimate on a lumped model alone (the
+decoupling in parallel with the wires and 0.15 ohm of wire, in numpy, not a run of the IP; it is no project
+file), against about 30 undamped; the runs of the IP are the stability figures below. The tank capacitors return to vdd beside the coils' tap, so the tanks'
 circulating currents never cross the resistors. No capacitor is needed on the board at the vdd pin.
 
 At the stated package and at the spread's four ends, at every corner (stability and stability_spread benches,
