@@ -93,7 +93,9 @@ package, unless a row names commit 713ec5e).
      - high
      - The split from AC runs of the core with the DAC at every code (a current into x, the tank nodes held).
      - CI model at every corner, row model_agreement: met before the package (0.34 to 0.67 dB); on the
-       package 1.037 dB at ff_cold against 1 dB, on signoff/pending: still open.
+       package 1.037 dB at ff_cold against 1 dB until the model followed the supply's and ground's returns
+       and its split runs drove vss too (G3 below); CI of commit 3ee9a22 pinned to two cores: 0.05 to
+       0.14 dB at the four corners, met and off signoff/pending.
    * - R11
      - cap_cmim +/-10 % shifts both poles by 5 %: -2 to -3 dB in both bands; the trim pays for 6 GHz with
        2.45 GHz (gain_2g45, main).
@@ -249,7 +251,7 @@ reading, and short runs of the landed netlists.
      - 57.5 pF of MIM decoupling in the drawn core; the ground port named vss; every RF bench fed through the
        package (benches/package.spice).
      - CI of commit 713ec5e: every locked row met at the four corners on the package; core.toml SIGNOFF PASS.
-       Stability over the package's spread is R44, still open.
+       Stability over the package's spread is R44, handled below (CI of commit 3ee9a22).
    * - R28
      - A part trimmed at 27 C on the slow process reads nf_6g 5.54 to 5.71 dB at 85 C (limit 5.5).
      - high

@@ -136,7 +136,7 @@ up here and stay open.
 
 | id | finding | how it is handled | shown by |
 |---|---|---|---|
-| R27 | the IP worked on an ideal supply only | The IP's ground port is vss in every cell, layout label, bench and planted fault, so that a bench can return it through an impedance (ngspice takes gnd as its global ground). Every RF bench (system, sweep, stability, core, model, model_trim, power, startup, and the Touchstone and drift runs) feeds vdd through benches/package.spice: a 1 nH bond wire with 0.1 ohm from the ideal source, and vss to the board's ground through 0.1 nH with 0.05 ohm; the source, the load and the tester's lines return to the board. Startup and DAC settling load vb2 with the real cascode, and no bench holds an ideal capacitor on vdd, vss or a bias node. The drawn core carries 57.5 pF of MIM from vdd to vss (circuit/jorna_decap.spice, layout/decap.py) in four groups: over the cascodes' gates and the vb2 bypass, at the coils' tap beside tank_p and tank_s, over the follower's drain, and over the input; the core is 404.09 by 234.61 um. Le was re-centred to 0.25 nH for the down-bond in the input loop, and a 25 ohm rppd in series with Cout keeps the load's current, which returns through the down-bond, from closing a loop to the input (Design failures, section Supply and ground). The model carries the package too (Design failures, section Model). | CI: signoff/core.toml SIGNOFF PASS (DRC, LVS and extraction of the core with its decoupling, core_gain at four corners); every locked row on the extracted core met at the four corners: main 12.02 to 12.76 dB, G2.45 15.75 to 17.14, G6 12.05 to 12.94, S11 at most -12.24 (2.45 GHz) and -12.71 dB (6 GHz), nf_2g45 at most 2.25 and nf_6g at most 4.91 dB (ss_hot), trim 0.05 to 0.94 dB, balance_range 14.40 to 17.17 dB, power 11.13 mW, startup 1.000; least mu from 1 to 20 GHz over the 32 codes 1.600 (tt), 1.755 (ss_cold), 1.723 (ss_hot) and 1.328 (ff_cold), all at least 1.2, and the locked 0.1 to 20 GHz row 1.0103 to 1.0158. Still open: the model row model_agreement reads 1.037 dB at ff_cold on the package (pending, four attempts) |
+| R27 | the IP worked on an ideal supply only | The IP's ground port is vss in every cell, layout label, bench and planted fault, so that a bench can return it through an impedance (ngspice takes gnd as its global ground). Every RF bench (system, sweep, stability, core, model, model_trim, power, startup, and the Touchstone and drift runs) feeds vdd through benches/package.spice: a 1 nH bond wire with 0.1 ohm from the ideal source, and vss to the board's ground through 0.1 nH with 0.05 ohm; the source, the load and the tester's lines return to the board. Startup and DAC settling load vb2 with the real cascode, and no bench holds an ideal capacitor on vdd, vss or a bias node. The drawn core carries 57.5 pF of MIM from vdd to vss (circuit/jorna_decap.spice, layout/decap.py) in four groups: over the cascodes' gates and the vb2 bypass, at the coils' tap beside tank_p and tank_s, over the follower's drain, and over the input; the core is 404.09 by 234.61 um. Le was re-centred to 0.25 nH for the down-bond in the input loop, and a 25 ohm rppd in series with Cout keeps the load's current, which returns through the down-bond, from closing a loop to the input (Design failures, section Supply and ground). The model carries the package too (Design failures, section Model). | CI: signoff/core.toml SIGNOFF PASS (DRC, LVS and extraction of the core with its decoupling, core_gain at four corners); every locked row on the extracted core met at the four corners: main 12.02 to 12.76 dB, G2.45 15.75 to 17.14, G6 12.05 to 12.94, S11 at most -12.24 (2.45 GHz) and -12.71 dB (6 GHz), nf_2g45 at most 2.25 and nf_6g at most 4.91 dB (ss_hot), trim 0.05 to 0.94 dB, balance_range 14.40 to 17.17 dB, power 11.13 mW, startup 1.000; least mu from 1 to 20 GHz over the 32 codes 1.600 (tt), 1.755 (ss_cold), 1.723 (ss_hot) and 1.328 (ff_cold), all at least 1.2, and the locked 0.1 to 20 GHz row 1.0103 to 1.0158. The model row model_agreement then read 1.037 dB at ff_cold on the package (pending, four attempts); it is met since the model followed the returns of R44 (0.05 to 0.14 dB, CI of commit 3ee9a22; design review, R10 and G3) |
 | R32 | the datasheet named plots that were not there | jorna/plots.py draws every plot that the datasheet names from a named sign-off run (`make plots`): gain against frequency and code, worst S11 over the codes, the noise figures, the trim transient, and the trim error over the model's mismatch samples beside the transistors' trim; doc/layout.png (`make picture`, layout/picture.py) names the five blocks, the four decoupling groups with their pF and the ports, with a 50 um scale bar, and fails if two labels overlap. The datasheet's model table has every corner | the committed doc/*.png, drawn from the CI run; tests/test_plots.py (CI pytest: the values reader on a known file and a garbled one, and the core's netlist for the titles read from a run's cells file); the datasheet's model table, CI |
 | R33 | the sign-off took twice its aim | The trim transient was profiled (ngspice's rusage: device evaluation three quarters of it, the DAC's 536 rppd units 43 % of that) and cut: three clocks a bit, KLU on the decks without .noise, the two tones in their own transient at the trimmed code, the trim transient stopping after done, coarser print steps on DAC settling and start-up, the sweep at 50 MHz points, model_trim one code at a time, the fault replica_sink_doubled on its own seconds-long bench; each against a finer run, every figure within 0.02 dB (CI times, section Cuts). The Touchstone bench runs beside the sign-off. Where KLU's operating point fails, the model benches run the deck again with the default solver | CI: .ci/run 33.6 min (2014 s, exit 0) on 8 cores; the sign-off's runs 214.8 core-minutes (each run's first to last file time; 166.6 min of CPU where the bench writes it); the system bench 14.9 to 17.6 min a corner, 9 min 39 s at tt alone. The CI run of commit f219be3 (the same figures): 30.7 min, 193.7 core-minutes, the system bench 15.2 to 16.9 min a corner. The CI run of commit 75dd87d (the same figures): 32.0 min, 205.0 core-minutes, 14.8 to 16.7 min a corner. Still open: all three aims are missed in CI, where eight runs share the eight cores (CI times) |
 | R34 | the steering law and the two-tone window had edges | The sweep prints the travel of G6 - G2.45 over codes 0 to 30 beside the locked row over 32. The two tones run in their own transient at the trimmed code from its operating point (no switch), window 20 to 40 ns, 2 ps step limit: against a window from 40 to 60 ns the rows moved by at most 0.002 dB, against 1 ps by at most 0.012 dB (CI times, section System bench) | CI sweep, travel over codes 0 to 30: 8.82 (tt), 7.63 (ss_cold), 7.56 (ss_hot) and 9.25 dB (ff_cold), against 16.37, 14.62, 14.40 and 17.17 dB over 32 codes; code 31 stays the steep end. CI system, two-tone G6 against the AC G6 at the same code: 12.266 / 12.322 (tt), 12.763 / 12.942 (ss_cold), 12.528 / 12.704 (ss_hot), 12.023 / 12.051 dB (ff_cold): the two-tone reading 0.03 to 0.18 dB under the AC figure at every corner (the review found -0.52 to +0.27 dB with the former window, before the package); the cause of the remaining difference is not traced |
