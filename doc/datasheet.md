@@ -179,14 +179,15 @@ The trim row holds G6 within 1.5 dB of 12 dB. Its parts, worst case with signs c
 
 | part | worst | from |
 |---|---|---|
-| systematic: the one-sided search, the detector's law against the tester's vthr, compression at -25 dBm | 0.95 dB | system, ss_cold (the trim row) |
-| detector, replica and comparator offsets, 3 sigma | 0.39 dB | model_trim: sigma 1.60 mV (detector against replica) and 1.69 mV (comparator) over its 48 samples, 17.7 mV a dB |
+| systematic: the one-sided search, the detector's law against the tester's vthr, compression at -25 dBm | 0.92 dB | system, ss_cold (the trim row; CI of commit 3ee9a22) |
+| detector, replica and comparator offsets, 3 sigma | 0.39 dB | model_trim (CI of commit 3ee9a22): sigma 1.60 mV (detector against replica) and 1.69 mV (comparator) over its 48 samples, 17.7 mV a dB |
 | tester: tone level at the pad, 0.2 dB; vthr, 0.5 mV | 0.23 dB | this procedure |
-| sum | 1.57 dB | against 1.5 dB: over |
+| sum | 1.54 dB | against 1.5 dB: over |
 
-On the package the systematic part grew from 0.70 to 0.95 dB at ss_cold, and the worst-case sum now exceeds
-the trim row's 1.5 dB by 0.07 dB; the trim row itself is met at every corner (0.95 dB at worst) and in the
-model's 12 mismatch samples a corner (0.80 dB at worst, ss_cold). The budget's 17.7 mV a dB is also larger
+On the package the systematic part grew from 0.70 to 0.95 dB at ss_cold, and is 0.92 dB with the returns of
+the datasheet's section Supply, ground and package; the worst-case sum exceeds the trim row's 1.5 dB by
+0.04 dB; the trim row itself is met at every corner (0.92 dB at worst) and in the model's 12 mismatch samples a
+corner (0.81 dB at worst, ss_cold). The budget's 17.7 mV a dB is also larger
 than the detector's measured slope (design review R29), which would raise the offsets' part; both are taken
 up with the tester's offset step of the architecture's trim procedure, not yet built.
 
