@@ -410,6 +410,11 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   extracted netlist numbers its devices (xcore.x691). Fix: benches/blocks/noise.py names each extracted
   device by its nets (Q1 from x to b and e, the cascodes from x to tank_p and tank_s, the blocks by the
   prefixes of their inner nets), then groups them as on the schematic.
+- 2026-12-25 · sweep bench at the four corners by hand, four `signoff sim` calls at once (drawn core of commit
+  e0f2916) · mismatch samples ended with "ngspice exit -9" (tt sample 2, ff_cold samples 1 to 4). Cause: the
+  kernel's out-of-memory killer; each call ran its samples eight at a time, about 1 GB each, 32 together on a
+  23 GB machine. Fix: hand runs with `-j` set and `--samples 0` where the samples are not what is asked; CI's
+  single sign-off run is not affected.
 - 2026-12-25 · stability post on the spread bench (40 points a decade) · "fewer than 2 points between 5.9e+09
   and 6.1e+09 Hz" for S11's window. Cause: the log sweep leaves two or three points in a 200 MHz window.
   Fix: the window's worst read on the curve interpolated at 41 points.
