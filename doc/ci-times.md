@@ -48,6 +48,12 @@ runs, each run folder's first to last file time (core-minutes) and the CPU where
 
 Against the run of commit 90e4958 (101.2 core-minutes): model_trim 28.9 against 35.9 and the model bench 10.6
 against 15.4, fewer of their decks falling back from KLU to the default solver; the spread bench adds 2.0.
+Two more runs pinned to two cores on clean clones with an empty HOME, the circuit as in 3ee9a22: commit d47dfa7
+(the model's default Le), exit 0 after 50.0 minutes, values.csv the same as that of 3ee9a22; commit 5fa78c3
+(docs only after d47dfa7), 2026-12-25 from 17:47 UTC on a machine of eight cores with nothing else running:
+exit 0 after 2515 s (41.9 minutes; `ci seconds = 2506`), the spec group 2351 s and the faults 62 s as signoff
+prints them, the same verdicts (signoff/core.toml SIGNOFF PASS; jorna 28 of 30, the two pending own rows; faults
+3 of 3), the locked rows' figures the same as in the README.
 The landing's own 8-core CI time is recorded here once `issues` shows it.
 
 ## The 2-core sign-off
