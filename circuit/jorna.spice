@@ -1,7 +1,8 @@
 * jorna: the whole amplifier as a user sees it. Core, coils, the input pad, trim DAC, test-mode detector and
 * comparator. out is an on-die net into the mixer, with no pad: the mixer's input returns to vss, so the load's
 * current closes on the die. A pad on out, bonded or probed against the board, would send that current back
-* through the down-bonds that also close Q1's input loop (least mu 0.39 at 6.7 GHz, ff_cold, 0.2 nH: the plan's review, the stability deck with port 2 on the board).
+* through the down-bonds that also close Q1's input loop (least mu 0.39 at 6.7 GHz, ff_cold, 0.2 nH: the plan's
+* review, the stability deck with port 2 on the board).
 * Decks include this file; it is never listed as a cell. The trim logic (jorna_sar.spice) sits outside it.
 .include coils.spice
 

@@ -377,7 +377,8 @@ One reviewer read the landed netlists and benches and ran its own decks; the pac
        input, the next block on the same die, returns to vss, and out has no pad; the tank capacitors return to
        vdd beside the coils' tap; 49.7 pF of the decoupling (the left and right arrays) reach vss through
        rsil resistors, 4 ohm in all (the wires' resonance at a Q of 0.5 to 1.8 over the supply's spread,
-       about 30 before, an estimate on a lumped model of the decoupling and the wires alone, not a run); L1 re-centred from 2.54 to 2.1 nH. The package states its values and spread
+       about 30 before, an estimate on a lumped model of the decoupling and the wires alone, not a run); L1
+       re-centred from 2.54 to 2.1 nH. The package states its values and spread
        (benches/package.spice); the own row stability_spread judges the spread's four ends at every corner;
        the stability bench prints S12 at its worst point.
      - Commit 6362aa2, drawn core, `signoff sim` of stability and stability_spread at the four corners:
@@ -386,7 +387,8 @@ One reviewer read the landed netlists and benches and ran its own decks; the pac
        1.515 at the spread's worst end (ff_cold, ground 0.2 nH, supply 0.5 nH; S12 there -33.5 dB); worst
        S11 into the mixer's input over the spread -12.0 dB at 2.45 GHz (ss_hot, 0.2 / 0.5 nH). Sweep at the
        four corners on the same commit: s11_2g45 -14.0 dB and s11_6g -18.8 dB at worst (ss_hot). The kick
-       transient (make package, ff_cold, commit 6362aa2; Review findings, section The package's spread): a 2 mA step into vdd dips the
+       transient (make package, ff_cold, commit 6362aa2; Review findings, section The package's spread): a
+       2 mA step into vdd dips the
        supply by 3.4 to 3.5 mV, which settles within 1 mV 1.8 ns after the step; the output's swing falls
        from 0.73 to 0.06 to 0.006 mV over three windows, input open, shorted or on 50 ohm, codes 0 and 28.
        CI of commit 3ee9a22 pinned to two cores, empty HOME, clean clone: exit 0 after 46.9 min, every locked

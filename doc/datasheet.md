@@ -75,8 +75,8 @@ straight across over the cascodes' gates and at the coils' tap, and 49.7 pF (ove
 input) through two rsil resistors, 4 ohm in all, which damp the decoupling's resonance with the wires: a Q,
 from its bandwidth, of 0.5 to 1.8 over the supply's spread, an estimate on a lumped model alone (the
 decoupling in parallel with the wires and 0.15 ohm of wire, in numpy, not a run of the IP; it is no project
-file), against about 30 undamped; the runs of the IP are the stability figures below. The tank capacitors return to vdd beside the coils' tap, so the tanks'
-circulating currents never cross the resistors. No capacitor is needed on the board at the vdd pin.
+file), against about 30 undamped; the runs of the IP are the stability figures below. The tank capacitors
+return to vdd beside the coils' tap, so the tanks' circulating currents never cross the resistors. No capacitor is needed on the board at the vdd pin.
 
 At the stated package and at the spread's four ends, at every corner (stability and stability_spread benches,
 drawn core of commit 6362aa2, 50 ohm ports with port 2 from out to vss; S11 and gains into the mixer's input
