@@ -54,6 +54,9 @@ Two more runs pinned to two cores on clean clones with an empty HOME, the circui
 exit 0 after 2515 s (41.9 minutes; `ci seconds = 2506`), the spec group 2351 s and the faults 62 s as signoff
 prints them, the same verdicts (signoff/core.toml SIGNOFF PASS; jorna 28 of 30, the two pending own rows; faults
 3 of 3), the locked rows' figures the same as in the README.
+After the review pass (the model fit's package branches shared, comments and wrapping), commit 42a7bf8 the
+same way, from 18:49 UTC: exit 0 after 2826 s (47.1 minutes; `ci seconds = 2824`), the spec group 2628 s, the
+faults 64 s, the same verdicts and the same values.
 The landing's own 8-core CI time is recorded here once `issues` shows it.
 
 ## The 2-core sign-off
