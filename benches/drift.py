@@ -88,16 +88,6 @@ def tag(celsius, vdd):
     return f"{'m' if celsius < 0 else ''}{abs(celsius)}c_{vdd:.2f}v".replace(".", "p")
 
 
-def condition_header(text, celsius, vdd):
-    """The run's header with its temperature and supply replaced; process and passive corners are kept."""
-    lines = {r"^\.temp\s+\S+\s*$": f".temp {celsius}", r"^\.param\s+vdd\s*=\s*\S+\s*$": f".param vdd={vdd}"}
-    for pattern, line in lines.items():
-        text, count = re.subn(pattern, line, text, flags=re.M | re.I)
-        if count != 1:
-            system.fail(f"the header holds {count} lines matching {pattern!r}, expected 1", "drift")
-    return text
-
-
 def code_in_sources(vdd):
     """code_in: OTHER_CODE, then STORED_CODE from CODE_IN_SWITCH_NS."""
     lines = []
@@ -120,24 +110,19 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    sar_module = ROOT / "build/rtl/jorna_sar_cosim.vvp"
-    if not sar_module.is_file():
-        system.fail(f"{sar_module} is missing: run make -C rtl", "drift")
-    (folder / ".spiceinit").write_text(system.SPICEINIT.format(osdi=system.KIT / "libs.tech/ngspice/osdi"))
-    (folder / "jorna_sar.spice").write_text((ROOT / "circuit/jorna_sar.spice").read_text().replace("$ROOT", str(ROOT)))
+    system.prepare(folder, "drift")
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
     def common(header_path):
         # test mode is off in every run, so vthr is the tester's at 27 C and reaches nothing
-        return system.COMMON.format(header=header_path, netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                                    stdcells=system.STDCELLS, vthr=system.vthr_at(TESTER_C))
+        return system.common_lines(header_path, system.vthr_at(TESTER_C))
 
     # G6 AT THE STORED CODE, BITS HELD BY STATIC SOURCES
     g6, vb2_static = {}, {}
     for celsius, vdd in itertools.product(TEMPS_C, VDDS_V):
         name = tag(celsius, vdd)
         path = folder / f"header_{name}.spice"
-        path.write_text(condition_header(header, celsius, vdd))
+        path.write_text(system.condition_header(header, celsius, vdd, "drift"))
         log = system.run(folder, f"ac_{name}",
                          SMALL.format(code=STORED_CODE, celsius=celsius, vdd=vdd, common=common(path),
                                       codes=system.code_sources(STORED_CODE, vdd), tag=name),

@@ -232,27 +232,39 @@ def code_alters(code, vdd):
     return "\n".join(f"alter Vd{bit} dc = {vdd if (code >> bit) & 1 else 0.0}" for bit in range(5))
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def prepare(folder, bench="system"):
+    """The run folder's .spiceinit and the SAR's netlist with the project's path."""
     sar_module = ROOT / "build/rtl/jorna_sar_cosim.vvp"
     if not sar_module.is_file():
-        fail(f"{sar_module} is missing: run make -C rtl")
+        fail(f"{sar_module} is missing: run make -C rtl", bench)
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT / "libs.tech/ngspice/osdi"))
     (folder / "jorna_sar.spice").write_text((ROOT / "circuit/jorna_sar.spice").read_text().replace("$ROOT", str(ROOT)))
-    common = COMMON.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                           stdcells=STDCELLS, vthr=vthr_at(float(os.environ["SIGNOFF_TEMP"])))
 
-    # TRIM
-    # klu_fallback on the trim and the tones, as on the model benches: KLU's operating point of the trim deck
-    # has stopped at a singular matrix at an rppd's internal node of the DAC (ss_cold, a mismatch sample of the
-    # former string, and the nominal part on a first cut of the present one) where the default solver's goes on.
-    a6 = rf.dbm_to_peak_emf(TRIM_DBM)
-    aw = rf.dbm_to_peak_emf(WINDOW_DBM)
-    run(folder, "trim", TRIM.format(common=common, folder=folder, a6=a6, period=CLOCK_NS, high=CLOCK_NS / 2 - 0.3,
-                                    start=START_NS, start1=START_NS + 0.5, stop=START_NS + CLOCK_NS,
-                                    stop1=START_NS + CLOCK_NS + 0.5, stopall=STOP_NS,
-                                    maxstep=MAX_STEP_PS), minutes=80, klu_fallback=True)
+
+def common_lines(header, vthr):
+    """The decks' head: the run's header and netlist, the IP on the package and the tester's lines."""
+    return COMMON.format(header=header, netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, stdcells=STDCELLS, vthr=vthr)
+
+
+def condition_header(text, celsius, vdd, bench="system"):
+    """A run's header with its temperature and supply replaced; process and passive corners are kept."""
+    lines = {r"^\.temp\s+\S+\s*$": f".temp {celsius}", r"^\.param\s+vdd\s*=\s*\S+\s*$": f".param vdd={vdd}"}
+    for pattern, line in lines.items():
+        text, count = re.subn(pattern, line, text, flags=re.M | re.I)
+        if count != 1:
+            fail(f"the header holds {count} lines matching {pattern!r}, expected 1", bench)
+    return text
+
+
+def trim(folder, common, vdd, bench="system"):
+    """The SAR's search under the trim tone; the code, done and range_err that it leaves."""
+    # klu_fallback on the trim, as on the model benches: KLU's operating point of the trim deck has stopped at a
+    # singular matrix at an rppd's internal node of the DAC (ss_cold, a mismatch sample of the former string,
+    # and the nominal part on a first cut of the present one) where the default solver's goes on.
+    run(folder, "trim", TRIM.format(common=common, folder=folder, a6=rf.dbm_to_peak_emf(TRIM_DBM), period=CLOCK_NS,
+                                    high=CLOCK_NS / 2 - 0.3, start=START_NS, start1=START_NS + 0.5,
+                                    stop=START_NS + CLOCK_NS, stop1=START_NS + CLOCK_NS + 0.5, stopall=STOP_NS,
+                                    maxstep=MAX_STEP_PS), minutes=80, bench=bench, klu_fallback=True)
     logic = rf.read_wrdata(folder / "trim_logic.txt", 10)
     row = np.searchsorted(logic[:, 0], READ_NS * 1e-9)
     bits = [logic[row, 1 + bit] > vdd / 2 for bit in range(5)]
@@ -260,9 +272,33 @@ def main():
     done = logic[row, 6] > vdd / 2
     range_err = logic[row, 7] > vdd / 2
     if not done:
-        fail(f"done did not rise by {READ_NS} ns")
+        fail(f"done did not rise by {READ_NS} ns", bench)
+    return code, range_err
+
+
+def small_signal(folder, common, code, vdd, bench="system"):
+    """AC and .noise with the code held and the test mode off, and AC at the reference code: gain (dB) against
+    frequency at the code, the noise figures at 2.45 and 6 GHz, G6 at the reference code."""
+    run(folder, "small", SMALL.format(common=common, codes=code_sources(code, vdd),
+                                      alter=code_alters(REFERENCE_CODE, vdd)), minutes=10, bench=bench)
+    ac = rf.read_wrdata(folder / "ac_trim.txt", 2)
+    noise = rf.read_wrdata(folder / "noise_trim.txt", 1)
+    reference = rf.read_wrdata(folder / "ac_reference.txt", 2)
+    g6_reference = rf.at(reference[:, 0], rf.gain_db(rf.complex_columns(reference, 1)), 6e9)
+    return ac[:, 0], rf.gain_db(rf.complex_columns(ac, 1)), rf.noise_figure_db(noise[:, 1]), g6_reference
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    prepare(folder)
+    common = common_lines(os.environ["SIGNOFF_HEADER"], vthr_at(float(os.environ["SIGNOFF_TEMP"])))
+
+    # TRIM
+    code, range_err = trim(folder, common, vdd)
 
     # BOTH TONES AT THE TRIMMED CODE
+    aw = rf.dbm_to_peak_emf(WINDOW_DBM)
     run(folder, "tones", TONES.format(common=common, aw=aw, codes=code_sources(code, vdd),
                                       stop=TONES_WINDOW_NS[1] + 0.5, maxstep=TONES_STEP_PS), minutes=20,
         klu_fallback=True)
@@ -272,23 +308,16 @@ def main():
     concurrent = {f: rf.gain_db(tone[f], aw) for f in tone}
 
     # AC AND NOISE AT THE TRIMMED CODE, AC AT THE REFERENCE CODE
-    run(folder, "small", SMALL.format(common=common, codes=code_sources(code, vdd),
-                                      alter=code_alters(REFERENCE_CODE, vdd)), minutes=10)
-    ac = rf.read_wrdata(folder / "ac_trim.txt", 2)
-    gain = rf.gain_db(rf.complex_columns(ac, 1))
-    noise = rf.read_wrdata(folder / "noise_trim.txt", 1)
-    nf = rf.noise_figure_db(noise[:, 1])
-    reference = rf.read_wrdata(folder / "ac_reference.txt", 2)
-    g6_reference = rf.at(reference[:, 0], rf.gain_db(rf.complex_columns(reference, 1)), 6e9)
-    g6 = rf.at(ac[:, 0], gain, 6e9)
+    frequency, gain, nf, g6_reference = small_signal(folder, common, code, vdd)
+    g6 = rf.at(frequency, gain, 6e9)
 
     print(f"trim_code = {code}")
-    print(f"trim_done = {int(done)}")
+    print("trim_done = 1")
     print(f"trim_range_err = {int(range_err)}")
     print(f"concurrent_2g45_db = {concurrent[2.45e9]:.3f}")
     print(f"concurrent_6g_db = {concurrent[6e9]:.3f}")
     print(f"concurrent_gain_db = {min(concurrent.values()):.3f}")
-    print(f"gain_2g45_db = {rf.at(ac[:, 0], gain, 2.45e9):.3f}")
+    print(f"gain_2g45_db = {rf.at(frequency, gain, 2.45e9):.3f}")
     print(f"gain_6g_db = {g6:.3f}")
     print(f"nf_2g45_db = {nf[0]:.3f}")
     print(f"nf_6g_db = {nf[1]:.3f}")

@@ -53,6 +53,15 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   to 0.365 pF and C22 1.05 to 0.94 pF, centred on the extracted core: G6 at code 0 15.7 dB (tt), 14.1 dB
   (ss_hot), 14.7 dB (ff_cold) (core probe runs, extracted). The schematic alone is now detuned high at
   6 GHz, as the drawn core is what is judged.
+- 2026-12-26 · nf_6g_in_use, in_use bench at ss_hot (drawn core of commit b47582a) · a slow part trimmed at
+  27 C and 1.2 V with the SAR acting stored code 11, and code 13 with vthr 6.98 mV lower (3 sigma of the
+  detector, replica and comparator offsets), and read nf_6g 5.44 and 5.59 dB at 85 C and 1.08 V against at most
+  5.5 dB. Cause: on the slow process G6 at code 0 was 0.98 dB higher at 27 C and 1.2 V than at 85 C and 1.08 V
+  (noise bench at ss_hot with temp and vdd set; a scratch probe deck put 0.70 dB of it before the follower, with
+  Q1's collector x at 0.35 V at 1.08 V and 0.47 V at 1.2 V), so the room trim stored a code 6
+  to 8 steps above the hot corner's own (5), and at 85 C nf_6g climbs about 0.1 dB a code as more of Q1's current
+  is steered into the secondary (noise bench, ss_hot, codes 5, 12 and 14: 5.05, 5.51 and 5.70 dB; the cascodes
+  carried 15 % of the noise at code 5 and 29 % at code 14). The attempts follow.
 
 ## Supply and ground
 
