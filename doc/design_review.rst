@@ -255,8 +255,8 @@ reading, and short runs of the landed netlists.
    * - R28
      - A part trimmed at 27 C on the slow process reads nf_6g 5.54 to 5.71 dB at 85 C (limit 5.5).
      - high
-     - Not taken up yet.
-     - Still open.
+     - Own row nf_6g_in_use; three circuit attempts worsened model_detector by over a tenth.
+     - in_use, ss_hot: 5.59 dB, pending.
    * - R29
      - The trim budget converts offsets at 17.7 mV/dB where det - rep moves 12.1 to 14.7 mV/dB: the sum is
        1.41 to 1.51 dB against 1.5.

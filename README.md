@@ -50,6 +50,7 @@ Figures: the CI run on a clean clone of commit 3ee9a22 pinned to two cores (`tas
 | s11_6g, worst over 5.9-6.1 GHz and 32 codes (sweep) | <= -8 dB | extracted | -21.71 | -19.76 | -18.83 | -20.00 |
 | nf_2g45 (system, .noise) | <= 4.5 dB | extracted | 1.85 | 1.62 | 2.35 | 1.44 |
 | nf_6g (system, .noise) | <= 5.5 dB | extracted | 4.37 | 3.93 | 5.04 | 3.19 |
+| nf_6g_in_use: a slow part trimmed at 27 C and 1.2 V, nf_6g at 85 C and 1.08 V at its stored code, vthr as the procedure's / 6.98 mV lower (in_use, own row, unmet) | <= 5.5 dB | extracted | | | 5.44 / 5.59 | |
 | balance_range: travel of G6 - G2.45 over 32 codes (sweep) | >= 6 dB | extracted | 16.43 | 14.68 | 14.56 | 17.46 |
 | the same over codes 0 to 30 (sweep, printed) | | extracted | 8.94 | 7.82 | 7.84 | 9.54 |
 | balance_monotonic: reversals (sweep) | 0 | extracted | 0 | 0 | 0 | 0 |
@@ -83,9 +84,11 @@ circuit fault c1_behind_lb (C1 behind Lb, in the drawing and the schematic alike
 at twice the detector's), moves the model's detector offset and is caught by model_replica on the replica
 bench (14.1 to 22.7 mV, seconds a corner); the logic fault sar_keeps_bit_on_low (the SAR keeps a bit on
 cmp = 0) is caught by logic_bench (938 failed checks). Every locked row is built, run in CI and met at the four
-corners on the extracted core with the package, model_agreement included. Two of the project's own rows are
+corners on the extracted core with the package, model_agreement included. Three of the project's own rows are
 unmet and on the pending list, so signoff/jorna.toml ends in SIGNOFF OPEN: model_trim_tone and
-model_detector, the model's large-signal rows under the trim tone (Design failures, section Model).
+model_detector, the model's large-signal rows under the trim tone (Design failures, section Model), and
+nf_6g_in_use, the 6 GHz noise figure at 85 C and 1.08 V of a slow part trimmed at 27 C (datasheet, section G6
+in use; three attempts in Design failures, section Core).
 
 The trim with five mismatch samples at ss_hot and ff_cold, the crossings, the compression runs and the noise
 breakdowns are in doc/review.md; they were run before the package and are named there with their commit.
@@ -123,7 +126,7 @@ The project needs the sign-off tool `signoff`, which is installed on the machine
 repository. signoff/jorna.toml includes the locked limits (signoff/jorna.limits.toml) and lists the leaf
 cells, the benches and the planted faults. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of
-signoff/jorna.toml while the model's agreement at ff_cold and its two large-signal rows are unmet;
+signoff/jorna.toml while the model's two large-signal rows and nf_6g_in_use are unmet;
 signoff/core.toml ends in SIGNOFF PASS.
 
 ## Layout of the repository
@@ -135,7 +138,7 @@ signoff/core.toml ends in SIGNOFF PASS.
 | tb/ | the SAR's self-checking testbench and its reset test |
 | flow/ | the SAR's ORFS configuration, timing constraints and the one script (run.py) |
 | model/ | the Verilog-A model (jorna_lna.va) |
-| benches/ | system, sweep, stability, startup, power, core, model, model_trim, replica and logic; blocks/ for the block benches; crossings.toml, compression.toml and datasheet.toml (touchstone, drift), run outside CI |
+| benches/ | system, in_use (the trim at 27 C, then noise at the corner), sweep, stability, stability_spread, startup, power, core, model, model_trim, replica and logic; blocks/ for the block benches; crossings.toml, compression.toml and datasheet.toml (touchstone, drift), run outside CI |
 | layout/ | the drawn core: kit PCells and drawing primitives (kit.py), one script a block, core.py, the wiring resistance (wiring.py), the extraction's finger merge (merge.py) |
 | jorna/ | Python: RF figures (rf.py), the model's parameter fit (model.py), sizing tables (tables.py), datasheet plots (plots.py) |
 | signoff/ | the configuration, the copied locked limits, the pending list |

@@ -114,6 +114,7 @@ the code that the on-chip trim found.
 | S11, worst over 5.9 to 6.1 GHz and 32 codes (sweep) | extracted | | -21.71 | -18.83 (ss_hot) | <= -8 | dB |
 | noise figure at 2.45 GHz, trimmed code (system) | extracted | 1.44 (ff_cold) | 1.85 | 2.35 (ss_hot) | <= 4.5 | dB |
 | noise figure at 6 GHz, trimmed code (system) | extracted | 3.19 (ff_cold) | 4.37 | 5.04 (ss_hot) | <= 5.5 | dB |
+| noise figure at 6 GHz in use: a slow part trimmed at 27 C and 1.2 V, at 85 C and 1.08 V at its stored code, at the procedure's vthr / 6.98 mV lower (in_use, own) | extracted | | | 5.44 / 5.59 (ss_hot) | <= 5.5, unmet | dB |
 | travel of G6 - G2.45 over the 32 codes (sweep) | extracted | 14.56 (ss_hot) | 16.43 | 17.46 (ff_cold) | >= 6 | dB |
 | the same over codes 0 to 30 (sweep, printed) | extracted | 7.82 (ss_cold) | 8.94 | 9.54 (ff_cold) | printed | dB |
 | travel over the 32 codes, 10 mismatch samples at tt (sweep) | extracted | 16.27 | | 16.63 | >= 6 | dB |
@@ -142,7 +143,7 @@ the code that the on-chip trim found.
 | the same, worst hold slack (flow) | ORFS, ihp-sg13g2 | | 0.176 | | >= 0 | ns |
 | router violations (flow) | ORFS, ihp-sg13g2 | | 0 | | 0 | |
 
-The two rows marked unmet are the project's own and are on signoff/pending; every locked row, model_agreement
+The three rows marked unmet are the project's own and are on signoff/pending; every locked row, model_agreement
 included, is met at the four corners on the extracted core. The model's small-signal gain is within 0.05 to
 0.14 dB of the transistors' at every code and corner, with its input network fitted inside the physical
 ranges of its values; under the trim tone at 1.08 V the drawn circuit compresses where the model does not
@@ -208,8 +209,16 @@ not yet that of the IP on the package:
 | 85 C | 10.91 | 11.34 | 11.60 |
 
 A part trimmed at 27 C loses up to 1.09 dB of G6 against the 12 dB target when it is used at 85 C and
-1.08 V. This is outside the trim row, which is judged where the part is trimmed; a system that needs less
-drift trims at its own temperature.
+1.08 V. This is outside the trim row, which is judged where the part is trimmed.
+
+The noise figure in use does not meet the specification on the slow process. A slow part trimmed at 27 C and
+1.2 V stores code 11 at the procedure's vthr, and code 13 when its detector, replica and comparator offsets
+move the decision by 3 sigma (vthr 6.98 mV lower), where the hot corner's own trim stores code 5. At 85 C and
+1.08 V its 6 GHz noise figure at the stored code is then 5.44 and 5.59 dB against the 5.5 dB limit (in_use
+bench, own row nf_6g_in_use, ss_hot, extracted core, the trim with the SAR acting). The 2.45 GHz noise figure
+there is 2.36 dB. Three attempts to mend the circuit are recorded in Design failures (section Core): each
+lowered the figure, to 5.43 dB at best on the in_use bench, but worsened the model's detector agreement by
+more than a tenth, so none was taken, and the row stands unmet on signoff/pending.
 
 ## The model
 

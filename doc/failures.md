@@ -62,6 +62,41 @@ One entry a failure: what, where, cause, fix. Each was met in a run named in the
   to 8 steps above the hot corner's own (5), and at 85 C nf_6g climbs about 0.1 dB a code as more of Q1's current
   is steered into the secondary (noise bench, ss_hot, codes 5, 12 and 14: 5.05, 5.51 and 5.70 dB; the cascodes
   carried 15 % of the noise at code 5 and 29 % at code 14). The attempts follow.
+- 2026-12-26 · nf_6g_in_use, attempt 1 (drawn and extracted core, not landed) · Mc1 240 um (x at 85 C and
+  1.08 V from 0.35 to 0.42 V), Mc2 160 um, Q1 at 6.6 mA (XMO1 144 fingers), C11 11.0 um so that the primary's
+  pole sat near 6.4 GHz at tt and G6 at code 0 fell to 14.4 to 14.6 dB at tt and the slow corners, the DAC's
+  table ten string units nearer vdd (code 30 at k = 0.905). Scratch copies of the extracted netlist, one change
+  each, had led there (noise at 85 C and 1.08 V at the code where G6 at 27 C and 1.2 V reaches 12 dB): Mc2 at
+  half its width gave back 0.5 dB of G6 at code 0 (less capacitance at x) and gained nothing at that code, as
+  the gain had to be steered away; Q1 at 1.2 times its current gained 0.2 dB with G6 at code 0 held; a larger
+  Rout cost its own noise; a wider Mc1 took the drift of G6 at code 0 from 27 C and 1.2 V to 85 C and 1.08 V
+  from 1.05 to 0.82 dB. Result: G6 at code 0
+  drifted 0.38 dB in place of 0.98 dB, but in_use stored codes 19 and 21 and read nf_6g 5.37 and 5.50 dB. Cause:
+  every trim now ended 0.29 to 0.37 dB under 12 dB (system bench, four corners), likely because the detuned
+  primary passes relatively more of the harmonics whose peak the detector reads (not run apart); and the model
+  bench's model_detector
+  grew from 4.96 to 8.53 mV (ss_cold), against the rule that a mend may not worsen a listed miss by a tenth.
+  Left out. On the way, the smaller C11 narrowed the channel between the tank columns to 1.90 um, where
+  layout/core.py needs 2.5 um beside the tap's plate; the tank's plate gap went from 1.0 to 2.8 um for it.
+- 2026-12-26 · nf_6g_in_use, attempt 2 (scratch copy, drawn and extracted, not landed) · attempt 1 with the
+  primary centred again (C11 17.0 um, its pole at 6.10 GHz at tt) and L11 from 1.9 to 1.45 nH to take G6 at
+  code 0 down to 13.9 dB at ss_hot without detuning. nf_6g at 85 C and 1.08 V at the code where G6 at 27 C and
+  1.2 V reaches 12.0 dB: 5.25 dB (code 15, noise bench at ss_hot with temp and vdd set). Model bench:
+  model_detector 6.42 mV at ff_cold (3.70 tt, 2.09 ss_cold), model_trim_tone 0.444 dB at ss_cold; with Q1
+  back at 5.5 mA, 6.26 mV at ff_cold. Cause: at code 14 under the trim tone the model's output came out 0.27 dB
+  under the circuit's at ff_cold (140.0 against 144.3 mV): the circuit compressed less than the model's
+  exponential Q1 and linear split predict, and det - rep follows that amplitude. Left out.
+- 2026-12-26 · nf_6g_in_use, attempt 3 (scratch copy, drawn and extracted, not landed) · attempt 2 with Mc2 as
+  wide as Mc1 (235 um, 94 fingers), L11 1.5 nH with C11 15.7 um and C22 25.2 um (poles at 2.50 and 6.15 GHz at
+  tt), the DAC's table with code 1 at k = 5.88 and code 30 at k = 1.51. in_use at ss_hot: codes 16 and 18,
+  nf_6g 5.27 and 5.43 dB, so the row was met. Model bench: model_detector 6.27 mV at ff_cold (4.23 tt, 0.60
+  ss_cold, 0.92 ss_hot), model_trim_tone 0.344 dB at ss_cold. Cause: as in attempt 2, the model's output under
+  the trim tone at code 14 came out 0.23 dB under the circuit's at ff_cold; an intermediate copy (Mc2 as wide
+  as Mc1 on attempt 2's tank and table) had given 4.51 mV there, so the figure moves by 2 mV with where code 14
+  falls. Left out. After three attempts (nf_6g_in_use 5.50 dB in attempt 1, 5.25 dB at the room trim's point in
+  attempt 2's noise sweep, 5.43 dB in attempt 3), each of which worsened model_detector by more than a tenth, the
+  circuit stays as it was and the row stays on the pending list with the landed circuit's figure, 5.59 dB. What
+  blocks the mend is the model's large-signal agreement at the reference code, not the circuit's noise.
 
 ## Supply and ground
 
@@ -525,3 +560,10 @@ Every entry below is a run of the model bench at tt (`python3 benches/model.py` 
   4 of 10 samples at ss_hot and 1 of 10 at ss_cold with the former string. Cause: KLU's operating-point
   search; the default solver converges at every code of the same decks (tt sample 1: 16.501 dB, 0 reversals).
   Fix: benches/sweep.py runs the deck with the model benches' fallback to the default solver.
+- 2026-12-26 · stability deck at ss_hot on a scratch copy of the extracted netlist with attempt 1's sizes (section
+  Core) · code 31's
+  operating point failed under KLU (gmin and source stepping met a singular matrix at the DAC tree's floating
+  nodes, and the transient operating point ran away on the bond wires), so the row had no value. The same deck
+  without KLU converged at all 32 codes (least mu 1.0144), and the drawn and extracted core of attempt 1 ran with
+  KLU at every corner and spread end. Not mended: the landed circuit's stability decks have not met it; the
+  sweep bench keeps its fallback from KLU to the default solver, and the stability decks have none.

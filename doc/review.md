@@ -7,10 +7,11 @@ findings R35 to R48 stand there, with the longer evidence of R46 in CI times (se
 The plan's design review found R1 to R14; the review of the first cut on transistors found R15 to R26:
 R15 to R22 and R25 are in the second table, and R18, R23, R24 and R26 of the model and the trim in the third.
 The review of the drawn core, the model and the logic found R27 to R34; R27, R32, R33 and R34 are in the
-fourth table, and R28 to R31 are not taken up yet. Each row names the run that shows the finding
-handled, or says plainly that it is still open. The figures of the first table are from the schematic of the
-first cut (circuit/jorna.spice with the cells of signoff/jorna.toml: first-cut transistors, estimated wire
-loads, lumped coils), as it stood when they were run; the core has changed since (Design failures, section Core).
+fourth table; R28 is held by the own row nf_6g_in_use, unmet (design review), and R29 to R31 are not taken up
+yet. Each row names the run that shows the finding handled, or says plainly that it is still open. The
+figures of the first table are from the schematic of the first cut (circuit/jorna.spice with the cells of
+signoff/jorna.toml: first-cut transistors, estimated wire loads, lumped coils), as it stood when they were run;
+the core has changed since (Design failures, section Core).
 
 Two kinds of run are named:
 - **CI**: the whole sign-off of a CI run on a clean clone (`signoff run signoff/jorna.toml`; each table
@@ -132,7 +133,7 @@ replica and comparator offsets of the sample add to the systematic 0.60 dB of th
 
 Runs named **CI** here are the clean-clone CI run of commit 713ec5e (`HOME=$(mktemp -d) CI=true bash .ci/run`,
 recorded in CI times), extracted core, every bench on the package. R28 to R31 of the same review are not taken
-up here and stay open.
+up here.
 
 | id | finding | how it is handled | shown by |
 |---|---|---|---|
