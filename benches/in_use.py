@@ -32,7 +32,7 @@ def main():
     tester = folder / "header_tester.spice"
     tester.write_text(system.condition_header(header, TESTER_C, TESTER_VDD, BENCH))
     vthr = system.vthr_at(TESTER_C) + shift_mv * 1e-3
-    code, range_err = system.trim(folder, system.common_lines(tester, vthr), TESTER_VDD, BENCH)
+    code, _, range_err = system.trim(folder, system.common_lines(tester, vthr), TESTER_VDD, BENCH)
 
     # IN USE: THE STORED CODE AT THE CORNER'S TEMPERATURE AND SUPPLY
     common = system.common_lines(os.environ["SIGNOFF_HEADER"], system.vthr_at(TESTER_C))

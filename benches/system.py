@@ -257,7 +257,7 @@ def condition_header(text, celsius, vdd, bench="system"):
 
 
 def trim(folder, common, vdd, bench="system"):
-    """The SAR's search under the trim tone; the code, done and range_err that it leaves."""
+    """The SAR's search under the trim tone; the code, done and range_err that it leaves (done must rise)."""
     # klu_fallback on the trim, as on the model benches: KLU's operating point of the trim deck has stopped at a
     # singular matrix at an rppd's internal node of the DAC (ss_cold, a mismatch sample of the former string,
     # and the nominal part on a first cut of the present one) where the default solver's goes on.
@@ -273,7 +273,7 @@ def trim(folder, common, vdd, bench="system"):
     range_err = logic[row, 7] > vdd / 2
     if not done:
         fail(f"done did not rise by {READ_NS} ns", bench)
-    return code, range_err
+    return code, done, range_err
 
 
 def small_signal(folder, common, code, vdd, bench="system"):
@@ -295,7 +295,7 @@ def main():
     common = common_lines(os.environ["SIGNOFF_HEADER"], vthr_at(float(os.environ["SIGNOFF_TEMP"])))
 
     # TRIM
-    code, range_err = trim(folder, common, vdd)
+    code, done, range_err = trim(folder, common, vdd)
 
     # BOTH TONES AT THE TRIMMED CODE
     aw = rf.dbm_to_peak_emf(WINDOW_DBM)
@@ -312,7 +312,7 @@ def main():
     g6 = rf.at(frequency, gain, 6e9)
 
     print(f"trim_code = {code}")
-    print("trim_done = 1")
+    print(f"trim_done = {int(done)}")
     print(f"trim_range_err = {int(range_err)}")
     print(f"concurrent_2g45_db = {concurrent[2.45e9]:.3f}")
     print(f"concurrent_6g_db = {concurrent[6e9]:.3f}")
