@@ -71,7 +71,7 @@ Figures: the CI run on a clean clone of commit 3ee9a22 pinned to two cores (`tas
 | model_trim_tone: output under the -25 dBm 6 GHz tone, model against transistors, code 14 (model, own row) | <= 0.1 dB | model, extracted | 0.098 | 0.553 | 0.482 | 0.149 |
 | model_detector: det - rep under that tone, model against transistors (model, own row) | <= 1 mV | model, extracted | 1.65 | 3.43 | 2.71 | 4.96 |
 | model_replica: det - rep with no signal, detector block (replica, own row) | <= 5 mV | schematic detector | 0.000 | 0.000 | 0.000 | 0.000 |
-| p1db_2g45 / p1db_6g of the model (model, stretch) | >= -20 dBm | model | -16.9 / -18.0 | -18.4 / -19.6 | -17.3 / -17.7 | -14.6 / -17.6 |
+| p1db_2g45 / p1db_6g of the model (model, stretch). These are the model's figures. The drawn circuit compresses earlier: on transistors its input P1dB at 2.45 GHz fails -20 dBm at tt and at the slow corners (design review R31): -21.29 (tt, code 14), -21.85 (ss_cold, code 8) and -21.41 dBm (ss_hot, code 5), compression bench outside CI, drawn core of commit b47582a | >= -20 dBm | model | -16.9 / -18.0 | -18.4 / -19.6 | -17.3 / -17.7 | -14.6 / -17.6 |
 | logic_bench: failed checks of the SAR's bench, of 3687 (logic) | 0 | RTL | 0 | | | |
 | logic_reset: outputs unknown after reset (logic) | 0 | RTL | 0 | | | |
 | flow_setup / flow_hold: worst slack, slow and fast, 5 % derate, 25 MHz (flow) | >= 0 ns | routed SAR | 30.77 / 0.176 | | | |

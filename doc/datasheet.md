@@ -26,7 +26,7 @@ buffer, the supply decoupling and the ground rail under it) is 404.09 by 234.61 
 
 | pin | type | direction | range | function |
 |---|---|---|---|---|
-| rfin | RF | in | DC 0 V (L1 to vss) | 50 ohm input, matched at 2.45 and 6 GHz |
+| rfin | RF | in | DC 0 V (L1 to vss) | 50 ohm input, matched at 2.45 and 6 GHz. The package has no wire on rfin: every figure has the 50 ohm source straight on the rfin pad. A bond wire in series with rfin detunes the 6 GHz match and is not covered by these figures |
 | out | RF | out | DC 0 V (AC-coupled) | on-die net, no pad: into the mixer's input on the same die (500 ohm in parallel with 100 fF), which returns to vss |
 | vdd | supply | in | 1.08 to 1.32 V | |
 | vss | supply | in | 0 V | ground and substrate, and the mixer input's return; on the board through the package's down-bonds |
@@ -62,7 +62,9 @@ is the voltage gain from the source's EMF to `out` loaded by 500 ohm || 100 fF. 
 
 Every figure assumes the IP in a package, as every RF bench feeds it (benches/package.spice). The stated
 package: vdd from the board's ideal supply through one bond wire of 1 nH in series with 0.1 ohm, and vss to the
-board's ground through four down-bonds to the paddle, 0.1 nH in series with 0.05 ohm in all. Its spread, which
+board's ground through four down-bonds to the paddle, 0.1 nH in series with 0.05 ohm in all. The package has no
+wire on rfin: every figure has the 50 ohm source straight on the rfin pad. A bond wire in series with rfin
+detunes the 6 GHz match and is not covered by these figures. Its spread, which
 the IP is judged over: half to twice each inductance, the supply wire 0.5 to 2 nH and the down-bonds 0.05 to
 0.2 nH (mutual coupling between down-bonds, fewer or longer wires).
 
@@ -135,13 +137,19 @@ the code that the on-chip trim found.
 | values of the model's input fit on a bound of their range (model, own) | model | 0 | 0 | 0 | 0 | |
 | model against transistors, output under the trim tone, code 14 (model) | model | 0.098 (tt) | 0.098 | 0.553 (ss_cold) | <= 0.1, unmet | dB |
 | model against transistors, det - rep under the trim tone (model) | model | 1.65 (tt) | 1.65 | 4.96 (ff_cold) | <= 1, unmet | mV |
-| input P1dB at 2.45 GHz (model) | model | -18.35 (ss_cold) | -16.87 | -14.57 (ff_cold) | >= -20, stretch | dBm |
-| input P1dB at 6 GHz (model) | model | -19.55 (ss_cold) | -17.97 | -17.58 (ff_cold) | >= -20, stretch | dBm |
+| input P1dB at 2.45 GHz (model's figure; the drawn circuit compresses earlier and fails -20 dBm, below) | model | -18.35 (ss_cold) | -16.87 | -14.57 (ff_cold) | >= -20, stretch | dBm |
+| input P1dB at 6 GHz (model's figure; the drawn circuit compresses earlier, below) | model | -19.55 (ss_cold) | -17.97 | -17.58 (ff_cold) | >= -20, stretch | dBm |
 | SAR self-checking bench: failed checks of 3687 (logic) | RTL, Icarus | | 0 | | 0 | |
 | SAR outputs unknown after reset (logic) | RTL, Icarus | | 0 | | 0 | |
 | SAR routed at 25 MHz, worst setup slack, slow and fast, 5 % derate (flow) | ORFS, ihp-sg13g2 | | 30.77 | | >= 0 | ns |
 | the same, worst hold slack (flow) | ORFS, ihp-sg13g2 | | 0.176 | | >= 0 | ns |
 | router violations (flow) | ORFS, ihp-sg13g2 | | 0 | | 0 | |
+
+The input P1dB rows are the model's figures. The drawn circuit compresses earlier: on transistors its input
+P1dB at 2.45 GHz fails -20 dBm at tt and at the slow corners (design review R31). The compression bench
+(benches/compression.toml, outside CI; the whole circuit on the package, drawn core of commit b47582a, one tone
+at a time into the mixer load, the output's fundamental) gives -21.29 dBm at tt (code 14), -21.85 dBm at
+ss_cold (code 8) and -21.41 dBm at ss_hot (code 5) at 2.45 GHz, and -19.02, -21.62 and -20.29 dBm at 6 GHz.
 
 The three rows marked unmet are the project's own and are on signoff/pending; every locked row, model_agreement
 included, is met at the four corners on the extracted core. The model's small-signal gain is within 0.05 to
